@@ -1,0 +1,180 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst   Design review findings and later cases
+.. ----------------------------------------------------------------------
+
+===================
+Ogbal design review
+===================
+
+This is the project's own record of the design review of the Ogbal
+architecture and of the cases raised against the plan since. Each row names
+the failing case, its severity, the fix or the reason there is none, and the
+test or run that covers it in the current build.
+
+1. Findings of the plan review
+==============================
+
+The findings R1 to R12 of the design review are listed below. Where the part
+is not built yet, the row says that its test does not exist yet and names the
+check that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - Devices without a True/False partner (all of ogbal_celem2, the
+       valid-signal devices of ogbal_wand2_1) were forced onto the mirror
+       axis. The axis holds one device per row, so CP-SAT returns INFEASIBLE.
+     - serious
+     - Unpaired devices form one central group in any order. A cell with no
+       pairs has no mirror constraint.
+     - Unit test tests/test_placement.py on a netlist with a True/False pair
+       and an unpaired device (mirror holds, status OPTIMAL). The solver bench
+       reports solver.unproven_cells. The ogbal_wand2_1 part does not exist
+       yet.
+   * - R2
+     - The legs of ogbal_wand2_1 are not mirror images. Q_F of the NAND has
+       three minterms and Q_T has one, so the True/False exchange cannot map
+       one leg onto the other.
+     - serious
+     - Four minterm C-elements, which do map onto each other, and a dummy OR
+       in the True leg with two inputs tied low.
+     - Does not exist yet, because ogbal_wand2_1 is not built. The solver
+       bench, logic and the balance testbench will cover it.
+   * - R3
+     - Word lines on Metal2 at y = 0.42 and 3.36 cannot reach Metal1. A Via1
+       at 0.42 needs Metal1 from 0.315 to 0.525, which leaves 0.095 to the VSS
+       rail edge at 0.22 against 0.18 for M1.b.
+     - serious
+     - SEL is placed on 0.84, RSEL on 2.52 and RACK on 2.94. Only the SEL
+       echo, which needs no Via1, uses 0.42.
+     - Does not exist yet, because the array is not built. Array drc and lvs
+       will cover it.
+   * - R4
+     - An inner gate of a series stack at 0.31 pitch leaves 0.49 for a
+       0.30 pad that needs Gat.b (0.18) on each side, 0.66 in all. The solver
+       would prove a width that cannot be drawn.
+     - serious
+     - Each pad is a variable of the placement model, placed in the pad band
+       at Gat.b from neighbouring poly. The two pitches around an inner pad
+       add up to at least 0.79.
+     - drc of ogbal_celem2_1, ogbal_celem2_2 and ogbal_celem2_4 in signoff.
+       The drc of ogbal_celem3_1, ogbal_ctree4_1 and ogbal_drbit does not
+       exist yet, because those cells are not built.
+   * - R5
+     - Flipped words short the read chain. With RI at 1.26 and RO at 2.52 on
+       one Metal3 line, the hop from RO of word 0 (2.52) to RI of word 1
+       (6.30) passes RO of word 1 (5.04).
+     - serious
+     - RI and RO of each rail sit on two positions and every hop jogs between
+       them at the row boundary. A bit column carries six Metal3 lines.
+     - Does not exist yet, because the array is not built. Array lvs at 4 by
+       4 and at an odd word count will cover it.
+   * - R6
+     - The kit's ntap1 and ptap1 PCells are at least 0.78 high. The tie slot
+       between pSD at 3.60 and the flipped row's pSD at 3.96 is 0.30 wide, so
+       pSD.d1, Cnt.g1 and Cnt.g2 fail.
+     - serious
+     - ogbal_tap_1 draws plain tie Activ strips 0.30 high under the rails, as
+       the kit's cells do.
+     - drc and abutment of ogbal_tap_1 in signoff.
+   * - R7
+     - When diffusion sharing is the only break, dropping the break lets the
+       solver share a legal contacted junction between two nets. Only lvs
+       would see that short, so a drc fault cannot fail.
+     - serious
+     - The placement model holds separate islands at least Act.b (0.21)
+       apart, each with its own contacts. Without the constraint the contacts
+       come 0.14 apart and fail Cnt.b and M1.b. The fault is drawn from a
+       fresh solve.
+     - Unit test tests/test_placement.py accepts a gap of exactly 0.21 and
+       refuses 0.205. The drc fault entry stays an open row while no
+       signed-off cell's optimum needs a break.
+   * - R8
+     - A_T swapped with A_F in the CDL of ogbal_wand2_1 passes lvs, because
+       the engine draws the layout from that same CDL.
+     - serious
+     - The fault patch swaps the pins in the drawing (its pin map). The same
+       patch has a second fault entry for logic.
+     - Does not exist yet, because ogbal_wand2_1 is not built. Two fault
+       entries, for lvs and for logic, will cover it.
+   * - R9
+     - The fall of SEL is never acknowledged. A bit of word w that the fall
+       has not reached sees C(1, 1, 1) when the next write drives WD_F, and
+       ends with Q_T = Q_F = 1.
+     - minor
+     - SEL is returned from the far end of each word on Metal2 at y = 0.42,
+       and the writer waits for that echo to fall.
+     - Does not exist yet, because the array is not built. The handshake
+       testbench on the array write-read sequence will cover it.
+   * - R10
+     - Characterising 160 stimuli at 49 points and two corners takes about
+       21 min on 2 cores with one ngspice run per table. One run per point
+       adds about 29 min and breaks the CI budget.
+     - minor
+     - One ngspice run covers a whole 7 by 7 table through alterparam, with a
+       time step of at most 10 ps.
+     - Does not exist yet, because the characteriser is not written. The CI
+       time printed by .ci/run will cover it.
+   * - R11
+     - At a row end, a tap cell whose NWell and pSD stop at the cell edge has
+       its ties at that edge, so NW.e (0.24) and pSD.c1 (0.03) fail.
+     - serious
+     - NWell overhangs every cell side by 0.24 and pSD by 0.07.
+     - drc and abutment of ogbal_tap_1 in signoff.
+   * - R12
+     - Counting tap distance over bit slices alone fails at 8 bits. The
+       completion column (at least 9.12 wide) after 30.88 of slices puts cells
+       more than 20 from a tap.
+     - minor
+     - The limit of 36 between taps counts every cell of the row, driver and
+       completion column included.
+     - Does not exist yet, because the array is not built. Array drc at 8 by
+       8 will cover it.
+
+2. Later cases
+==============
+
+Two further cases came from a second review of the plan (issue 4), found by
+reading the plan and the specification without simulation. Both hold for the
+write sequence of the architecture document section 5 as it stands. They
+concern the array and the storage bit, which are not built yet, so each fix
+is stated as a rule that the part's description must carry. The cases are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - D1
+     - With no reset, a word can power up with one bit holding Q_T = 1 while
+       ogbal_ctree4_1 holds a random "empty". The first write then raises SEL
+       and RACK before that bit has cleared, and writing 0 sets Q_F as well,
+       so both rails are high. A WCHB ring that powers up with every Q_T = 1
+       has every RACK low and never moves.
+     - serious
+     - A reset must hold WD, SEL and RACK of every word low before the first
+       write, for a stated time long enough to clear at ss. Latches used in
+       pipelines and rings must have a reset input.
+     - Not built yet. The case is on the pending list as todo:review:D1.
+   * - D2
+     - The fall of the write bit lines is never acknowledged. After word 0 is
+       written with a 1, word 1 can report empty while WD_T is still high at
+       its end of the line. Q_T of word 1 then captures the old 1, WD_F sets
+       Q_F, and the word reports full with both rails high.
+     - serious
+     - The far end of every WD_T and WD_F line must be brought out as an
+       echo. The writer must wait until all echoes are null before it lowers
+       SEL.
+     - Not built yet. The case is on the pending list as todo:review:D2.

@@ -1,0 +1,302 @@
+# ------------------------------------------------------------------------
+# placement.py   CP-SAT column placement of a cell's fingers
+# ------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from ogbal import geometry
+from ogbal import template as t
+
+UNIT = t.GRID
+SEED = 7
+DETERMINISTIC_LIMIT = 120.0
+ROWS = ("P", "N")
+
+
+class PlacementError(Exception):
+    pass
+
+
+@dataclass
+class Placement:
+    cell: str
+    width: int
+    sites: int
+    breaks: int
+    status: str
+    columns: list
+    counts: dict = field(default_factory=dict)
+
+    def as_json(self):
+        return {"cell": self.cell, "width": self.width, "sites": self.sites,
+                "breaks": self.breaks, "status": self.status,
+                "columns": self.columns}
+
+
+def scaled(value):
+    if value % UNIT:
+        raise PlacementError(f"{value} nm is off the grid")
+    return value // UNIT
+
+
+class PlacementModel:
+    """Slots left to right, each holding at most one finger of each row."""
+
+    def __init__(self, cell, fingers, internal, mirror=True, most_sites=None, pinned=None):
+        self.cell = cell
+        self.fingers = fingers
+        self.internal = internal
+        self.cuts = []
+        self.mirror = mirror
+        self.most_sites = most_sites
+        self.pinned = pinned or {}
+
+    def build(self):
+        model = cp_model.CpModel()
+        fingers = self.fingers
+        slots = len(fingers)
+        self.slots = slots
+        by_row = {row: [f for f, finger in enumerate(fingers) if finger.row == row]
+                  for row in ROWS}
+        for finger in fingers:
+            if finger.length % (2 * UNIT):
+                raise PlacementError(f"{self.cell}: {finger.name} length "
+                                     f"{finger.length} nm has no centre on the grid")
+        most_width = slots * scaled(geometry.GAP_BREAK + 2 * t.GATE_LENGTH
+                                    + max(f.length for f in fingers)) + 400
+        most_sites = -(-most_width * UNIT // t.SITE_WIDTH)
+
+        # assignment
+        place = [[model.NewBoolVar(f"a{f}_{k}") for k in range(slots)]
+                 for f in range(len(fingers))]
+        flip = [model.NewBoolVar(f"flip{f}") for f in range(len(fingers))]
+        active = [model.NewBoolVar(f"active{k}") for k in range(slots)]
+        for f in range(len(fingers)):
+            model.AddExactlyOne(place[f])
+        for k in range(slots):
+            for row in ROWS:
+                model.Add(sum(place[f][k] for f in by_row[row]) <= 1)
+            model.Add(sum(place[f][k] for f in range(len(fingers))) >= 1).OnlyEnforceIf(active[k])
+            model.Add(sum(place[f][k] for f in range(len(fingers))) == 0).OnlyEnforceIf(active[k].Not())
+            if k + 1 < slots:
+                model.AddImplication(active[k + 1], active[k])
+        for p in by_row["P"]:
+            for n in by_row["N"]:
+                if (fingers[p].gate != fingers[n].gate
+                        or fingers[p].length != fingers[n].length):
+                    for k in range(slots):
+                        model.AddBoolOr([place[p][k].Not(), place[n][k].Not()])
+
+        present = {row: [sum(place[f][k] for f in by_row[row]) for k in range(slots)]
+                   for row in ROWS}
+
+        # slot geometry, in grid units
+        high = most_sites * t.SITE_WIDTH // UNIT
+        sites = model.NewIntVar(1, most_sites, "sites")
+        width = model.NewIntVar(0, high, "width")
+        model.Add(width * UNIT == sites * t.SITE_WIDTH)
+        x = [model.NewIntVar(0, high, f"x{k}") for k in range(slots)]
+        pad = [model.NewIntVar(0, high, f"pad{k}") for k in range(slots)]
+        lengths = sorted({scaled(f.length) for f in fingers})
+        length = [model.NewIntVarFromDomain(cp_model.Domain.FromValues(lengths), f"len{k}")
+                  for k in range(slots)]
+        for f, finger in enumerate(fingers):
+            for k in range(slots):
+                model.Add(length[k] == scaled(finger.length)).OnlyEnforceIf(place[f][k])
+
+        edge = scaled(geometry.GAP_EDGE)
+        pad_half = scaled(geometry.PAD_HALF)
+        pad_clear = scaled(geometry.PAD_CLEAR)
+        poly_edge = scaled(t.POLY_EDGE)
+        for k in range(slots):
+            on = active[k]
+            model.Add(2 * x[k] - length[k] >= 2 * edge).OnlyEnforceIf(on)
+            model.Add(2 * x[k] + length[k] + 2 * edge <= 2 * width).OnlyEnforceIf(on)
+            model.Add(2 * (pad[k] - x[k]) <= 2 * pad_half + length[k]).OnlyEnforceIf(on)
+            model.Add(2 * (x[k] - pad[k]) <= 2 * pad_half + length[k]).OnlyEnforceIf(on)
+            model.Add(pad[k] >= pad_half + poly_edge).OnlyEnforceIf(on)
+            model.Add(pad[k] + pad_half + poly_edge <= width).OnlyEnforceIf(on)
+            if k + 1 < slots:
+                nxt = active[k + 1]
+                model.Add(2 * (x[k + 1] - x[k]) >= 2 * scaled(geometry.GAP_SHARED)
+                          + length[k] + length[k + 1]).OnlyEnforceIf(nxt)
+                model.Add(2 * (x[k + 1] - pad[k]) >= 2 * (pad_half + pad_clear)
+                          + length[k + 1]).OnlyEnforceIf(nxt)
+                model.Add(2 * (pad[k + 1] - x[k]) >= 2 * (pad_half + pad_clear)
+                          + length[k]).OnlyEnforceIf(nxt)
+                model.Add(pad[k + 1] - pad[k] >= 2 * pad_half + pad_clear).OnlyEnforceIf(nxt)
+
+        # finger widths by slot and row
+        widths = {}
+        for row in ROWS:
+            values = sorted({scaled(fingers[f].width) for f in by_row[row]} | {0})
+            widths[row] = []
+            for k in range(slots):
+                value = model.NewIntVarFromDomain(cp_model.Domain.FromValues(values),
+                                                  f"w{row}{k}")
+                model.Add(value == sum(scaled(fingers[f].width) * place[f][k]
+                                       for f in by_row[row]))
+                widths[row].append(value)
+
+        # facing nets
+        nets = sorted({net for finger in fingers for net in finger.nets})
+        left = {}
+        right = {}
+        side = {}
+        for f, finger in enumerate(fingers):
+            for k in range(slots):
+                plain = model.NewBoolVar(f"y{f}_{k}_0")
+                turned = model.NewBoolVar(f"y{f}_{k}_1")
+                model.AddBoolAnd([place[f][k], flip[f].Not()]).OnlyEnforceIf(plain)
+                model.AddBoolOr([place[f][k].Not(), flip[f]]).OnlyEnforceIf(plain.Not())
+                model.AddBoolAnd([place[f][k], flip[f]]).OnlyEnforceIf(turned)
+                model.AddBoolOr([place[f][k].Not(), flip[f].Not()]).OnlyEnforceIf(turned.Not())
+                side[f, k] = (plain, turned)
+        for row in ROWS:
+            for k in range(slots):
+                for net in nets:
+                    left[row, k, net] = sum(
+                        side[f, k][0] * (fingers[f].nets[0] == net)
+                        + side[f, k][1] * (fingers[f].nets[1] == net)
+                        for f in by_row[row])
+                    right[row, k, net] = sum(
+                        side[f, k][0] * (fingers[f].nets[1] == net)
+                        + side[f, k][1] * (fingers[f].nets[0] == net)
+                        for f in by_row[row])
+
+        # junctions of neighbouring slots
+        breaks = []
+        self.shared = {}
+        for row in ROWS:
+            for k in range(slots - 1):
+                both = model.NewBoolVar(f"both{row}{k}")
+                model.Add(present[row][k] + present[row][k + 1] == 2).OnlyEnforceIf(both)
+                model.Add(present[row][k] + present[row][k + 1] <= 1).OnlyEnforceIf(both.Not())
+                shared = model.NewBoolVar(f"shared{row}{k}")
+                model.AddImplication(shared, both)
+                for net in nets:
+                    model.Add(right[row, k, net] == left[row, k + 1, net]).OnlyEnforceIf(shared)
+                    model.Add(right[row, k, net] + left[row, k + 1, net] <= 1).OnlyEnforceIf(
+                        [both, shared.Not()])
+                quiet = model.NewBoolVar(f"quiet{row}{k}")
+                inside = sum(right[row, k, net] for net in nets if net in self.internal)
+                model.AddImplication(quiet, shared)
+                model.Add(inside >= 1).OnlyEnforceIf(quiet)
+                model.Add(widths[row][k] == widths[row][k + 1]).OnlyEnforceIf(quiet)
+                halves = length[k] + length[k + 1]
+                step = 2 * (x[k + 1] - x[k])
+                model.Add(step >= 2 * scaled(geometry.GAP_CONTACTED) + halves).OnlyEnforceIf(
+                    [shared, quiet.Not()])
+                model.Add(step >= 2 * scaled(geometry.GAP_BREAK) + halves).OnlyEnforceIf(
+                    [both, shared.Not()])
+                broken = model.NewBoolVar(f"break{row}{k}")
+                model.AddBoolAnd([both, shared.Not()]).OnlyEnforceIf(broken)
+                model.AddBoolOr([both.Not(), shared]).OnlyEnforceIf(broken.Not())
+                breaks.append(broken)
+                self.shared[row, k] = (shared, quiet)
+
+            # gaps in a row break its diffusion
+            for k in range(slots):
+                for j in range(k + 2, slots):
+                    between = sum(present[row][m] for m in range(k + 1, j))
+                    gap = model.NewBoolVar(f"gap{row}{k}_{j}")
+                    model.Add(present[row][k] + present[row][j] - between <= 1 + gap)
+                    breaks.append(gap)
+                    model.Add(2 * (x[j] - x[k]) >= 2 * scaled(geometry.GAP_BREAK)
+                              + length[k] + length[j]).OnlyEnforceIf(gap)
+
+        # mirror pairs about the slice centre
+        position = [sum(k * place[f][k] for k in range(slots)) for f in range(len(fingers))]
+        centre = [model.NewIntVar(0, high, f"xf{f}") for f in range(len(fingers))]
+        pad_of = [model.NewIntVar(0, high, f"pf{f}") for f in range(len(fingers))]
+        for f in range(len(fingers)):
+            for k in range(slots):
+                model.Add(centre[f] == x[k]).OnlyEnforceIf(place[f][k])
+                model.Add(pad_of[f] == pad[k]).OnlyEnforceIf(place[f][k])
+        names = {finger.name: f for f, finger in enumerate(fingers)}
+        pairs = [(f, names[finger.partner]) for f, finger in enumerate(fingers)
+                 if finger.partner and "_T" in finger.name]
+        if pairs and self.mirror:
+            used = sum(active)
+            for a, b in pairs:
+                model.Add(position[a] + position[b] == used - 1)
+                model.Add(flip[a] != flip[b])
+                model.Add(centre[a] + centre[b] == width)
+                model.Add(pad_of[a] + pad_of[b] == width)
+            lonely = [f for f, finger in enumerate(fingers) if not finger.partner]
+            for u in lonely:
+                for a, _ in pairs:
+                    model.Add(position[u] > position[a])
+
+        # fingers of one device are interchangeable
+        for f in range(len(fingers) - 1):
+            same = (fingers[f].device == fingers[f + 1].device
+                    and fingers[f].row == fingers[f + 1].row)
+            if same and not fingers[f].partner:
+                model.Add(position[f] < position[f + 1])
+
+        # a slice of fixed width, and fingers held at given gate centres
+        if self.most_sites is not None:
+            model.Add(sites <= self.most_sites)
+        for name, centre_x in self.pinned.items():
+            model.Add(centre[names[name]] == scaled(centre_x))
+
+        # placements refused by the track model
+        for cut in self.cuts:
+            literals = []
+            for f, (slot, turned) in enumerate(cut):
+                literals.append(place[f][slot].Not())
+                literals.append(flip[f].Not() if turned else flip[f])
+            model.AddBoolOr(literals)
+
+        model.Minimize(sites * 1000 + sum(breaks))
+        self.model = model
+        self.vars = dict(place=place, flip=flip, active=active, sites=sites, width=width,
+                         x=x, pad=pad, length=length, breaks=breaks)
+        return model
+
+    def solve(self):
+        model = self.build()
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = SEED
+        solver.parameters.max_deterministic_time = DETERMINISTIC_LIMIT
+        status = solver.Solve(model)
+        name = solver.StatusName(status)
+        counts = {"booleans": solver.NumBooleans(), "branches": solver.NumBranches(),
+                  "conflicts": solver.NumConflicts(),
+                  "deterministic_time": round(solver.deterministic_time, 3)}
+        if status != cp_model.OPTIMAL:
+            raise PlacementError(f"{self.cell}: placement status {name}")
+        return self.extract(solver, name, counts)
+
+    def extract(self, solver, status, counts):
+        v = self.vars
+        fingers = self.fingers
+        columns = []
+        for k in range(self.slots):
+            if not solver.Value(v["active"][k]):
+                continue
+            column = {"x": solver.Value(v["x"][k]) * UNIT,
+                      "pad": solver.Value(v["pad"][k]) * UNIT,
+                      "length": solver.Value(v["length"][k]) * UNIT,
+                      "P": None, "N": None}
+            for f, finger in enumerate(fingers):
+                if solver.Value(v["place"][f][k]):
+                    turned = bool(solver.Value(v["flip"][f]))
+                    nets = finger.nets[::-1] if turned else finger.nets
+                    column[finger.row] = {"finger": finger.name, "flip": turned,
+                                          "nets": list(nets), "width": finger.width,
+                                          "gate": finger.gate}
+            columns.append(column)
+        breaks = sum(solver.Value(b) for b in v["breaks"])
+        width = solver.Value(v["width"]) * UNIT
+        self.last = [(next(k for k in range(self.slots) if solver.Value(v["place"][f][k])),
+                      bool(solver.Value(v["flip"][f]))) for f in range(len(fingers))]
+        return Placement(self.cell, width, solver.Value(v["sites"]), breaks, status,
+                         columns, counts)
+
+    def cut_last(self):
+        self.cuts.append(self.last)
