@@ -93,9 +93,11 @@ check that will cover it.
        apart, each with its own contacts. Without the constraint the contacts
        come 0.14 apart and fail Cnt.b and M1.b. The fault is drawn from a
        fresh solve.
-     - Unit test tests/test_placement.py accepts a gap of exactly 0.21 and
-       refuses 0.205. The drc fault entry stays an open row while no
-       signed-off cell's optimum needs a break.
+     - tests/test_placement.py solves a two-device netlist that needs a
+       break, finds its islands exactly 0.21 apart, and gets INFEASIBLE when
+       a finger is pinned 0.005 closer. The drc fault entry stays an open row
+       (todo:fault:diffusion_break_drc) while no signed-off cell's optimum
+       needs a break, because the patch would then change no drawing.
    * - R8
      - A_T swapped with A_F in the CDL of ogbal_wand2_1 passes lvs, because
        the engine draws the layout from that same CDL.
@@ -178,3 +180,67 @@ listed below.
        echo. The writer must wait until all echoes are null before it lowers
        SEL.
      - Not built yet. The case is on the pending list as todo:review:D2.
+
+3. Cases found while building
+=============================
+
+The cases below were found while the engine and the first cells were built,
+by `signoff run` on the drawn cells and by schematic simulation. Each changed
+the engine or the cells as its fix says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - E1
+     - Where a wide finger shares a contacted junction with a narrower one,
+       the wide finger's diffusion beyond the narrower one's reach ended at
+       the junction middle, 0.19 from its gate. drc reported Act.c (0.23) in
+       every C-element.
+     - serious
+     - The wider finger's diffusion reaches 0.23 beyond its gate. Fingers of
+       unequal width never share an uncontacted junction, and the placement
+       model and the enumeration give them the contacted pitch.
+     - drc of ogbal_celem2 at drives 1, 2 and 4 in signoff;
+       tests/test_exhaustive.py (unequal widths keep the contacted pitch).
+   * - E2
+     - With a keeper of 0.30/0.50 and stacks of 1.00 (PMOS), the open-loop
+       trip point of the state node on a falling output lay at 12 to 20 % of
+       the supply at tt and ss, and at the fs corner (1.08 V, -40 C), outside
+       the signed-off corners, 5 of 30 mismatch samples never switched.
+     - serious
+     - PMOS stack fingers widened to 1.24 and keeper length raised to 0.80 on
+       both keeper devices, which share one gate line. Schematic simulation
+       then switched all 30 mismatch samples at fs and held state within
+       1 mV for 1 us at 125 C.
+     - Schematic simulation only, run outside the repository. The keeper
+       testbench (todo:bench:keeper) does not exist yet.
+   * - E3
+     - A lone gate pad or via landing is under the Metal1 area rule
+       (0.09 um2), and same-net wires closer than M1.b leave a notch.
+     - serious
+     - Every chosen pad and every via on a free node takes a vertical wire of
+       one track pitch. Same-net gaps under the spacing rule are closed in
+       the drawing, and a wiring whose metal still breaks the area or spacing
+       rule is refused and its placement cut.
+     - drc of ogbal_celem2 at drives 1, 2 and 4 in signoff; the solver
+       report gives the number of cuts per cell.
+   * - E4
+     - A rail strap over the whole height of its diffusion blocks the inner
+       tracks 1.26 and 2.10, which leaves the pad band as the only way
+       across the rail columns.
+     - minor
+     - Diffusion is aligned to the rail side of its window, and rail
+       contacts stop 0.18 short of the tracks next to the pad band.
+     - drc and lvs of ogbal_celem2 in signoff.
+   * - E5
+     - The track model draws paired True and False nets without a mirror
+       constraint. No cell with pairs is built yet.
+     - minor
+     - The mirror of paired nets' wiring is added with the first paired cell.
+     - Does not exist yet; on the pending list as todo:engine:track_mirror.

@@ -96,21 +96,22 @@ def write_views(out, name, layout, cell, nets, width, schematic):
 
 def report_text(reports):
     lines = ["Solver report, written by ogbal.build", ""]
-    head = (f"{'cell':<16}{'sites':>6}{'width':>8}{'area':>9}{'ratio':>7}{'breaks':>7}"
-            f"  {'placement':<10}{'tracks':<10}{'cuts':>5}  counts")
-    lines.append(head)
+    lines.append(f"{'cell':<16}{'sites':>6}{'width':>7}{'area':>9}{'ratio':>7}{'breaks':>7}"
+                 f"  {'placement':<10}{'tracks':<9}{'cuts':>5}{'grew':>5}"
+                 f"{'booleans':>9}{'branches':>9}{'conflicts':>10}")
     for report in reports:
         area = report["width_um"] * t.CELL_HEIGHT / 1000
-        ratio = area / t.REFERENCE_AREA
         counts = report.get("placement_counts", {})
-        lines.append(f"{report['cell']:<16}{report['sites']:>6}{report['width_um']:>8.2f}"
-                     f"{area:>9.4f}{ratio:>7.3f}{report['breaks']:>7}"
-                     f"  {report['status']:<10}{report.get('track_status', '-'):<10}"
-                     f"{report.get('cuts', 0):>5}  "
-                     f"branches {counts.get('branches', '-')}, "
-                     f"conflicts {counts.get('conflicts', '-')}")
+        grew = "yes" if report.get("grew") else "no"
+        lines.append(f"{report['cell']:<16}{report['sites']:>6}{report['width_um']:>7.2f}"
+                     f"{area:>9.4f}{area / t.REFERENCE_AREA:>7.3f}{report['breaks']:>7}"
+                     f"  {report['status']:<10}{report.get('track_status', '-'):<9}"
+                     f"{report.get('cuts', 0):>5}{grew:>5}"
+                     f"{counts.get('booleans', '-'):>9}{counts.get('branches', '-'):>9}"
+                     f"{counts.get('conflicts', '-'):>10}")
     lines.append("")
-    lines.append(f"Reference: {t.REFERENCE_CELL}, {t.REFERENCE_AREA} um2.")
+    lines.append(f"Area in um2; ratio to {t.REFERENCE_CELL} ({t.REFERENCE_AREA} um2). "
+                 "Cuts count placements whose wiring was refused.")
     return "\n".join(lines) + "\n"
 
 

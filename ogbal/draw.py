@@ -96,8 +96,8 @@ def draw_cell(name, placement, frame, routes, ports):
     half = t.RAIL_WIDTH // 2
     for net in ports:
         if net in ("VDD", "VSS"):
-            rail = db.Region(db.Box(*rails(width)[net]))
-            label(layout, cell, net, rail, db.Point(width // 2, rail.bbox().center().y))
+            centre = db.Point(width // 2, db.Box(*rails(width)[net]).center().y)
+            label(layout, cell, net, nets[net]["Metal1"], centre)
             continue
         if net not in nets:
             raise ValueError(f"{name}: port {net} has no metal")

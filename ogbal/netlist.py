@@ -13,7 +13,9 @@ MODELS = {template.NMOS_MODEL: "N", template.PMOS_MODEL: "P"}
 RAILS = {"N": "VSS", "P": "VDD"}
 WINDOWS = {"N": template.NMOS_WINDOW, "P": template.PMOS_WINDOW}
 
-SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+# suffix to micrometres; a bare number is in metres, as in SPICE
+SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+COUNTS = ("ng", "m", "nf")
 
 
 class CdlError(Exception):
@@ -111,7 +113,7 @@ def parse_value(text, path, line, key):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def logical_lines(text):
+def logical_lines(text, path):
     """Join continuation lines, keeping the number of each first line."""
     joined = []
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -120,7 +122,7 @@ def logical_lines(text):
             continue
         if stripped.startswith("+"):
             if not joined:
-                raise CdlError(f"line {number}: continuation with nothing to continue")
+                raise CdlError(f"{path}:{number}: continuation with nothing to continue")
             joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
             continue
         joined.append((number, stripped))
@@ -133,12 +135,7 @@ def read_cdl(path):
     text = Path(path).read_text()
     circuits = {}
     current = None
-    try:
-        lines = logical_lines(text)
-    except CdlError as error:
-        raise CdlError(f"{path}:{error}") from None
-
-    for number, line in lines:
+    for number, line in logical_lines(text, path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -181,14 +178,28 @@ def read_device(words, path, number):
         key = key.lower()
         if not value:
             raise CdlError(f"{path}:{number}: {key} has no value")
-        params[key] = parse_value(value, path, number, key)
+        if key in COUNTS:
+            try:
+                params[key] = float(value)
+            except ValueError:
+                raise CdlError(f"{path}:{number}: cannot read {key}={value}") from None
+        else:
+            params[key] = parse_value(value, path, number, key)
     for key in ("w", "l"):
         if key not in params:
             raise CdlError(f"{path}:{number}: {name} has no {key}")
-    width = template.um(params["w"])
-    length = template.um(params["l"])
-    fingers = int(params.get("ng", 1))
-    multiplier = int(params.get("m", 1))
+    try:
+        width = template.um(params["w"])
+        length = template.um(params["l"])
+    except ValueError as error:
+        raise CdlError(f"{path}:{number}: {name}: {error}") from None
+    counts = []
+    for key in ("ng", "m"):
+        value = params.get(key, 1.0)
+        if value != int(value):
+            raise CdlError(f"{path}:{number}: {name} has {key}={value}, not a whole number")
+        counts.append(int(value))
+    fingers, multiplier = counts
     if fingers < 1 or multiplier < 1 or width <= 0 or length <= 0:
         raise CdlError(f"{path}:{number}: {name} has a size of zero or less")
     return Device(name, MODELS[model], drain, gate, source, bulk, width, length,

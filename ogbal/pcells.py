@@ -59,7 +59,6 @@ class OgbalLibrary(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "Ogbal dual-rail QDI cells for SG13G2"
-        self.technology = "sg13g2"
         self.layout().dbu = t.DBU_UM
         self.layout().register_pcell("ogbal_celem2", Celem2())
         self.layout().register_pcell("ogbal_tap", Tap())

@@ -4,6 +4,8 @@
 
 import argparse
 import json
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,6 +29,47 @@ def figures(reports, enumerated_sites):
             "celem2_gap_sites": enumerated_sites - solver_sites[ENUMERATED]}
 
 
+def drawn_devices(text, cell):
+    """Total width by model and length of the transistors of one subcircuit."""
+    totals = {}
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head[0] not in "xm":
+            continue
+        model = next((word for word in words if word in netlist.MODELS), None)
+        if model is None:
+            continue
+        sizes = dict(re.findall(r"\b(w|l)=([0-9.e+-]+[a-z]?)", line.lower()))
+        if set(sizes) != {"w", "l"}:
+            raise ValueError(f"cannot read the size of '{line.strip()}'")
+        width = netlist.parse_value(sizes["w"], "netlist", 0, "w")
+        length = netlist.parse_value(sizes["l"], "netlist", 0, "l")
+        key = (model, round(length * 1000))
+        totals[key] = totals.get(key, 0) + round(width * 1000)
+    if not totals:
+        raise ValueError(f"no transistor of {cell} in the extracted netlist")
+    return totals
+
+
+def placed_devices(fingers):
+    totals = {}
+    models = {row: model for model, row in netlist.MODELS.items()}
+    for finger in fingers:
+        key = (models[finger.row], finger.length)
+        totals[key] = totals.get(key, 0) + finger.width
+    return totals
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ogbal.solver_bench")
     parser.add_argument("--build", default="build")
@@ -37,6 +80,15 @@ def main(argv=None):
     schematic = ROOT / "cells" / ENUMERATED / f"{ENUMERATED}.cdl"
     circuit = netlist.read_cdl(schematic)[ENUMERATED]
     fingers = circuit.fingers()
+
+    # the drawn transistors are the ones that were placed
+    extracted = os.environ.get("SIGNOFF_NETLIST")
+    if extracted:
+        drawn = drawn_devices(Path(extracted).read_text(), ENUMERATED)
+        placed = placed_devices(fingers)
+        if drawn != placed:
+            print(f"extracted {drawn} differs from placed {placed}", file=sys.stderr)
+            return 1
     sites = exhaustive.least_sites(fingers, geometry.internal_nets(circuit, fingers))
 
     for name, value in figures(reports, sites).items():

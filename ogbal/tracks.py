@@ -254,10 +254,6 @@ class TrackModel:
         for (a, b, y), element in m2edge.items():
             for end in ((a, y), (b, y)):
                 anchors.setdefault(("M2", end), []).append(element)
-        pad_nets = {}
-        for gate, choices in self.pads:
-            for x in choices:
-                pad_nets.setdefault((x, t.PAD_CONTACT_Y), set()).add(gate)
         self.anchors = anchors
 
         # pads: one contact position per gate
@@ -388,7 +384,7 @@ class TrackModel:
                         continue
                     # too close or touching: one net only; the drawing closes
                     # same-net gaps under the spacing rule
-                    owners = set(nets) | {e.fixed for e in (first, second) if e.fixed}
+                    owners = sorted(set(nets) | {e.fixed for e in (first, second) if e.fixed})
                     for net in owners:
                         a, b = use_of(first, net), use_of(second, net)
                         if isinstance(a, int) and a == 0:

@@ -1,0 +1,9 @@
+* ------------------------------------------------------------------------
+* netlist_continuation.cdl   Continuation with no line before it
+* ------------------------------------------------------------------------
+
++ w=0.5u l=0.13u
+.SUBCKT inv A Y VDD VSS
+MP Y A VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+MN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ENDS
