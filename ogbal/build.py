@@ -25,8 +25,8 @@ class BuildError(Exception):
     pass
 
 
-def own_checks(nets):
-    """Minimum area and spacing of the wiring metals, before drawing."""
+def wiring_problems(nets):
+    """Area and spacing faults of the wiring metal; any refuses the wiring."""
     problems = []
     for layer_name, space, area in (("Metal1", t.M1_SPACE, t.M1_AREA),
                                     ("Metal2", t.M2_SPACE, t.M2_AREA)):
@@ -51,7 +51,7 @@ def solve_cell(name, circuit):
     internal = geometry.internal_nets(circuit, fingers)
     model = placements.PlacementModel(name, fingers, internal)
     first = None
-    cuts = 0
+    refused = []
     while True:
         placed = model.solve()
         first = first or placed.sites
@@ -60,12 +60,12 @@ def solve_cell(name, circuit):
         routes, status, counts = router.solve()
         if routes is not None:
             layout, cell, nets = draw.draw_cell(name, placed, frame, routes, circuit.ports)
-            problems = own_checks(nets)
+            problems = wiring_problems(nets)
             if not problems:
                 break
-            status = "refused: " + "; ".join(problems)
-        cuts += 1
-        if cuts > MOST_CUTS:
+            status = "; ".join(problems)
+        refused.append(f"{placed.sites} sites: {status}")
+        if len(refused) > MOST_CUTS:
             raise BuildError(f"{name}: no wired placement after {MOST_CUTS} cuts")
         model.cut_last()
     solution = {
@@ -79,7 +79,8 @@ def solve_cell(name, circuit):
     report = {
         "cell": name, "sites": placed.sites, "width_um": placed.width / 1000,
         "breaks": placed.breaks, "status": placed.status,
-        "track_status": routes.status, "cuts": cuts, "grew": placed.sites > first,
+        "track_status": routes.status, "cuts": len(refused), "refused": refused,
+        "grew": placed.sites > first,
         "placement_counts": placed.counts, "track_counts": routes.counts,
         "fingers": len(fingers), "columns": len(placed.columns),
     }

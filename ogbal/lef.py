@@ -2,7 +2,6 @@
 # lef.py   LEF abstracts written from the drawn shapes
 # ------------------------------------------------------------------------
 
-import re
 from pathlib import Path
 
 import klayout.db as db

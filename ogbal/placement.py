@@ -7,10 +7,10 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from ogbal import geometry
+from ogbal import cpsat
 from ogbal import template as t
 
 UNIT = t.GRID
-SEED = 7
 DETERMINISTIC_LIMIT = 120.0
 ROWS = ("P", "N")
 
@@ -259,16 +259,8 @@ class PlacementModel:
 
     def solve(self):
         model = self.build()
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = SEED
-        solver.parameters.max_deterministic_time = DETERMINISTIC_LIMIT
-        status = solver.Solve(model)
-        name = solver.StatusName(status)
-        counts = {"booleans": solver.NumBooleans(), "branches": solver.NumBranches(),
-                  "conflicts": solver.NumConflicts(),
-                  "deterministic_time": round(solver.deterministic_time, 3)}
-        if status != cp_model.OPTIMAL:
+        solver, name, counts = cpsat.run(model, DETERMINISTIC_LIMIT)
+        if name != "OPTIMAL":
             raise PlacementError(f"{self.cell}: placement status {name}")
         return self.extract(solver, name, counts)
 

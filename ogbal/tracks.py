@@ -6,9 +6,9 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
+from ogbal import cpsat
 from ogbal import template as t
 
-SEED = 7
 DETERMINISTIC_LIMIT = 5.0
 PAD_CHOICES = 3
 VIA_COST = 600
@@ -43,6 +43,13 @@ def use_of(element, net):
     return element.uses.get(net, 0)
 
 
+def total_use(element):
+    """One where any net uses the element."""
+    if element.fixed is not None:
+        return 1
+    return sum(element.uses.values())
+
+
 def key_span(element):
     """Leftmost and rightmost column of an element's grid key."""
     key = element.key
@@ -68,7 +75,7 @@ class Element:
 
 
 class TrackModel:
-    """Grid of contact, pad and gate columns over the inner tracks."""
+    """Grid of contact and pad columns over the inner tracks."""
 
     def __init__(self, cell, placement, frame, circuit):
         self.cell = cell
@@ -124,7 +131,6 @@ class TrackModel:
         self.grid()
         model = cp_model.CpModel()
         nets = self.nets()
-        self.net_names = nets
         xs, ys = self.xs, self.ys
         half = t.M1_WIDTH // 2
         elements = []
@@ -209,15 +215,6 @@ class TrackModel:
             if element.uses:
                 model.AddAtMostOne(element.uses.values())
 
-        def used(element, net=None):
-            if element.fixed is not None:
-                if net is None:
-                    return 1
-                return 1 if element.fixed == net else 0
-            if net is None:
-                return sum(element.uses.values())
-            return element.uses.get(net, 0)
-
         # a via needs both landings and the cut on one net
         for key, (land1, cut, land2) in via.items():
             for net in cut.uses:
@@ -254,7 +251,6 @@ class TrackModel:
         for (a, b, y), element in m2edge.items():
             for end in ((a, y), (b, y)):
                 anchors.setdefault(("M2", end), []).append(element)
-        self.anchors = anchors
 
         # pads: one contact position per gate
         self.choice = []
@@ -264,6 +260,7 @@ class TrackModel:
             for x, pick in picks.items():
                 self.require(model, pick, node, fixed_nodes, (x, t.PAD_CONTACT_Y), gate)
             self.choice.append(picks)
+
         # lone pads and via landings are under the Metal1 area rule, so each
         # takes a vertical wire of one track pitch
         def vertical(x, y, net):
@@ -301,13 +298,13 @@ class TrackModel:
 
         # spacing and shorts
         spaces = {"M1": t.M1_SPACE, "M2": t.M2_SPACE, "V1": t.V1_SPACE}
-        self.spacing(model, elements, spaces, nets, used)
+        self.spacing(model, elements, spaces, nets)
 
         # connectivity by flow
         self.flow(model, nets, node, fixed_nodes, hedge, vedge, via, m2node, m2edge)
 
         # pins offer two via positions
-        self.pins(model, nets, node, fixed_nodes, via, elements, used)
+        self.pins(model, nets, node, fixed_nodes, via, elements)
 
         # minimum metal2 length
         for net in nets:
@@ -363,7 +360,7 @@ class TrackModel:
         else:
             model.AddImplication(literal, target)
 
-    def spacing(self, model, elements, spaces, nets, used):
+    def spacing(self, model, elements, spaces, nets):
         by_layer = {}
         for element in elements:
             by_layer.setdefault(element.layer, []).append(element)
@@ -380,7 +377,7 @@ class TrackModel:
                     if first.fixed is not None and second.fixed is not None:
                         continue
                     if layer == "V1":
-                        model.Add(used(first) + used(second) <= 1)
+                        model.Add(total_use(first) + total_use(second) <= 1)
                         continue
                     # too close or touching: one net only; the drawing closes
                     # same-net gaps under the spacing rule
@@ -389,7 +386,7 @@ class TrackModel:
                         a, b = use_of(first, net), use_of(second, net)
                         if isinstance(a, int) and a == 0:
                             continue
-                        model.Add(a + used(second) - b <= 1)
+                        model.Add(a + total_use(second) - b <= 1)
 
     def flow(self, model, nets, node, fixed_nodes, hedge, vedge, via, m2node, m2edge):
         for net in nets:
@@ -447,7 +444,7 @@ class TrackModel:
                 if place[0] != "T":
                     model.Add(sum(terms) == 0)
 
-    def pins(self, model, nets, node, fixed_nodes, via, elements, used):
+    def pins(self, model, nets, node, fixed_nodes, via, elements):
         ports = [net for net in nets if net in self.circuit.ports]
         self.access = {}
         for net in ports:
@@ -464,7 +461,7 @@ class TrackModel:
                         continue
                     if gap(element.box, land1.box) >= t.M1_SPACE:
                         continue
-                    other = used(element) - use_of(element, net)
+                    other = total_use(element) - use_of(element, net)
                     if isinstance(other, int):
                         if other > 0:
                             model.Add(option == 0)
@@ -480,18 +477,10 @@ class TrackModel:
 
     def solve(self):
         model = self.build()
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = SEED
-        solver.parameters.max_deterministic_time = DETERMINISTIC_LIMIT
-        status = solver.Solve(model)
-        name = solver.StatusName(status)
-        counts = {"booleans": solver.NumBooleans(), "branches": solver.NumBranches(),
-                  "conflicts": solver.NumConflicts(),
-                  "deterministic_time": round(solver.deterministic_time, 3)}
-        if status == cp_model.INFEASIBLE:
+        solver, name, counts = cpsat.run(model, DETERMINISTIC_LIMIT)
+        if name == "INFEASIBLE":
             return None, name, counts
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        if name not in ("OPTIMAL", "FEASIBLE"):
             raise TrackError(f"{self.cell}: track status {name}")
         return self.extract(solver, name, counts), name, counts
 

@@ -2,9 +2,7 @@
 # load_library.py   Instantiates every signed-off Ogbal parameter set
 # ------------------------------------------------------------------------
 
-import json
 import sys
-from pathlib import Path
 
 import klayout.db as db
 

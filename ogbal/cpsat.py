@@ -1,0 +1,20 @@
+# ------------------------------------------------------------------------
+# cpsat.py   One-worker CP-SAT runs with fixed seed
+# ------------------------------------------------------------------------
+
+from ortools.sat.python import cp_model
+
+SEED = 7
+
+
+def run(model, deterministic_limit):
+    """Solve on one worker; returns the solver, status name and counts."""
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_deterministic_time = deterministic_limit
+    status = solver.Solve(model)
+    counts = {"booleans": solver.NumBooleans(), "branches": solver.NumBranches(),
+              "conflicts": solver.NumConflicts(),
+              "deterministic_time": round(solver.deterministic_time, 3)}
+    return solver, solver.StatusName(status), counts
