@@ -244,3 +244,13 @@ the engine or the cells as its fix says.
      - minor
      - The mirror of paired nets' wiring is added with the first paired cell.
      - Does not exist yet; on the pending list as todo:engine:track_mirror.
+   * - E6
+     - Each pin offers two Via1 positions on the Metal2 tracks (y a multiple
+       of 0.42), but the track model does not hold those positions on the
+       0.48 grid of the routing tracks in x. A router may then need off-grid
+       access to a pin.
+     - minor
+     - None yet. The routed block will show whether OpenROAD reaches every
+       pin.
+     - Does not exist yet; on the pending list as todo:engine:pin_grid and
+       todo:block:routed.

@@ -69,6 +69,7 @@ def solve_cell(name, circuit):
             raise BuildError(f"{name}: no wired placement after {MOST_CUTS} cuts")
         model.cut_last()
     solution = {
+        "generator": "ogbal.build from the cell's CDL; do not edit",
         "cell": name,
         "placement": placed.as_json(),
         "internal": sorted(internal),
@@ -112,7 +113,10 @@ def report_text(reports):
                      f"{counts.get('conflicts', '-'):>10}")
     lines.append("")
     lines.append(f"Area in um2; ratio to {t.REFERENCE_CELL} ({t.REFERENCE_AREA} um2). "
-                 "Cuts count placements whose wiring was refused.")
+                 "Cuts count placements whose wiring was refused:")
+    for report in reports:
+        for reason in report.get("refused", []):
+            lines.append(f"  {report['cell']}, {reason}")
     return "\n".join(lines) + "\n"
 
 

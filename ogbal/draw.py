@@ -6,8 +6,6 @@ import klayout.db as db
 
 from ogbal import template as t
 
-PORT_LAYER = "Metal1"
-
 
 def layer(layout, name):
     number, datatype = t.LAYERS[name]

@@ -2,8 +2,6 @@
 # exhaustive.py   Least cell width by enumeration, apart from CP-SAT
 # ------------------------------------------------------------------------
 
-from math import factorial
-
 from ogbal import geometry
 
 
@@ -70,15 +68,3 @@ def least_sites(fingers, internal):
     for pairs in column_sets(fingers):
         extend([], pairs)
     return best[0]
-
-
-def count_orders(fingers):
-    """Column sequences before pruning, for the report."""
-    total = 0
-    for pairs in column_sets(fingers):
-        orders = factorial(len(pairs))
-        flips = 1
-        for p, n in pairs:
-            flips *= (2 if p else 1) * (2 if n else 1)
-        total += orders * flips
-    return total

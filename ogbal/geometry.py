@@ -111,14 +111,3 @@ def least_width(columns, internal):
 
 def sites(width):
     return -(-width // t.SITE_WIDTH)
-
-
-def count_breaks(columns, internal):
-    breaks = 0
-    for row in "PN":
-        present = [k for k, column in enumerate(columns) if column[row]]
-        for a, b in zip(present, present[1:]):
-            if b != a + 1 or junction(columns[a][row][1], columns[b][row][0],
-                                      internal) == "break":
-                breaks += 1
-    return breaks

@@ -64,6 +64,7 @@ class PlacementModel:
             if finger.length % (2 * UNIT):
                 raise PlacementError(f"{self.cell}: {finger.name} length "
                                      f"{finger.length} nm has no centre on the grid")
+        # a loose bound: every slot broken, plus both cell edges
         most_width = slots * scaled(geometry.GAP_BREAK + 2 * t.GATE_LENGTH
                                     + max(f.length for f in fingers)) + 400
         most_sites = -(-most_width * UNIT // t.SITE_WIDTH)
