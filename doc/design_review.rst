@@ -169,7 +169,9 @@ listed below.
      - A reset must hold WD, SEL and RACK of every word low before the first
        write, for a stated time long enough to clear at ss. Latches used in
        pipelines and rings must have a reset input.
-     - Not built yet. The case is on the pending list as todo:review:D1.
+     - Not built yet. The rule is written into the array description
+       (Ogbal latch array, section 3), and the case is on the pending list as
+       todo:review:D1.
    * - D2
      - The fall of the write bit lines is never acknowledged. After word 0 is
        written with a 1, word 1 can report empty while WD_T is still high at
@@ -179,7 +181,9 @@ listed below.
      - The far end of every WD_T and WD_F line must be brought out as an
        echo. The writer must wait until all echoes are null before it lowers
        SEL.
-     - Not built yet. The case is on the pending list as todo:review:D2.
+     - Not built yet. The rule is written into the array description
+       (Ogbal latch array, sections 1 and 2), and the case is on the pending list
+       as todo:review:D2.
 
 3. Cases found while building
 =============================
