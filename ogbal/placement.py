@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from ogbal import geometry
 from ogbal import cpsat
+from ogbal import geometry
 from ogbal import template as t
 
 UNIT = t.GRID
