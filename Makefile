@@ -2,21 +2,28 @@
 # Makefile   Build, test and sign off the Ogbal library
 # ------------------------------------------------------------------------
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-BUILD   = build
+PYTHON3 ?= $(shell command -v python3.11 || command -v python3)
+PYTHON  ?= .venv/bin/python
+JOBS    ?= $(shell nproc)
+BUILD    = build
+VENV     = .venv/installed
 
-.PHONY: all test venv clean
+.PHONY: all test clean
 
-all:
-	$(PYTHON) -m ogbal.build --out $(BUILD)
+all: $(VENV)
+	$(PYTHON) -m ogbal.build --out $(BUILD) --jobs $(JOBS)
 
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ogbal.toml
 
-venv:
-	python3 -m venv .venv
-	.venv/bin/python -m pip install -e '.[test]'
+# environment, made on first use and again when the package list changes
+$(VENV): pyproject.toml
+	$(PYTHON3) -c 'import sys; sys.exit(sys.version_info < (3, 11))' \
+	    || { echo "error: $(PYTHON3) is older than Python 3.11" >&2; exit 1; }
+	$(PYTHON3) -m venv .venv
+	.venv/bin/python -m pip install --progress-bar off -e '.[test]'
+	touch $@
 
 clean:
 	rm -rf $(BUILD)

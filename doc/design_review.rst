@@ -228,19 +228,23 @@ the engine or the cells as its fix says.
      - A lone gate pad or via landing is under the Metal1 area rule
        (0.09 um2), and same-net wires closer than M1.b leave a notch.
      - serious
-     - Every chosen pad and every via on a free node takes a vertical wire of
-       one track pitch. Same-net gaps under the spacing rule are closed in
-       the drawing, and a wiring whose metal still breaks the area or spacing
-       rule is refused and its placement cut.
-     - drc of ogbal_celem2 at drives 1, 2 and 4 in signoff; the solver
-       report gives the number of cuts per cell.
+     - A chosen pad or via landing takes a vertical wire of one track pitch,
+       a strap, or a run along its track of at least 0.475 (Metal1) or 0.72
+       (Metal2) from end to end. Same-net gaps under the spacing rule are
+       closed in the drawing, and a wiring whose metal still breaks the area
+       or spacing rule is refused and its placement cut.
+     - drc of ogbal_celem2 at drives 1, 2 and 4 in signoff;
+       tests/test_wiring.py (the run lengths by hand); the solver report
+       gives the cuts of every cell with their causes.
    * - E4
      - A rail strap over the whole height of its diffusion blocks the inner
        tracks 1.26 and 2.10, which leaves the pad band as the only way
        across the rail columns.
      - minor
-     - Diffusion is aligned to the rail side of its window, and rail
-       contacts stop 0.18 short of the tracks next to the pad band.
+     - Diffusion is aligned to the rail side of its window. Every contact
+       column offers each contiguous run of its contacts (a rail strap keeps
+       its rail end), and the track model picks the run, with a cost for each
+       contact left out.
      - drc and lvs of ogbal_celem2 in signoff.
    * - E5
      - The track model draws paired True and False nets without a mirror
@@ -258,3 +262,47 @@ the engine or the cells as its fix says.
        pin.
      - Does not exist yet; on the pending list as todo:engine:pin_grid and
        todo:block:routed.
+   * - E7
+     - On an AOI21 and an OAI21 (NMOS 0.74, PMOS 1.12) and an AOI22, the
+       track model refused the narrowest placements again and again (20 and
+       127 cuts, and no wired AOI22 within 200 cuts). Every strap covered its
+       whole diffusion and blocked the tracks across it, a gate had three pad
+       positions, and a pad took only a vertical wire.
+     - serious
+     - Contact runs per strap (E4), the gate centre as a fourth pad position,
+       runs along the track under the area rule (E3), and the cause of every
+       refusal in the solver report (the first net that finds no path, or the
+       rule that the drawn wiring broke). Metal1 off the six tracks and in
+       columns other than contact and pad columns is not added, because the
+       three gates reached their hand-layout width without it.
+     - tests/test_wiring.py: AOI21 and OAI21 at 5 sites and AOI22 at 6, each
+       with a wiring penalty of 0. A `signoff run --only drc,lvs,abutment,lef`
+       on the three gates, run by hand with a configuration outside the
+       repository, passed.
+   * - E8
+     - The spacing sweep of the track model exchanged its loop element when
+       the first element of a pair was fixed (a rail, word line or keep-out),
+       so later pairs of that sweep were judged against the wrong element.
+     - serious
+     - The pair is exchanged under new names, and the loop element stays.
+     - tests/test_wiring.py (a Metal1 keep-out over the pad band is refused
+       with no net joined). Before the fix the same case wired.
+   * - E9
+     - A pin could count two Via1 positions 0.04 apart as its two access
+       positions, and a pin's positions could lie on a loose piece of metal
+       joined to nothing (an AOI22 input was drawn that way, 0.032 um2).
+     - serious
+     - Positions on one track closer than a via pitch (0.41) count once.
+       Every chosen position draws one unit of the net's flow, and metal that
+       no terminal reaches is left out of the drawing.
+     - tests/test_wiring.py (positions a via pitch apart, and every net of
+       each gate in one piece of Metal1 and Metal2 joined by Via1).
+   * - E10
+     - A track solve that ends UNKNOWN at its deterministic limit is not a
+       proof that the placement cannot be wired, yet its placement is cut.
+       With probing on, ogbal_celem2_2 lost its first placement that way.
+     - minor
+     - Probing is off and presolve runs once for the track model, which
+       found wirings sooner. The cut stays, and the solver report names the
+       cause of each cut, so a width that grows for this reason shows there.
+     - The solver report of every build (build/solver/report.txt).

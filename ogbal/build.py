@@ -4,7 +4,11 @@
 
 import argparse
 import json
+import multiprocessing
+import os
 import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -31,11 +35,12 @@ def wiring_problems(nets):
     for layer_name, space, area in (("Metal1", t.M1_SPACE, t.M1_AREA),
                                     ("Metal2", t.M2_SPACE, t.M2_AREA)):
         every = db.Region()
-        for shapes in nets.values():
+        for net, shapes in sorted(nets.items()):
             if layer_name in shapes:
                 for polygon in shapes[layer_name].each():
                     if polygon.area() < area:
-                        problems.append(f"{layer_name} area {polygon.area() / 1e6:.4f} um2")
+                        problems.append(f"{layer_name} area {polygon.area() / 1e6:.4f} um2 "
+                                        f"on net {net}")
                 every += shapes[layer_name]
         if every.merged().space_check(space).count():
             problems.append(f"{layer_name} spacing under {space} nm")
@@ -47,24 +52,30 @@ def solve_cell(name, circuit):
     from ogbal import placement as placements
     from ogbal import tracks
 
+    started = time.perf_counter()
     fingers = circuit.fingers()
     internal = geometry.internal_nets(circuit, fingers)
     model = placements.PlacementModel(name, fingers, internal)
-    first = None
+    least = None
+    spent = 0.0
     refused = []
     while True:
         placed = model.solve()
-        first = first or placed.sites
+        spent += placed.counts["deterministic_time"]
+        least = least or placed.sites
         frame = frames.build_frame(placed, internal)
         router = tracks.TrackModel(name, placed, frame, circuit)
         routes, status, counts = router.solve()
+        spent += counts["deterministic_time"]
         if routes is not None:
             layout, cell, nets = draw.draw_cell(name, placed, frame, routes, circuit.ports)
             problems = wiring_problems(nets)
             if not problems:
                 break
-            status = "; ".join(problems)
-        refused.append(f"{placed.sites} sites: {status}")
+            cause = "drawn wiring breaks " + "; ".join(problems)
+        else:
+            cause = f"tracks {status}, {router.cause}"
+        refused.append({"sites": placed.sites, "cause": cause})
         if len(refused) > MOST_CUTS:
             raise BuildError(f"{name}: no wired placement after {MOST_CUTS} cuts")
         model.cut_last()
@@ -73,19 +84,43 @@ def solve_cell(name, circuit):
         "cell": name,
         "placement": placed.as_json(),
         "internal": sorted(internal),
-        "routes": {"pads": routes.pads, "metal1": routes.metal1, "metal2": routes.metal2,
-                   "vias": routes.vias, "access": routes.access},
+        "routes": {"pads": routes.pads, "straps": routes.straps, "metal1": routes.metal1,
+                   "metal2": routes.metal2, "vias": routes.vias, "access": routes.access},
         "ports": circuit.ports,
     }
     report = {
-        "cell": name, "sites": placed.sites, "width_um": placed.width / 1000,
+        "cell": name, "least_sites": least, "sites": placed.sites,
+        "penalty": placed.sites - least, "width_um": placed.width / 1000,
         "breaks": placed.breaks, "status": placed.status,
         "track_status": routes.status, "cuts": len(refused), "refused": refused,
-        "grew": placed.sites > first,
+        "grew": placed.sites > least,
         "placement_counts": placed.counts, "track_counts": routes.counts,
         "fingers": len(fingers), "columns": len(placed.columns),
+        "deterministic_s": round(spent, 3),
+        "wall_s": round(time.perf_counter() - started, 1),
     }
     return solution, report
+
+
+def solve_task(task):
+    """One cell, given as (name, schematic path), in a worker process."""
+    name, schematic = task
+    circuit = netlist.read_cdl(Path(schematic))[name]
+    return solve_cell(name, circuit)
+
+
+def solve_all(tasks, jobs):
+    """Solutions and reports in task order, one process per cell."""
+    if not tasks:
+        return []
+    jobs = max(1, min(jobs, len(tasks)))
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
+        return list(pool.map(solve_task, tasks))
+
+
+def solution_text(solution):
+    return json.dumps(solution, indent=1, sort_keys=True) + "\n"
 
 
 def write_views(out, name, layout, cell, nets, width, schematic):
@@ -96,42 +131,59 @@ def write_views(out, name, layout, cell, nets, width, schematic):
     lef.write_lef(out / "lef" / f"{name}.lef", name, width, nets, directions)
 
 
-def report_text(reports):
+def report_text(reports, wall, jobs):
     lines = ["Solver report, written by ogbal.build", ""]
-    lines.append(f"{'cell':<16}{'sites':>6}{'width':>7}{'area':>9}{'ratio':>7}{'breaks':>7}"
-                 f"  {'placement':<10}{'tracks':<9}{'cuts':>5}{'grew':>5}"
-                 f"{'booleans':>9}{'branches':>9}{'conflicts':>10}")
+    lines.append(f"{'cell':<16}{'least':>6}{'sites':>6}{'penalty':>8}{'width':>7}{'area':>9}"
+                 f"{'ratio':>7}"
+                 f"{'breaks':>7}  {'placement':<10}{'tracks':<9}{'cuts':>5}"
+                 f"{'det s':>8}{'wall s':>8}")
     for report in reports:
         area = report["width_um"] * t.CELL_HEIGHT / 1000
-        counts = report.get("placement_counts", {})
-        grew = "yes" if report.get("grew") else "no"
-        lines.append(f"{report['cell']:<16}{report['sites']:>6}{report['width_um']:>7.2f}"
-                     f"{area:>9.4f}{area / t.REFERENCE_AREA:>7.3f}{report['breaks']:>7}"
+        lines.append(f"{report['cell']:<16}{report.get('least_sites', '-'):>6}"
+                     f"{report['sites']:>6}{report.get('penalty', '-'):>8}"
+                     f"{report['width_um']:>7.2f}{area:>9.4f}{area / t.REFERENCE_AREA:>7.3f}{report['breaks']:>7}"
                      f"  {report['status']:<10}{report.get('track_status', '-'):<9}"
-                     f"{report.get('cuts', 0):>5}{grew:>5}"
-                     f"{counts.get('booleans', '-'):>9}{counts.get('branches', '-'):>9}"
-                     f"{counts.get('conflicts', '-'):>10}")
+                     f"{report.get('cuts', 0):>5}{report.get('deterministic_s', '-'):>8}"
+                     f"{report.get('wall_s', '-'):>8}")
+    spent = sum(report.get("deterministic_s", 0) for report in reports)
     lines.append("")
-    lines.append(f"Area in um2; ratio to {t.REFERENCE_CELL} ({t.REFERENCE_AREA} um2). "
-                 "Cuts count placements whose wiring was refused:")
-    for report in reports:
-        for reason in report.get("refused", []):
-            lines.append(f"  {report['cell']}, {reason}")
+    lines.append(f"Build: {spent:.1f} deterministic s in all, {wall:.1f} s wall on {jobs} "
+                 f"processes.")
+    lines.append(f"Area in um2; ratio to {t.REFERENCE_CELL} ({t.REFERENCE_AREA} um2). Least is "
+                 "the width of the placement model alone, and the penalty is what wiring "
+                 "added. Cuts count placements whose wiring was refused.")
+    refusals = [(report["cell"], refusal) for report in reports
+                for refusal in report.get("refused", [])]
+    if refusals:
+        lines.append("")
+        lines.append("Refused wirings:")
+    for cell, refusal in refusals:
+        lines.append(f"  {cell}, {refusal['sites']} sites: {refusal['cause']}")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ogbal.build")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
+    started = time.perf_counter()
     out = Path(args.out)
     (out / "solver").mkdir(parents=True, exist_ok=True)
+    chosen = [spec for spec in cells.SIGNED_OFF if not args.cells or spec.name in args.cells]
+    unknown = set(args.cells) - {spec.name for spec in cells.SIGNED_OFF}
+    if unknown:
+        raise BuildError("not a signed-off cell: " + ", ".join(sorted(unknown)))
+
+    # solves, one process each; every solve keeps one worker and a fixed seed
+    solved = [spec.name for spec in chosen if spec.kind != "tap"]
+    tasks = [(name, str(ROOT / "cells" / name / f"{name}.cdl")) for name in solved]
+    jobs = max(1, min(args.jobs, len(tasks) or 1))
+    results = dict(zip(solved, solve_all(tasks, jobs)))
+
     reports = []
-    chosen = args.cells or [spec.name for spec in cells.SIGNED_OFF]
-    for spec in cells.SIGNED_OFF:
-        if spec.name not in chosen:
-            continue
+    for spec in chosen:
         schematic = ROOT / "cells" / spec.name / f"{spec.name}.cdl"
         if spec.kind == "tap":
             layout, cell, nets = draw.draw_tap(spec.name)
@@ -141,19 +193,21 @@ def main(argv=None):
                             "width_um": width / 1000, "breaks": 0, "status": "drawn",
                             "track_status": "-"})
             continue
-        circuit = netlist.read_cdl(schematic)[spec.name]
-        solution, report = solve_cell(spec.name, circuit)
-        (out / "solver" / f"{spec.name}.json").write_text(
-            json.dumps(solution, indent=1, sort_keys=True) + "\n")
+        solution, report = results[spec.name]
+        (out / "solver" / f"{spec.name}.json").write_text(solution_text(solution))
         layout, cell, nets = cells.draw_solution(solution)
         write_views(out, spec.name, layout, cell, nets, solution["placement"]["width"],
                     schematic)
         reports.append(report)
-        print(f"{spec.name}: {report['sites']} sites, {report['breaks']} breaks, "
-              f"placement {report['status']}, tracks {report['track_status']}, "
-              f"{report['cuts']} cuts", flush=True)
-    (out / "solver" / "report.json").write_text(json.dumps(reports, indent=1) + "\n")
-    text = report_text(reports)
+        print(f"{spec.name}: {report['sites']} sites (least {report['least_sites']}), "
+              f"{report['breaks']} breaks, placement {report['status']}, "
+              f"tracks {report['track_status']}, {report['cuts']} cuts, "
+              f"{report['deterministic_s']} deterministic s, {report['wall_s']} s", flush=True)
+    wall = time.perf_counter() - started
+    summary = {"cells": reports, "wall_s": round(wall, 1), "jobs": jobs,
+               "deterministic_s": round(sum(r.get("deterministic_s", 0) for r in reports), 3)}
+    (out / "solver" / "report.json").write_text(json.dumps(summary, indent=1) + "\n")
+    text = report_text(reports, wall, jobs)
     (out / "solver" / "report.txt").write_text(text)
     print(text)
     return 0

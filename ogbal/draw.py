@@ -64,7 +64,7 @@ def draw_cell(name, placement, frame, routes, ports):
         half = t.PAD_WIDTH // 2
         pads.append((pad - half, t.PAD_BOTTOM, pad + half, t.PAD_TOP))
     cell.shapes(layer(layout, "GatPoly")).insert(region(list(frame.poly) + pads))
-    contacts = list(frame.contacts)
+    contacts = frame.contacts(routes.straps)
     for pad in routes.pads:
         half = t.CNT_SIZE // 2
         contacts.append((pad - half, t.PAD_CONTACT_Y - half, pad + half, t.PAD_CONTACT_Y + half))
@@ -74,8 +74,8 @@ def draw_cell(name, placement, frame, routes, ports):
     metal1 = {}
     for net, box in rails(width).items():
         metal1.setdefault(net, []).append(box)
-    for strap in frame.straps:
-        metal1.setdefault(strap.net, []).append(strap.box)
+    for strap, choice in zip(frame.straps, routes.straps):
+        metal1.setdefault(strap.net, []).append(strap.options[choice].box)
     for net, boxes in routes.metal1.items():
         metal1.setdefault(net, []).extend(boxes)
     nets = {}

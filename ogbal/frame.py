@@ -9,20 +9,25 @@ from ogbal import template as t
 
 RAIL_NET = {"N": "VSS", "P": "VDD"}
 
-# rail straps stop short of the inner tracks next to the pad band
-RAIL_STRAP_LIMIT = {
-    "N": t.M1_TRACKS[1] - t.M1_WIDTH // 2 - t.M1_SPACE,
-    "P": t.M1_TRACKS[3] + t.M1_WIDTH // 2 + t.M1_SPACE,
-}
+
+@dataclass
+class StrapOption:
+    contacts: list
+    box: tuple
+    tracks: list = field(default_factory=list)
 
 
 @dataclass
 class Strap:
+    """Contact column of one junction, with its choice of contact runs."""
     net: str
     row: str
     x: int
-    box: tuple
-    tracks: list = field(default_factory=list)
+    options: list = field(default_factory=list)
+
+    @property
+    def rail(self):
+        return self.net == RAIL_NET[self.row]
 
 
 @dataclass
@@ -30,9 +35,17 @@ class Frame:
     width: int
     activ: list = field(default_factory=list)
     poly: list = field(default_factory=list)
-    contacts: list = field(default_factory=list)
     straps: list = field(default_factory=list)
     pad_ranges: list = field(default_factory=list)
+
+    def contacts(self, choices):
+        """Contact boxes of the chosen strap options."""
+        half = t.CNT_SIZE // 2
+        boxes = []
+        for strap, choice in zip(self.straps, choices):
+            for y in strap.options[choice].contacts:
+                boxes.append((strap.x - half, y - half, strap.x + half, y + half))
+        return boxes
 
 
 def half_grid(value):
@@ -46,28 +59,25 @@ def finger_span(row, width):
     return (t.PMOS_WINDOW[1] - width, t.PMOS_WINDOW[1])
 
 
-def contact_rows(row, span, net):
+def contact_rows(row, span):
     """Contact centres in y across a diffusion span, from the rail side."""
     low, high = span[0] + t.CNT_IN_ACTIV, span[1] - t.CNT_IN_ACTIV
     pitch = t.CNT_SIZE + t.CNT_SPACE
-    limit = RAIL_STRAP_LIMIT[row] if net == RAIL_NET[row] else None
     centres = []
     if row == "N":
-        top = high if limit is None else min(high, limit - t.M1_ENDCAP)
         y = low
-        while y + t.CNT_SIZE <= top:
+        while y + t.CNT_SIZE <= high:
             centres.append(y + t.CNT_SIZE // 2)
             y += pitch
     else:
-        bottom = low if limit is None else max(low, limit + t.M1_ENDCAP)
         y = high
-        while y - t.CNT_SIZE >= bottom:
+        while y - t.CNT_SIZE >= low:
             centres.append(y - t.CNT_SIZE // 2)
             y -= pitch
     return sorted(centres)
 
 
-def make_strap(net, row, x, centres):
+def strap_option(net, row, x, centres):
     half = t.CNT_SIZE // 2
     low = centres[0] - half - t.M1_ENDCAP
     high = centres[-1] + half + t.M1_ENDCAP
@@ -76,7 +86,7 @@ def make_strap(net, row, x, centres):
             low = t.VSS_Y
         else:
             high = t.VDD_Y
-        return Strap(net, row, x, (x - t.M1_WIDTH // 2, low, x + t.M1_WIDTH // 2, high))
+        return StrapOption(list(centres), (x - t.M1_WIDTH // 2, low, x + t.M1_WIDTH // 2, high))
     node = t.M1_WIDTH // 2
     # take in every track node too close to stand apart from the strap
     reach = node + t.M1_SPACE
@@ -86,7 +96,26 @@ def make_strap(net, row, x, centres):
         tracks = [nearest]
     low = min(low, tracks[0] - node)
     high = max(high, tracks[-1] + node)
-    return Strap(net, row, x, (x - t.M1_WIDTH // 2, low, x + t.M1_WIDTH // 2, high), tracks)
+    return StrapOption(list(centres), (x - t.M1_WIDTH // 2, low, x + t.M1_WIDTH // 2, high),
+                       tracks)
+
+
+def make_strap(net, row, x, centres):
+    """Every contiguous run of contacts; a rail strap keeps its rail end.
+
+    Fewer contacts on a wide diffusion free the tracks that a full strap
+    would block. The track model picks the run.
+    """
+    strap = Strap(net, row, x)
+    count = len(centres)
+    runs = [(first, last) for first in range(count) for last in range(first, count)]
+    if strap.rail:
+        rail_end = 0 if row == "N" else count - 1
+        runs = [(first, last) for first, last in runs if first <= rail_end <= last]
+    runs.sort(key=lambda run: (run[0] - run[1], run))
+    for first, last in runs:
+        strap.options.append(strap_option(net, row, x, centres[first:last + 1]))
+    return strap
 
 
 def build_frame(placement, internal):
@@ -140,12 +169,9 @@ def build_frame(placement, internal):
                     common = span
                     reach = t.CNT_TO_GATE + t.CNT_SIZE // 2 + half
                     centre = column["x"] + (reach if side else -reach)
-                rows = contact_rows(row, common, net)
+                rows = contact_rows(row, common)
                 if not rows:
                     raise ValueError(f"no contact fits at x={centre} on {net}")
-                for y in rows:
-                    frame.contacts.append((centre - t.CNT_SIZE // 2, y - t.CNT_SIZE // 2,
-                                           centre + t.CNT_SIZE // 2, y + t.CNT_SIZE // 2))
                 frame.straps.append(make_strap(net, row, centre, rows))
 
     # gate lines, from the lowest to the highest diffusion they cross

@@ -34,8 +34,12 @@ class StoredCell(db.PCellDeclarationHelper):
         return f"ogbal_{self.kind}_{self.drive}"
 
     def coerce_parameters_impl(self):
-        if self.drive not in cells.DRIVES[self.kind]:
-            self.drive = cells.DRIVES[self.kind][0]
+        # Raise instead of falling back. KLayout keeps the asked drive on the
+        # instance, and a float or bool equal to a drive names no solution.
+        drives = cells.DRIVES[self.kind]
+        if type(self.drive) is not int or self.drive not in drives:
+            raise ValueError(f"ogbal_{self.kind}: drive {self.drive!r} is not signed off; "
+                             f"signed-off drives are {', '.join(map(str, drives))}")
 
     def produce_impl(self):
         name = f"ogbal_{self.kind}_{self.drive}"

@@ -25,8 +25,14 @@ def figures(reports, enumerated_sites):
     solver_sites = {report["cell"]: report["sites"] for report in solved}
     if ENUMERATED not in solver_sites:
         raise ValueError(f"the solver report has no {ENUMERATED}")
+    penalty = 0
+    for report in solved:
+        if report["sites"] - report["least_sites"] != report["penalty"]:
+            raise ValueError(f"{report['cell']}: penalty does not match its widths")
+        penalty += report["penalty"]
     return {"unproven_cells": unproven,
-            "celem2_gap_sites": enumerated_sites - solver_sites[ENUMERATED]}
+            "celem2_gap_sites": enumerated_sites - solver_sites[ENUMERATED],
+            "penalty_sites": penalty}
 
 
 def drawn_devices(text, cell):
@@ -75,7 +81,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
     report_path = Path(args.build) / "solver" / "report.json"
-    reports = json.loads(report_path.read_text())
+    reports = json.loads(report_path.read_text())["cells"]
 
     schematic = ROOT / "cells" / ENUMERATED / f"{ENUMERATED}.cdl"
     circuit = netlist.read_cdl(schematic)[ENUMERATED]

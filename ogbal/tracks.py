@@ -10,12 +10,18 @@ from ogbal import cpsat
 from ogbal import template as t
 
 DETERMINISTIC_LIMIT = 5.0
+DIAGNOSIS_LIMIT = 2.0
 PAD_CHOICES = 3
 VIA_COST = 600
 M2_COST = 2
+CONTACT_COST = 150
 SPAN_MARGIN = 700
 
 RESERVED = "~reserved"
+
+# Probing and repeated presolve took most of the wall time on the track
+# models and found no first wiring sooner, so both are cut back.
+SOLVER_PARAMETERS = {"cp_model_probing_level": 0, "max_presolve_iterations": 1}
 
 
 class TrackError(Exception):
@@ -26,9 +32,11 @@ class TrackError(Exception):
 class Routes:
     status: str
     pads: list
+    straps: list = field(default_factory=list)
     metal1: dict = field(default_factory=dict)
     metal2: dict = field(default_factory=dict)
     vias: dict = field(default_factory=dict)
+    access: dict = field(default_factory=dict)
     counts: dict = field(default_factory=dict)
 
 
@@ -62,6 +70,20 @@ def box(x, y, half_x, half_y):
     return (x - half_x, y - half_y, x + half_x, y + half_y)
 
 
+def landing_reach(layer):
+    """Length from end to end a lone via landing or pad needs under the area rule."""
+    if layer == "M2":
+        need = -(-t.M2_AREA // t.M2_WIDTH)
+    else:
+        land_x = t.V1_SIZE + 2 * t.V1_M1_ENDCAP
+        land_y = t.V1_SIZE + 2 * t.V1_IN_M1
+        pad_y = t.CNT_SIZE + 2 * t.M1_ENDCAP
+        via_short = land_x + -(-(t.M1_AREA - land_x * land_y) // t.M1_WIDTH)
+        pad_short = t.M1_WIDTH + -(-(t.M1_AREA - t.M1_WIDTH * pad_y) // t.M1_WIDTH)
+        need = max(via_short, pad_short)
+    return -(-need // t.GRID) * t.GRID
+
+
 class Element:
     __slots__ = ("layer", "box", "kind", "key", "fixed", "uses")
 
@@ -77,32 +99,34 @@ class Element:
 class TrackModel:
     """Grid of contact and pad columns over the inner tracks."""
 
-    def __init__(self, cell, placement, frame, circuit):
+    def __init__(self, cell, placement, frame, circuit, keepout=()):
         self.cell = cell
         self.placement = placement
         self.frame = frame
         self.circuit = circuit
+        self.keepout = list(keepout)
 
     # --------------------------------------------------------------------
     # Grid
     # --------------------------------------------------------------------
 
-    def pad_candidates(self, low, high):
+    def pad_candidates(self, low, high, centre):
         if high - low < t.GRID * PAD_CHOICES:
             points = {low, high}
         else:
             step = (high - low) / (PAD_CHOICES - 1)
             points = {low + int(round(i * step / t.GRID)) * t.GRID
                       for i in range(PAD_CHOICES)}
+        if low <= centre <= high:
+            points.add(centre)
         return sorted(points)
 
     def grid(self):
-        columns = self.placement.columns
         xs = set()
         self.pads = []
-        for k, column in enumerate(columns):
+        for k, column in enumerate(self.placement.columns):
             low, high = self.frame.pad_ranges[k]
-            choices = self.pad_candidates(low, high)
+            choices = self.pad_candidates(low, high, column["x"])
             gate = (column["N"] or column["P"])["gate"]
             self.pads.append((gate, choices))
             xs.update(choices)
@@ -114,7 +138,7 @@ class TrackModel:
     def nets(self):
         names = set()
         for strap in self.frame.straps:
-            if strap.tracks:
+            if not strap.rail:
                 names.add(strap.net)
         for gate, _ in self.pads:
             names.add(gate)
@@ -131,6 +155,7 @@ class TrackModel:
         self.grid()
         model = cp_model.CpModel()
         nets = self.nets()
+        self.net_names = nets
         xs, ys = self.xs, self.ys
         half = t.M1_WIDTH // 2
         elements = []
@@ -141,18 +166,7 @@ class TrackModel:
             elements.append(element)
             return element
 
-        # fixed metal
-        fixed_nodes = {}
-        self.strap_nodes = []
-        for strap in self.frame.straps:
-            add("M1", strap.box, "strap", strap.x, fixed=strap.net)
-            keys = [(strap.x, y) for y in strap.tracks]
-            for key in keys:
-                if key in fixed_nodes:
-                    raise TrackError(f"{self.cell}: two straps meet at {key}")
-                fixed_nodes[key] = strap.net
-            if keys:
-                self.strap_nodes.append((strap.net, keys))
+        # rails and word lines
         width = self.frame.width
         add("M1", (0, t.VSS_Y - t.RAIL_WIDTH // 2, width, t.VSS_Y + t.RAIL_WIDTH // 2),
             "rail", "VSS", fixed="VSS")
@@ -161,17 +175,14 @@ class TrackModel:
         for name, y in t.WORD_LINES.items():
             add("M2", (-t.M2_SPACE, y - t.M2_WIDTH // 2, width + t.M2_SPACE,
                        y + t.M2_WIDTH // 2), "reserved", name, fixed=RESERVED)
+        for index, (layer, shape) in enumerate(self.keepout):
+            add(layer, shape, "keepout", index, fixed=RESERVED)
 
-        # candidate metal
-        pad_x = {}
-        for k, (gate, choices) in enumerate(self.pads):
-            for x in choices:
-                pad_x.setdefault(x, []).append(k)
+        # grid metal
+        pad_x = {x for _, choices in self.pads for x in choices}
         node = {}
         for x in xs:
             for y in ys:
-                if (x, y) in fixed_nodes:
-                    continue
                 if y == t.PAD_CONTACT_Y and x in pad_x:
                     shape = box(x, y, half, t.CNT_SIZE // 2 + t.M1_ENDCAP)
                 else:
@@ -215,29 +226,61 @@ class TrackModel:
             if element.uses:
                 model.AddAtMostOne(element.uses.values())
 
+        # straps: one contact run per junction
+        self.option = []
+        cover = {}
+        for index, strap in enumerate(self.frame.straps):
+            picks = [model.NewBoolVar(f"strap{index}_{o}") for o in range(len(strap.options))]
+            model.AddExactlyOne(picks)
+            self.option.append(picks)
+            for option, pick in zip(strap.options, picks):
+                element = add("M1", option.box, "strap", (strap.x, index))
+                element.uses[strap.net] = pick
+                for y in option.tracks:
+                    cover.setdefault((strap.x, y, strap.net), []).append(pick)
+        self.cover = cover
+        for (x, y, net), picks in cover.items():
+            for pick in picks:
+                model.AddImplication(pick, node[x, y].uses[net])
+
         # a via needs both landings and the cut on one net
         for key, (land1, cut, land2) in via.items():
             for net in cut.uses:
                 model.Add(land1.uses[net] == cut.uses[net])
                 model.Add(land2.uses[net] == cut.uses[net])
-                self.require(model, cut.uses[net], node, fixed_nodes, key, net)
+                model.AddImplication(cut.uses[net], node[key].uses[net])
                 model.AddImplication(cut.uses[net], m2node[key].uses[net])
 
         # edges need their end nodes
         for (a, b, y), element in hedge.items():
-            for net in element.uses:
-                for end in ((a, y), (b, y)):
-                    self.require(model, element.uses[net], node, fixed_nodes, end, net)
+            for net, use in element.uses.items():
+                model.AddImplication(use, node[a, y].uses[net])
+                model.AddImplication(use, node[b, y].uses[net])
         for (x, a, b), element in vedge.items():
-            for net in element.uses:
-                for end in ((x, a), (x, b)):
-                    self.require(model, element.uses[net], node, fixed_nodes, end, net)
+            for net, use in element.uses.items():
+                model.AddImplication(use, node[x, a].uses[net])
+                model.AddImplication(use, node[x, b].uses[net])
         for (a, b, y), element in m2edge.items():
-            for net in element.uses:
-                model.AddImplication(element.uses[net], m2node[a, y].uses[net])
-                model.AddImplication(element.uses[net], m2node[b, y].uses[net])
+            for net, use in element.uses.items():
+                model.AddImplication(use, m2node[a, y].uses[net])
+                model.AddImplication(use, m2node[b, y].uses[net])
 
-        # no metal without a wire, via or pad to hold it
+        # pads: one contact position per gate
+        self.choice = []
+        for k, (gate, choices) in enumerate(self.pads):
+            picks = {x: model.NewBoolVar(f"pad{k}_{x}") for x in choices}
+            model.AddExactlyOne(picks.values())
+            for x, pick in picks.items():
+                model.AddImplication(pick, node[x, t.PAD_CONTACT_Y].uses[gate])
+            self.choice.append(picks)
+        pitch = t.PAD_WIDTH + t.GAT_SPACE
+        for k in range(len(self.pads) - 1):
+            for x, pick in self.choice[k].items():
+                for other, next_pick in self.choice[k + 1].items():
+                    if other - x < pitch:
+                        model.AddBoolOr([pick.Not(), next_pick.Not()])
+
+        # no metal without a wire, via, strap or pad to hold it
         anchors = {}
         for (a, b, y), element in hedge.items():
             for end in ((a, y), (b, y)):
@@ -251,35 +294,10 @@ class TrackModel:
         for (a, b, y), element in m2edge.items():
             for end in ((a, y), (b, y)):
                 anchors.setdefault(("M2", end), []).append(element)
-
-        # pads: one contact position per gate
-        self.choice = []
-        for k, (gate, choices) in enumerate(self.pads):
-            picks = {x: model.NewBoolVar(f"pad{k}_{x}") for x in choices}
-            model.AddExactlyOne(picks.values())
-            for x, pick in picks.items():
-                self.require(model, pick, node, fixed_nodes, (x, t.PAD_CONTACT_Y), gate)
-            self.choice.append(picks)
-
-        # lone pads and via landings are under the Metal1 area rule, so each
-        # takes a vertical wire of one track pitch
-        def vertical(x, y, net):
-            return [vedge[x, a, b].uses[net] for a, b in zip(ys, ys[1:])
-                    if (x, a, b) in vedge and y in (a, b) and net in vedge[x, a, b].uses]
-
-        for k, (gate, choices) in enumerate(self.pads):
-            for x, pick in self.choice[k].items():
-                if (x, t.PAD_CONTACT_Y) not in fixed_nodes:
-                    model.AddBoolOr(vertical(x, t.PAD_CONTACT_Y, gate)).OnlyEnforceIf(pick)
-        for key, (_, cut, _) in via.items():
-            if key in fixed_nodes:
-                continue
-            for net, use in cut.uses.items():
-                model.AddBoolOr(vertical(key[0], key[1], net)).OnlyEnforceIf(use)
-
         for key, element in node.items():
             for net in element.uses:
                 holders = [e.uses.get(net, 0) for e in anchors.get(("M1", key), [])]
+                holders += cover.get((key[0], key[1], net), [])
                 holders += [self.choice[k][key[0]] for k, (gate, choices) in enumerate(self.pads)
                             if gate == net and key[1] == t.PAD_CONTACT_Y and key[0] in choices]
                 model.Add(element.uses[net] <= sum(holders))
@@ -287,55 +305,41 @@ class TrackModel:
             for net in element.uses:
                 holders = [e.uses.get(net, 0) for e in anchors.get(("M2", key), [])]
                 model.Add(element.uses[net] <= sum(holders))
-        pitch = t.PAD_WIDTH + t.GAT_SPACE
-        for k in range(len(self.pads) - 1):
-            for x, pick in self.choice[k].items():
-                for other, next_pick in self.choice[k + 1].items():
-                    if other - x < pitch:
-                        model.AddBoolOr([pick.Not(), next_pick.Not()])
 
-        self.hedge, self.vedge, self.m2edge = hedge, vedge, m2edge
+        self.node, self.hedge, self.vedge, self.via = node, hedge, vedge, via
+        self.m2node, self.m2edge = m2node, m2edge
+
+        # area of pads and via landings
+        self.landing_area(model, nets)
 
         # spacing and shorts
         spaces = {"M1": t.M1_SPACE, "M2": t.M2_SPACE, "V1": t.V1_SPACE}
-        self.spacing(model, elements, spaces, nets)
-
-        # connectivity by flow
-        self.flow(model, nets, node, fixed_nodes, hedge, vedge, via, m2node, m2edge)
+        self.spacing(model, elements, spaces)
 
         # pins offer two via positions
-        self.pins(model, nets, node, fixed_nodes, via, elements)
+        self.enable = {net: model.NewBoolVar(f"joined{net}") for net in nets}
+        self.pins(model, nets, elements)
 
-        # minimum metal2 length
-        for net in nets:
-            for y in t.M2_CELL_TRACKS:
-                cuts = [via[x, y][1].uses[net] for x in xs if net in via[x, y][1].uses]
-                length = sum((b - a) * m2edge[a, b, y].uses.get(net, 0)
-                             for a, b in zip(xs, xs[1:]))
-                need = -(-t.M2_AREA // t.M2_WIDTH) - (t.V1_SIZE + 2 * t.V1_M2_ENDCAP)
-                for cut in cuts:
-                    model.Add(length >= need).OnlyEnforceIf(cut)
+        # connectivity by flow
+        self.flow(model, nets)
 
+        # wire length, vias and missing contacts
         cost = []
         for element in elements:
-            if element.fixed is not None:
+            if element.fixed is not None or element.kind == "strap":
                 continue
             size = element.box[2] - element.box[0] + element.box[3] - element.box[1]
             weight = {"h": size, "v": size, "m2h": M2_COST * size, "via": VIA_COST}.get(
                 element.kind, 0)
             if weight:
                 cost.extend(weight * use for use in element.uses.values())
+        for strap, picks in zip(self.frame.straps, self.option):
+            most = max(len(option.contacts) for option in strap.options)
+            for option, pick in zip(strap.options, picks):
+                cost.append(CONTACT_COST * (most - len(option.contacts)) * pick)
         model.Minimize(sum(cost))
         self.model = model
-        self.node = node
-        self.fixed_nodes = fixed_nodes
-        self.hedge, self.vedge, self.via, self.m2edge = hedge, vedge, via, m2edge
         return model
-
-    def node_use(self, node, fixed_nodes, key, net):
-        if key in fixed_nodes:
-            return 1 if fixed_nodes[key] == net else 0
-        return node[key].uses.get(net, 0)
 
     def spans(self, nets):
         """Columns each net may use: its terminals and a margin."""
@@ -352,71 +356,170 @@ class TrackModel:
             spans[net] = (min(xs) - SPAN_MARGIN, max(xs) + SPAN_MARGIN)
         return spans
 
-    def require(self, model, literal, node, fixed_nodes, key, net):
-        target = self.node_use(node, fixed_nodes, key, net)
-        if isinstance(target, int):
-            if target == 0:
-                model.Add(literal == 0)
-        else:
-            model.AddImplication(literal, target)
+    def landing_area(self, model, nets):
+        """Pads and via landings take a vertical wire, a strap or a long run."""
+        xs, ys = self.xs, self.ys
+        index = {x: i for i, x in enumerate(xs)}
 
-    def spacing(self, model, elements, spaces, nets):
+        def big(x, y, net):
+            """Literals that make a Metal1 node's polygon large on their own."""
+            literals = list(self.cover.get((x, y, net), []))
+            for a, b in zip(ys, ys[1:]):
+                if y in (a, b) and net in self.vedge[x, a, b].uses:
+                    literals.append(self.vedge[x, a, b].uses[net])
+            return literals
+
+        def runs(layer, x, y, net, need):
+            """Runs each way along the track, as (length, literal)."""
+            edges = self.hedge if layer == "M1" else self.m2edge
+            found = {}
+            options = []
+            for direction in (-1, 1):
+                reach = [(0, None)]
+                previous = None
+                i = index[x]
+                while 0 <= i + direction < len(xs):
+                    j = i + direction
+                    edge = edges[min(xs[i], xs[j]), max(xs[i], xs[j]), y]
+                    if net not in edge.uses:
+                        break
+                    run = model.NewBoolVar("")
+                    model.AddImplication(run, edge.uses[net])
+                    if previous is not None:
+                        model.AddImplication(run, previous)
+                    distance = abs(xs[j] - x)
+                    if layer == "M1":
+                        # a run that meets a vertical wire or a strap is large
+                        for literal in big(xs[j], y, net):
+                            both = model.NewBoolVar("")
+                            model.AddImplication(both, run)
+                            model.AddImplication(both, literal)
+                            options.append(both)
+                    reach.append((distance, run))
+                    previous = run
+                    i = j
+                    if distance >= need:
+                        break
+                found[direction] = reach
+            for left, left_run in found[-1]:
+                for right, right_run in found[1]:
+                    if left + right < need:
+                        continue
+                    pair = model.NewBoolVar("")
+                    for run in (left_run, right_run):
+                        if run is not None:
+                            model.AddImplication(pair, run)
+                    options.append(pair)
+                    break
+            return options
+
+        # first metal
+        need = landing_reach("M1")
+        for (x, y), element in self.node.items():
+            for net in element.uses:
+                triggers = []
+                if (x, y) in self.via and net in self.via[x, y][1].uses:
+                    triggers.append(self.via[x, y][1].uses[net])
+                if y == t.PAD_CONTACT_Y:
+                    triggers += [self.choice[k][x] for k, (gate, choices) in enumerate(self.pads)
+                                 if gate == net and x in choices]
+                if not triggers:
+                    continue
+                options = big(x, y, net) + runs("M1", x, y, net, need)
+                for trigger in triggers:
+                    model.AddBoolOr(options).OnlyEnforceIf(trigger)
+
+        # second metal
+        need = landing_reach("M2")
+        for (x, y), (_, cut, _) in self.via.items():
+            for net, use in cut.uses.items():
+                model.AddBoolOr(runs("M2", x, y, net, need)).OnlyEnforceIf(use)
+
+    def spacing(self, model, elements, spaces):
+        used = {}
+
+        def used_of(element):
+            """One literal for 'some net uses the element', or a constant."""
+            if element.fixed is not None:
+                return 1
+            if not element.uses:
+                return 0
+            if id(element) not in used:
+                values = list(element.uses.values())
+                if len(values) == 1:
+                    used[id(element)] = values[0]
+                else:
+                    literal = model.NewBoolVar("")
+                    model.Add(literal == sum(values))
+                    used[id(element)] = literal
+            return used[id(element)]
+
         by_layer = {}
         for element in elements:
             by_layer.setdefault(element.layer, []).append(element)
         for layer, group in by_layer.items():
             space = spaces[layer]
-            group.sort(key=lambda element: element.box[0])
+            group.sort(key=lambda element: (element.box[0], element.box[1]))
             for i, first in enumerate(group):
                 for second in group[i + 1:]:
                     if second.box[0] - first.box[2] >= space:
                         break
-                    distance = gap(first.box, second.box)
-                    if distance >= space:
+                    if gap(first.box, second.box) >= space:
                         continue
                     if first.fixed is not None and second.fixed is not None:
                         continue
+                    near, far = (second, first) if first.fixed is not None else (first, second)
+                    one, other = used_of(near), used_of(far)
+                    if isinstance(one, int) and one == 0 or isinstance(other, int) \
+                            and other == 0:
+                        continue
                     if layer == "V1":
-                        model.Add(total_use(first) + total_use(second) <= 1)
+                        model.AddBoolOr([one.Not(), other.Not()])
                         continue
                     # too close or touching: one net only; the drawing closes
                     # same-net gaps under the spacing rule
-                    owners = sorted(set(nets) | {e.fixed for e in (first, second) if e.fixed})
-                    for net in owners:
-                        a, b = use_of(first, net), use_of(second, net)
-                        if isinstance(a, int) and a == 0:
-                            continue
-                        model.Add(a + total_use(second) - b <= 1)
+                    for net, literal in near.uses.items():
+                        same = use_of(far, net)
+                        clause = [literal.Not()]
+                        if not isinstance(other, int):
+                            clause.append(other.Not())
+                        if isinstance(same, int):
+                            if same:
+                                continue
+                        else:
+                            clause.append(same)
+                        model.AddBoolOr(clause)
 
-    def flow(self, model, nets, node, fixed_nodes, hedge, vedge, via, m2node, m2edge):
+    def flow(self, model, nets):
+        """Every terminal and chosen pin position draws one unit from the first."""
+        node, hedge, vedge, via, m2edge = self.node, self.hedge, self.vedge, self.via, \
+            self.m2edge
         for net in nets:
             terminals = []
-            straps = [keys for owner, keys in self.strap_nodes if owner == net]
-            for keys in straps:
-                terminals.append([("M1", key, 1) for key in keys])
+            for strap in self.frame.straps:
+                if strap.net != net:
+                    continue
+                terminal = []
+                for y in sorted({y for option in strap.options for y in option.tracks}):
+                    terminal.append(("M1", (strap.x, y), sum(self.cover[strap.x, y, net])))
+                terminals.append(terminal)
             for k, (gate, choices) in enumerate(self.pads):
                 if gate == net:
                     terminals.append([("M1", (x, t.PAD_CONTACT_Y), self.choice[k][x])
                                       for x in choices])
-            if len(terminals) < 2:
+            sinks = self.access.get(net, [])
+            if not terminals or len(terminals) + len(sinks) < 2:
                 continue
-            supply = len(terminals) - 1
+            supply = len(terminals) - 1 + len(sinks)
             balance = {}
-            arcs = []
 
             def arc(a, b, literal):
                 forward = model.NewIntVar(0, supply, "")
                 backward = model.NewIntVar(0, supply, "")
-                if isinstance(literal, int):
-                    if literal == 0:
-                        model.Add(forward == 0)
-                        model.Add(backward == 0)
-                else:
-                    model.Add(forward <= supply * literal)
-                    model.Add(backward <= supply * literal)
+                model.Add(forward <= supply * literal)
+                model.Add(backward <= supply * literal)
                 balance.setdefault(a, []).append(backward - forward)
                 balance.setdefault(b, []).append(forward - backward)
-                arcs.append((forward, backward))
 
             for (a, b, y), element in hedge.items():
                 if net in element.uses:
@@ -430,36 +533,45 @@ class TrackModel:
             for key, (_, cut, _) in via.items():
                 if net in cut.uses:
                     arc(("M1", key), ("M2", key), cut.uses[net])
-            # strap nodes of one column are joined by the strap itself
-            for keys in straps:
-                for a, b in zip(keys, keys[1:]):
-                    arc(("M1", a), ("M1", b), 1)
             for index, terminal in enumerate(terminals):
-                hub = ("T", index)
                 for layer, key, literal in terminal:
-                    arc(hub, (layer, key), literal)
-                demand = -supply if index == 0 else 1
-                model.Add(sum(balance.get(hub, [])) == demand)
-            for place, terms in balance.items():
-                if place[0] != "T":
-                    model.Add(sum(terms) == 0)
+                    arc(("T", index), (layer, key), literal)
 
-    def pins(self, model, nets, node, fixed_nodes, via, elements):
+            enable = self.enable[net]
+            drawn = {("M1", key): option for key, option in sinks}
+            for place, option in drawn.items():
+                if place not in balance:
+                    model.Add(option == 0)
+            for place, terms in balance.items():
+                if place[0] == "T":
+                    continue
+                if place in drawn:
+                    model.Add(sum(terms) == drawn[place]).OnlyEnforceIf(enable)
+                    model.Add(sum(terms) == 0).OnlyEnforceIf(enable.Not())
+                else:
+                    model.Add(sum(terms) == 0)
+            sink_count = sum(option for _, option in sinks)
+            for index in range(1, len(terminals)):
+                hub = sum(balance.get(("T", index), []))
+                model.Add(hub == 1).OnlyEnforceIf(enable)
+                model.Add(hub == 0).OnlyEnforceIf(enable.Not())
+            source = sum(balance.get(("T", 0), []))
+            model.Add(source == -(len(terminals) - 1) - sink_count).OnlyEnforceIf(enable)
+            model.Add(source == 0).OnlyEnforceIf(enable.Not())
+
+    def pins(self, model, nets, elements):
         ports = [net for net in nets if net in self.circuit.ports]
         self.access = {}
+        metal1 = [element for element in elements if element.layer == "M1"]
         for net in ports:
             options = []
-            for (x, y), (land1, _, _) in via.items():
-                here = self.node_use(node, fixed_nodes, (x, y), net)
-                if isinstance(here, int) and here == 0:
+            for (x, y), (land1, _, _) in self.via.items():
+                if net not in self.node[x, y].uses:
                     continue
                 option = model.NewBoolVar(f"pin{net}{x}_{y}")
-                if not isinstance(here, int):
-                    model.AddImplication(option, here)
-                for element in elements:
-                    if element.layer != "M1" or element is land1:
-                        continue
-                    if gap(element.box, land1.box) >= t.M1_SPACE:
+                model.AddImplication(option, self.node[x, y].uses[net])
+                for element in metal1:
+                    if element is land1 or gap(element.box, land1.box) >= t.M1_SPACE:
                         continue
                     other = total_use(element) - use_of(element, net)
                     if isinstance(other, int):
@@ -469,33 +581,142 @@ class TrackModel:
                     model.Add(option + other <= 1)
                 options.append(((x, y), option))
             self.access[net] = options
-            model.Add(sum(option for _, option in options) >= 2)
+            # two options closer than a via pitch count once
+            pitch = t.V1_SIZE + t.V1_SPACE
+            for (x, y), option in options:
+                near = [other for (u, v), other in options if v == y and x <= u < x + pitch]
+                if len(near) > 1:
+                    model.AddAtMostOne(near)
+            model.Add(sum(option for _, option in options) >= 2).OnlyEnforceIf(self.enable[net])
 
     # --------------------------------------------------------------------
     # Solve
     # --------------------------------------------------------------------
 
     def solve(self):
+        """Routes, status and counts; routes is None when refused."""
         model = self.build()
-        solver, name, counts = cpsat.run(model, DETERMINISTIC_LIMIT)
-        if name == "INFEASIBLE":
-            return None, name, counts
-        if name not in ("OPTIMAL", "FEASIBLE"):
+        for literal in self.enable.values():
+            model.Add(literal == 1)
+        solver, name, counts = cpsat.run(model, DETERMINISTIC_LIMIT, **SOLVER_PARAMETERS)
+        if name in ("OPTIMAL", "FEASIBLE"):
+            return self.extract(solver, name, counts), name, counts
+        if name not in ("INFEASIBLE", "UNKNOWN"):
             raise TrackError(f"{self.cell}: track status {name}")
-        return self.extract(solver, name, counts), name, counts
+        if name == "INFEASIBLE":
+            self.cause, spent = self.diagnose()
+            counts["deterministic_time"] = round(counts["deterministic_time"] + spent, 3)
+        else:
+            self.cause = f"no wiring found within {DETERMINISTIC_LIMIT:g} deterministic s"
+        return None, name, counts
+
+    def trial(self, joined):
+        """Status of a feasibility solve with only the given nets joined."""
+        model = self.build()
+        model.ClearObjective()
+        for net, literal in sorted(self.enable.items()):
+            model.Add(literal == (1 if net in joined else 0))
+        _, name, counts = cpsat.run(model, DIAGNOSIS_LIMIT, **SOLVER_PARAMETERS)
+        return name, counts["deterministic_time"]
+
+    def diagnose(self):
+        """The first net, in name order, that finds no path; and the time spent."""
+        status, spent = self.trial([])
+        if status == "INFEASIBLE":
+            return "no wiring even with no net joined (pads, straps or landings)", spent
+        joined = []
+        for net in sorted(self.enable):
+            status, used = self.trial(joined + [net])
+            spent += used
+            if status == "UNKNOWN":
+                return f"undecided within {DIAGNOSIS_LIMIT:g} deterministic s at net {net}", \
+                    spent
+            if status != "INFEASIBLE":
+                joined.append(net)
+                continue
+            if joined:
+                status, used = self.trial([net])
+                spent += used
+                if status != "INFEASIBLE":
+                    return f"no path for net {net} once " + ", ".join(joined) + \
+                        " are wired", spent
+            return f"no path for net {net}", spent
+        return "each net found a path in turn, so the refusal was not reproduced", spent
 
     def extract(self, solver, status, counts):
         pads = [next(x for x, pick in picks.items() if solver.Value(pick))
                 for picks in self.choice]
-        routes = Routes(status, pads, counts=counts)
+        straps = [next(o for o, pick in enumerate(picks) if solver.Value(pick))
+                  for picks in self.option]
+        routes = Routes(status, pads, straps, counts=counts)
+        kept = self.attached(solver, pads, straps)
         for element in self.elements:
-            if element.fixed is not None:
+            if element.fixed is not None or element.kind == "strap":
                 continue
             for net, use in element.uses.items():
-                if solver.Value(use):
+                if solver.Value(use) and (net, element.layer, element.kind, element.key) in kept:
                     target = {"M1": routes.metal1, "M2": routes.metal2,
                               "V1": routes.vias}[element.layer]
                     target.setdefault(net, []).append(element.box)
         routes.access = {net: [key for key, option in options if solver.Value(option)]
                          for net, options in self.access.items()}
         return routes
+
+    def attached(self, solver, pads, straps):
+        """Used elements joined to a terminal; loose metal is left out."""
+        def used(element, net):
+            return net in element.uses and solver.Value(element.uses[net])
+
+        kept = set()
+        for net in self.net_names:
+            links = {}
+
+            def link(a, b):
+                links.setdefault(a, []).append(b)
+                links.setdefault(b, []).append(a)
+
+            for (a, b, y), element in self.hedge.items():
+                if used(element, net):
+                    link(("M1", (a, y)), ("M1", (b, y)))
+            for (x, a, b), element in self.vedge.items():
+                if used(element, net):
+                    link(("M1", (x, a)), ("M1", (x, b)))
+            for (a, b, y), element in self.m2edge.items():
+                if used(element, net):
+                    link(("M2", (a, y)), ("M2", (b, y)))
+            for key, (_, cut, _) in self.via.items():
+                if used(cut, net):
+                    link(("M1", key), ("M2", key))
+            starts = []
+            for strap, choice in zip(self.frame.straps, straps):
+                if strap.net == net:
+                    keys = [("M1", (strap.x, y)) for y in strap.options[choice].tracks]
+                    for a, b in zip(keys, keys[1:]):
+                        link(a, b)
+                    starts += keys
+            for (gate, _), x in zip(self.pads, pads):
+                if gate == net:
+                    starts.append(("M1", (x, t.PAD_CONTACT_Y)))
+            seen = set(starts)
+            stack = list(starts)
+            while stack:
+                for other in links.get(stack.pop(), []):
+                    if other not in seen:
+                        seen.add(other)
+                        stack.append(other)
+            for layer, key in seen:
+                kind = "node" if layer == "M1" else "m2node"
+                kept.add((net, layer, kind, key))
+                if layer == "M1" and key in self.via:
+                    kept.update({(net, "M1", "land1", key), (net, "V1", "via", key),
+                                 (net, "M2", "land2", key)})
+            for (a, b, y) in self.hedge:
+                if ("M1", (a, y)) in seen and ("M1", (b, y)) in seen:
+                    kept.add((net, "M1", "h", (a, b, y)))
+            for (x, a, b) in self.vedge:
+                if ("M1", (x, a)) in seen and ("M1", (x, b)) in seen:
+                    kept.add((net, "M1", "v", (x, a, b)))
+            for (a, b, y) in self.m2edge:
+                if ("M2", (a, y)) in seen and ("M2", (b, y)) in seen:
+                    kept.add((net, "M2", "m2h", (a, b, y)))
+        return kept

@@ -49,7 +49,8 @@ def test_metal1_area_at_limit():
 
 
 def test_metal1_area_under_limit():
-    assert build.wiring_problems(metal("Metal1", (0, 0, 200, 445)))
+    assert build.wiring_problems(metal("Metal1", (0, 0, 200, 445))) == [
+        "Metal1 area 0.0890 um2 on net net"]
 
 
 def test_metal1_space_at_limit():

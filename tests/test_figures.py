@@ -67,15 +67,15 @@ def test_celem2_1_width(celem):
 
 def test_celem2_1_area(celem):
     placement, internal = celem
-    report = {"cell": "ogbal_celem2_1", "sites": placement["sites"],
-              "width_um": placement["width"] / 1000, "breaks": placement["breaks"],
-              "status": placement["status"]}
-    line = next(line for line in build.report_text([report]).splitlines()
+    report = {"cell": "ogbal_celem2_1", "least_sites": 7, "sites": placement["sites"],
+              "penalty": 0, "width_um": placement["width"] / 1000,
+              "breaks": placement["breaks"], "status": placement["status"]}
+    line = next(line for line in build.report_text([report], 1.0, 1).splitlines()
                 if line.startswith("ogbal_celem2_1"))
     words = line.split()
-    assert words[2] == "3.36"
-    assert words[3] == "12.7008"
-    assert words[4] == f"{3.36 * 3.78 / 30.8448:.3f}" == "0.412"
+    assert words[4] == "3.36"
+    assert words[5] == "12.7008"
+    assert words[6] == f"{3.36 * 3.78 / 30.8448:.3f}" == "0.412"
 
 
 # ------------------------------------------------------------------------
@@ -83,7 +83,8 @@ def test_celem2_1_area(celem):
 # ------------------------------------------------------------------------
 
 def report(cell, sites, status="OPTIMAL"):
-    return {"cell": cell, "sites": sites, "status": status}
+    return {"cell": cell, "least_sites": sites, "sites": sites, "penalty": 0,
+            "status": status}
 
 
 REPORTS = [

@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -31,3 +33,33 @@ def test_macro_registers(tmp_path):
     result = run_klayout(script, KLAYOUT_PATH=str(ROOT / "ogbal" / "klayout"))
     assert result.returncode == 0, result.stdout + result.stderr
     assert "found" in result.stdout
+
+
+@pytest.mark.parametrize("kind, drive, signed_off", [
+    ("celem2", 3, "1, 2, 4"),
+    ("celem2", 0, "1, 2, 4"),
+    ("tap",    2, "1"),
+], ids=["celem2-3", "celem2-0", "tap-2"])
+def test_drive_refused(kind, drive, signed_off):
+    result = run_klayout(ROOT / "tests" / "cases" / "bad_drive.py",
+                         OGBAL_KIND=kind, OGBAL_DRIVE=str(drive))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "shapes drawn: 0" in result.stdout.splitlines()
+    message = f"ogbal_{kind}: drive {drive} is not signed off; signed-off drives are {signed_off}"
+    assert f"error: ValueError: {message}" in result.stdout, result.stdout + result.stderr
+
+
+def test_kit_technology_beside_library(tmp_path):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.skip("PDK_ROOT is not set")
+
+    script = tmp_path / "probe.py"
+    script.write_text("import klayout.db as db\n"
+                      "print('technology', db.Technology.has_technology('sg13g2'))\n"
+                      "print('library', db.Library.library_by_name('Ogbal') is not None)\n")
+    folders = [Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout", ROOT / "ogbal" / "klayout"]
+    result = run_klayout(script, KLAYOUT_PATH=":".join(str(folder) for folder in folders))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "technology True" in result.stdout
+    assert "library True" in result.stdout

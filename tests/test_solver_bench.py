@@ -47,3 +47,33 @@ def test_mismatch_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist_path))
     assert solver_bench.main(["--build", "build"]) == 1
     assert "differs" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------
+# Figures from the solver report
+# ------------------------------------------------------------------------
+
+def solved(cell, least, sites, status="OPTIMAL"):
+    return {"cell": cell, "least_sites": least, "sites": sites, "penalty": sites - least,
+            "status": status}
+
+
+def test_penalty_sums_over_cells():
+    reports = [solved("ogbal_celem2_1", 7, 7), solved("aoi21", 5, 6),
+               {"cell": "ogbal_tap_1", "sites": 1, "status": "drawn"}]
+    figures = solver_bench.figures(reports, 7)
+    assert figures == {"unproven_cells": 0, "celem2_gap_sites": 0, "penalty_sites": 1}
+
+
+def test_penalty_off_its_widths_fails():
+    report = solved("ogbal_celem2_1", 7, 8)
+    report["penalty"] = 0
+    with pytest.raises(ValueError):
+        solver_bench.figures([report], 7)
+
+
+def test_report_without_least_width_fails():
+    report = solved("ogbal_celem2_1", 7, 7)
+    del report["least_sites"]
+    with pytest.raises(KeyError):
+        solver_bench.figures([report], 7)

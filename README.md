@@ -6,15 +6,14 @@ Ogbal is a Python package of KLayout PCells for IHP SG13G2 that builds a dual-ra
 
 ## 2. Set-up
 
-The commands below are run from the repository root. On a fresh machine, `make venv` is run once first.
+The two commands below, run from the repository root, are the whole set-up on a fresh clone.
 
 | Command | Action |
 |---|---|
-| `make venv` | creates .venv and installs the package with its test extra |
-| `make` | builds the library into build/ (GDS in build/gds, LEF in build/lef, solver reports in build/solver) |
+| `make` | creates the virtual environment .venv when it is missing (Python 3.11 or later, the package with its test extra), then builds the library into build/ (GDS in build/gds, LEF in build/lef, solver reports in build/solver) |
 | `make test` | builds, runs the tests and then `signoff run signoff/ogbal.toml` |
 
-CI runs .ci/run, which installs what is missing, prints the open items and then runs `make test`.
+The build solves each cell in a process of its own, as many at a time as `nproc` gives, or JOBS=N. Every solve runs on one CP-SAT worker with a fixed seed and a limit in deterministic time, so the solutions do not depend on the number of processes. CI runs .ci/run, which installs what is missing, prints the open items and then runs `make test`.
 
 ## 3. Tools
 
@@ -22,7 +21,7 @@ The project needs the tools listed in the table below.
 
 | Tool | Source |
 |---|---|
-| Python 3.11 with ortools 9.15, klayout 0.30.12, numpy and pytest | package index, through `make venv`; the solver version is pinned because the committed solutions must rebuild exactly |
+| Python 3.11 with ortools 9.15, klayout 0.30.12, numpy and pytest | package index, through `make`; the solver version is pinned because the committed solutions must rebuild exactly |
 | KLayout 0.30 | machine image |
 | ngspice | machine image |
 | Magic | machine image |
@@ -49,21 +48,25 @@ The repository is laid out as the table below shows.
 
 ## 5. Cells
 
-The library holds the cells below at present. Every other cell of the architecture document, section 3, is listed under `todo:` in signoff/pending until it is built. Widths are those of the solver report that `make` writes to build/solver/report.txt, and the ratio is the cell area over that of sg13g2_dlhq_1 (30.8448 um2).
+The library holds the cells below at present. Every other cell of the architecture document, section 3, is listed under `todo:` in signoff/pending until it is built. Widths are those of the solver report that `make` writes to build/solver/report.txt. Least is the width that the placement model alone proves, and the penalty is what the wiring adds to it. The ratio is the cell area over that of sg13g2_dlhq_1 (30.8448 um2).
 
-| Cell | Function | Sites | Area (um2) | Ratio |
-|---|---|---|---|---|
-| ogbal_celem2_1 | 2-input Muller C-element with a weak keeper | 7 | 12.7008 | 0.412 |
-| ogbal_celem2_2 | the same, output inverter of two fingers | 8 | 14.5152 | 0.471 |
-| ogbal_celem2_4 | the same, output inverter of four fingers | 10 | 18.1440 | 0.588 |
-| ogbal_tap_1 | ntap and ptap strips under the rails | 1 | 1.8144 | 0.059 |
+| Cell | Function | Least (sites) | Sites | Penalty | Area (um2) | Ratio |
+|---|---|---|---|---|---|---|
+| ogbal_celem2_1 | 2-input Muller C-element with a weak keeper | 7 | 7 | 0 | 12.7008 | 0.412 |
+| ogbal_celem2_2 | the same, output inverter of two fingers | 8 | 8 | 0 | 14.5152 | 0.471 |
+| ogbal_celem2_4 | the same, output inverter of four fingers | 10 | 10 | 0 | 18.1440 | 0.588 |
+| ogbal_tap_1 | ntap and ptap strips under the rails | - | 1 | - | 1.8144 | 0.059 |
 
-The placement of each C-element is proven optimal by CP-SAT, and an exhaustive enumeration of every column order and flip of ogbal_celem2_1 gives the same width. The solver writes each cell's placement and wiring to ogbal/solutions/NAME.json, which is committed, so that the PCells open in KLayout without OR-Tools. The build always solves afresh, and sign-off compares the fresh files with the committed ones.
+The placement of each C-element is proven optimal by CP-SAT, and an exhaustive enumeration of every column order and flip of ogbal_celem2_1 gives the same width. The track model wires the placement on the six inner Metal1 tracks, the Metal2 tracks at 1.26, 1.68 and 2.10, and the contact and pad columns. It picks the gate pad positions and, in every contact column, the run of contacts that keeps the fewest tracks blocked. A placement that cannot be wired is cut, and the report names the first net that found no path or the rule that the drawn wiring broke. The solver writes each cell's placement and wiring to ogbal/solutions/NAME.json, which is committed, so that the PCells open in KLayout without OR-Tools. The build always solves afresh, and sign-off compares the fresh files with the committed ones.
+
+The solver report also gives the deterministic time of CP-SAT and the wall time of every cell and of the whole build. Pinned to 2 cores with 2 processes (`taskset -c 0,1 make JOBS=2`), the build of this commit took 65.9 s of wall time and 16.3 deterministic s for the three C-elements, by its solver report, against the budget of 5 minutes for the solver over all cells (architecture document, section 10). The wall time ran 5 to 9 times the deterministic time on this machine. A refused wiring costs about one feasibility solve per net, which finds the cause that the report gives.
 
 ## 6. KLayout use
 
-The PCell library is named Ogbal and holds the PCells ogbal_celem2 and ogbal_tap, each with a parameter `drive`. It is registered by the autorun macro ogbal/klayout/pymacros/ogbal_library.lym. KLayout finds the macro through KLAYOUT_PATH and the package through KLAYOUT_PYTHONPATH:
+The PCell library is named Ogbal and holds the PCells ogbal_celem2 and ogbal_tap, each with a parameter `drive`. It is registered by the autorun macro ogbal/klayout/pymacros/ogbal_library.lym. KLayout finds the macro through KLAYOUT_PATH and the package through KLAYOUT_PYTHONPATH. KLAYOUT_PATH takes several folders separated by ':'. The kit's own KLayout folder is added in front of Ogbal's, so that the window opens with the sg13g2 technology and the kit libraries beside Ogbal:
 
-    KLAYOUT_PATH=$PWD/ogbal/klayout KLAYOUT_PYTHONPATH=$PWD klayout
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/ogbal/klayout KLAYOUT_PYTHONPATH=$PWD klayout
 
 A script run with `klayout -zz -r SCRIPT` can instead import `ogbal.pcells` and call `ogbal.pcells.register()`, as tests/cases/load_library.py does.
+
+Only the drives of the cells in section 5 are drawn. Any other drive is refused with a message that names the signed-off drives, for example `ogbal_celem2: drive 3 is not signed off; signed-off drives are 1, 2, 4`. The drop-down in the PCell dialog offers only signed-off drives, but a script or a stored layout can still ask for another. KLayout does not pass the error back to the caller of `create_cell`. The refused cell is left empty and carries the message as a text on the error layer (`Layout.error_layer()`), and the message is printed on the console, so a script must check that layer, as tests/cases/bad_drive.py does.
