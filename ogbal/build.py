@@ -134,14 +134,14 @@ def write_views(out, name, layout, cell, nets, width, schematic):
 def report_text(reports, wall, jobs):
     lines = ["Solver report, written by ogbal.build", ""]
     lines.append(f"{'cell':<16}{'least':>6}{'sites':>6}{'penalty':>8}{'width':>7}{'area':>9}"
-                 f"{'ratio':>7}"
-                 f"{'breaks':>7}  {'placement':<10}{'tracks':<9}{'cuts':>5}"
+                 f"{'ratio':>7}{'breaks':>7}  {'placement':<10}{'tracks':<9}{'cuts':>5}"
                  f"{'det s':>8}{'wall s':>8}")
     for report in reports:
         area = report["width_um"] * t.CELL_HEIGHT / 1000
         lines.append(f"{report['cell']:<16}{report.get('least_sites', '-'):>6}"
                      f"{report['sites']:>6}{report.get('penalty', '-'):>8}"
-                     f"{report['width_um']:>7.2f}{area:>9.4f}{area / t.REFERENCE_AREA:>7.3f}{report['breaks']:>7}"
+                     f"{report['width_um']:>7.2f}{area:>9.4f}{area / t.REFERENCE_AREA:>7.3f}"
+                     f"{report['breaks']:>7}"
                      f"  {report['status']:<10}{report.get('track_status', '-'):<9}"
                      f"{report.get('cuts', 0):>5}{report.get('deterministic_s', '-'):>8}"
                      f"{report.get('wall_s', '-'):>8}")

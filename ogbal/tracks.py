@@ -273,6 +273,10 @@ class TrackModel:
             for x, pick in picks.items():
                 model.AddImplication(pick, node[x, t.PAD_CONTACT_Y].uses[gate])
             self.choice.append(picks)
+        self.pad_picks = {}
+        for (gate, _), picks in zip(self.pads, self.choice):
+            for x, pick in picks.items():
+                self.pad_picks.setdefault((x, gate), []).append(pick)
         pitch = t.PAD_WIDTH + t.GAT_SPACE
         for k in range(len(self.pads) - 1):
             for x, pick in self.choice[k].items():
@@ -298,8 +302,8 @@ class TrackModel:
             for net in element.uses:
                 holders = [e.uses.get(net, 0) for e in anchors.get(("M1", key), [])]
                 holders += cover.get((key[0], key[1], net), [])
-                holders += [self.choice[k][key[0]] for k, (gate, choices) in enumerate(self.pads)
-                            if gate == net and key[1] == t.PAD_CONTACT_Y and key[0] in choices]
+                if key[1] == t.PAD_CONTACT_Y:
+                    holders += self.pad_picks.get((key[0], net), [])
                 model.Add(element.uses[net] <= sum(holders))
         for key, element in m2node.items():
             for net in element.uses:
@@ -310,7 +314,7 @@ class TrackModel:
         self.m2node, self.m2edge = m2node, m2edge
 
         # area of pads and via landings
-        self.landing_area(model, nets)
+        self.landing_area(model)
 
         # spacing and shorts
         spaces = {"M1": t.M1_SPACE, "M2": t.M2_SPACE, "V1": t.V1_SPACE}
@@ -356,7 +360,7 @@ class TrackModel:
             spans[net] = (min(xs) - SPAN_MARGIN, max(xs) + SPAN_MARGIN)
         return spans
 
-    def landing_area(self, model, nets):
+    def landing_area(self, model):
         """Pads and via landings take a vertical wire, a strap or a long run."""
         xs, ys = self.xs, self.ys
         index = {x: i for i, x in enumerate(xs)}
@@ -421,8 +425,7 @@ class TrackModel:
                 if (x, y) in self.via and net in self.via[x, y][1].uses:
                     triggers.append(self.via[x, y][1].uses[net])
                 if y == t.PAD_CONTACT_Y:
-                    triggers += [self.choice[k][x] for k, (gate, choices) in enumerate(self.pads)
-                                 if gate == net and x in choices]
+                    triggers += self.pad_picks.get((x, net), [])
                 if not triggers:
                     continue
                 options = big(x, y, net) + runs("M1", x, y, net, need)

@@ -51,8 +51,7 @@ def test_drive_refused(kind, drive, signed_off):
 
 def test_kit_technology_beside_library(tmp_path):
     pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.skip("PDK_ROOT is not set")
+    assert pdk_root, "PDK_ROOT is not set, so the kit's KLayout folder is unknown"
 
     script = tmp_path / "probe.py"
     script.write_text("import klayout.db as db\n"
