@@ -12,6 +12,7 @@ VENV     = .venv/installed
 
 all: $(VENV)
 	$(PYTHON) -m ogbal.build --out $(BUILD) --jobs $(JOBS)
+	signoff extract signoff/ogbal.toml
 
 test: all
 	$(PYTHON) -m pytest -q tests

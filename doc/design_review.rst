@@ -306,3 +306,127 @@ the engine or the cells as its fix says.
        found wirings sooner. The cut stays, and the solver report names the
        cause of each cut, so a width that grows for this reason shows there.
      - The solver report of every build (build/solver/report.txt).
+
+4. Storage bit review
+=====================
+
+The second round of the plan review covered the storage bit, the read
+buffer, mirrored wiring and word-line pins (R13 to R15). The cases E11 to
+E16 were found while the storage bit was being wired, by feasibility solves
+of the track model on its placements and by `signoff run` on a small
+cross-coupled pair. The rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R13
+     - Under a strict wiring mirror no twin net can cross the axis, yet each
+       half-stack of the split NOR has a gate on Q_T and one on Q_F.
+     - serious
+     - The crossing nets are named in the CDL (``*.CROSSING Q_T Q_F``). Each
+       leaves the pad track by a Via1 on a pad of its own left of the axis,
+       jogs on Metal2 to its own track (1.26 or 2.10, 0.42 either side of the
+       pads) and runs to the image of a pad of its twin. The two runs have
+       the same length, and their vias are images of each other, so only the
+       jogs and runs are left out of the mirror. The build checks the drawn
+       mirror and stops when it fails.
+     - tests/test_mirrored.py (a cross-coupled pair wired at 5 sites with
+       one crossover, runs of equal length, drawn mirror check passing);
+       tests/test_mirror.py (the check on a mirrored cell, a shape moved by
+       5 nm, runs of unequal length). A `signoff run --only
+       drc,lvs,abutment,lef` on the pair with ogbal_tap_1, run by hand with
+       a configuration outside the repository, passed. The storage bit is
+       not wired yet (E16).
+   * - R14
+     - One placement solve over all 26 fingers of ogbal_drbit_1 took 420 s,
+       and drive 4 ended FEASIBLE.
+     - serious
+     - Where every finger has a twin, the model holds the True fingers only,
+       in slots counted from the larger row of the half, and draws the False
+       half as their image. The last slots face their own images across the
+       axis.
+     - tests/test_mirrored.py: placement OPTIMAL at drives 1, 2 and 4
+       (18, 20 and 24 sites, 1.2, 2.7 and 5.6 deterministic s on one
+       worker, run by hand on this commit's code). The solver bench does not
+       cover the storage bit until it is built.
+   * - R15
+     - Junction midpoints and pad candidates rounded on each side on their
+       own leave grid columns 5 nm apart that have no image.
+     - minor
+     - The frame is built for the left half and mirrored, and the pad
+       candidates of the right half are the images of the left half's.
+     - tests/test_mirrored.py (every strap, island and pad range of the
+       storage bit at each drive has its image).
+   * - E11
+     - The pad candidates of the track model (three per range and the gate
+       centre) could miss every pad assignment that keeps the pad pitch.
+       ogbal_drbit_1 had no wiring even with no net joined.
+     - serious
+     - The pad positions of the placement are always among the candidates,
+       so the placement's own assignment stays open.
+     - ogbal_celem2 kept 7, 8 and 10 sites with no cut after the change
+       (solver report of `make` on this commit).
+   * - E12
+     - Pads stand every 0.48 to 0.51 in the pad band, so no Metal1 wire can
+       cross it between them. The completion output LACK, a drain net of
+       both rows, found no path in ogbal_drbit_1 even alone.
+     - serious
+     - Metal2 may jog between the cell tracks 1.26, 1.68 and 2.10. A jog
+       ends 0.22 from the word lines at 0.84 and 2.52, above M2.b (0.21),
+       so the plan's reason for horizontal Metal2 still holds. A jog that
+       turns into a run, or spans all three tracks, meets the Metal2 area
+       rule.
+     - LACK alone wires on that placement after the change (feasibility
+       solve by hand); drc of ogbal_celem2 in signoff.
+   * - E13
+     - A via landing along its track came within M1.b or M2.b of a pad next
+       to it, of a neighbour's via, or of the twin's crossover via across
+       the axis.
+     - serious
+     - Every Via1 may land along its track or across it. A crossover via
+       that the twin's run passes lands along the track, and the others
+       across it. Where a cell has crossing nets, the last pads keep 0.25
+       from the axis.
+     - tests/test_mirrored.py and the drc run of R13.
+   * - E14
+     - Pins offered Via1 positions on the Metal2 cell tracks only. With the
+       crossover on two of them, LACK of ogbal_drbit_2 had no two positions.
+     - minor
+     - A pin may offer its positions on any of the six inner tracks (the
+       Metal1 routing grid, 0.42 in y), with the landing along or across the
+       track. Positions in x are still not held on the 0.48 grid (E6).
+     - tests/test_wiring.py (positions a via pitch apart, every net in one
+       piece).
+   * - E15
+     - A contact column of a signal net on the axis blocks every Metal1
+       track there, while SEL, RACK, LACK, Q_T and Q_F must all cross the
+       axis. With LACK on the axis, the storage bit had one track too few.
+     - serious
+     - Only the rails share a contact column on the axis; any other facing
+       net takes a break. The placement also prefers junctions where both
+       rows face the same drain net, short spans per net, and crossing-net
+       terminals near the axis.
+     - tests/test_mirrored.py (the axis junction is a rail or a break).
+   * - E16
+     - No wiring was found for ogbal_drbit at any drive. Every placement
+       tried was refused (drive 1 up to 20 sites, drive 2 up to 21, drive
+       4 at 24). With the mirror, the crossover, the pin rule and the
+       word-line landings all taken out, the first placement of ogbal_drbit_4
+       still had no wiring (INFEASIBLE), and on ogbal_drbit_1 the plain
+       track model wired every net but Q_T and Q_F.
+     - serious
+     - None yet, so the storage bit is not drawn or signed off. The track
+       grid lacks the capacity: Metal1 between the six tracks and in
+       columns other than contact and pad columns (allowed by the
+       architecture document, section 4.3, and not added under E7), and a
+       placement model that keeps the output inverter next to the keeper,
+       are the next steps.
+     - Feasibility solves of the track model run by hand outside the
+       repository; on the pending list as todo:cell:ogbal_drbit_1, _2 and
+       _4.

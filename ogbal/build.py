@@ -18,6 +18,7 @@ from ogbal import draw
 from ogbal import frame as frames
 from ogbal import geometry
 from ogbal import lef
+from ogbal import mirror
 from ogbal import netlist
 from ogbal import template as t
 
@@ -55,7 +56,7 @@ def solve_cell(name, circuit):
     started = time.perf_counter()
     fingers = circuit.fingers()
     internal = geometry.internal_nets(circuit, fingers)
-    model = placements.PlacementModel(name, fingers, internal)
+    model = placements.PlacementModel(name, fingers, internal, crossing=circuit.crossing)
     least = None
     spent = 0.0
     refused = []
@@ -88,6 +89,8 @@ def solve_cell(name, circuit):
                    "metal2": routes.metal2, "vias": routes.vias, "access": routes.access},
         "ports": circuit.ports,
     }
+    if routes.crossover:
+        solution["routes"]["crossover"] = routes.crossover
     report = {
         "cell": name, "least_sites": least, "sites": placed.sites,
         "penalty": placed.sites - least, "width_um": placed.width / 1000,
@@ -95,7 +98,7 @@ def solve_cell(name, circuit):
         "track_status": routes.status, "cuts": len(refused), "refused": refused,
         "grew": placed.sites > least,
         "placement_counts": placed.counts, "track_counts": routes.counts,
-        "fingers": len(fingers), "columns": len(placed.columns),
+        "fingers": len(fingers), "columns": len(placed.columns), "mirrored": placed.mirrored,
         "deterministic_s": round(spent, 3),
         "wall_s": round(time.perf_counter() - started, 1),
     }
@@ -196,6 +199,12 @@ def main(argv=None):
         solution, report = results[spec.name]
         (out / "solver" / f"{spec.name}.json").write_text(solution_text(solution))
         layout, cell, nets = cells.draw_solution(solution)
+        if solution["placement"].get("mirrored"):
+            found = mirror.problems(layout, cell, cells.crossover(solution))
+            if found:
+                raise BuildError(f"{spec.name}: drawn cell is not its own mirror image: "
+                                 + "; ".join(found))
+            report["mirror_check"] = "passed"
         write_views(out, spec.name, layout, cell, nets, solution["placement"]["width"],
                     schematic)
         reports.append(report)

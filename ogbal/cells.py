@@ -44,6 +44,13 @@ def draw_solution(solution):
     return draw.draw_cell(solution["cell"], placed, frame, routes, solution["ports"])
 
 
+def crossover(solution):
+    """Crossover shapes of a stored solution, by net, as (layer, box)."""
+    stored = solution["routes"].get("crossover", {})
+    return {net: [(layer, tuple(box)) for layer, box in shapes]
+            for net, shapes in stored.items()}
+
+
 def load_solution(name):
     path = SOLUTIONS / f"{name}.json"
     if not path.exists():

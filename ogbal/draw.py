@@ -4,6 +4,7 @@
 
 import klayout.db as db
 
+from ogbal import netlist
 from ogbal import template as t
 
 
@@ -41,11 +42,28 @@ def rails(width):
             "VDD": (0, t.VDD_Y - half, width, t.VDD_Y + half)}
 
 
-def label(layout, cell, net, shapes, anchor=None):
+def label(layout, cell, net, shapes, anchor=None, image=None):
     cell.shapes(layer(layout, "Metal1.pin")).insert(shapes)
     if anchor is None:
         anchor = next(shapes.each()).bbox().center()
-    cell.shapes(layer(layout, "Metal1.text")).insert(db.Text(net, db.Trans(anchor)))
+    for point in (anchor, image):
+        if point is not None:
+            cell.shapes(layer(layout, "Metal1.text")).insert(db.Text(net, db.Trans(point)))
+
+
+def mirrored_anchor(net, access, width):
+    """Label point of a net in a mirrored cell, and its image for an unpaired net.
+
+    A False net takes the image of its True twin's point, and a net with
+    no twin is labelled at both points, so the labels mirror too.
+    """
+    axis = width // 2
+    side = -1 if netlist.rail(net) == "F" else 1
+    x, y = min(access, key=lambda point: (point[1], -abs(point[0] - axis), side * point[0]))
+    image = None
+    if not netlist.pair_name(net) and x != width - x:
+        image = db.Point(width - x, y)
+    return db.Point(x, y), image
 
 
 def draw_cell(name, placement, frame, routes, ports):
@@ -100,8 +118,10 @@ def draw_cell(name, placement, frame, routes, ports):
         if net not in nets:
             raise ValueError(f"{name}: port {net} has no metal")
         access = routes.access.get(net) or []
-        anchor = db.Point(*access[0]) if access else None
-        label(layout, cell, net, nets[net]["Metal1"], anchor)
+        anchor, image = (db.Point(*access[0]) if access else None), None
+        if access and getattr(placement, "mirrored", False):
+            anchor, image = mirrored_anchor(net, access, width)
+        label(layout, cell, net, nets[net]["Metal1"], anchor, image)
     return layout, cell, nets
 
 

@@ -5,6 +5,7 @@
 from dataclasses import dataclass, field
 
 from ogbal import geometry
+from ogbal import netlist
 from ogbal import template as t
 
 RAIL_NET = {"N": "VSS", "P": "VDD"}
@@ -37,6 +38,7 @@ class Frame:
     poly: list = field(default_factory=list)
     straps: list = field(default_factory=list)
     pad_ranges: list = field(default_factory=list)
+    mirrored: bool = False
 
     def contacts(self, choices):
         """Contact boxes of the chosen strap options."""
@@ -201,4 +203,70 @@ def build_frame(placement, internal):
         if low_pad > high_pad:
             raise ValueError(f"gate {k} has no legal pad position")
         frame.pad_ranges.append((low_pad, high_pad))
+    if getattr(placement, "mirrored", False):
+        return mirror_frame(frame)
     return frame
+
+
+def twin(net):
+    return netlist.pair_name(net) or net
+
+
+def mirror_box(box, width):
+    return (width - box[2], box[1], width - box[0], box[3])
+
+
+def mirror_frame(frame):
+    """Rebuild the right half as the image of the left half.
+
+    Midpoints rounded down onto the grid on each side on their own would
+    leave columns 5 nm apart that have no image.
+    """
+    width = frame.width
+    axis = width // 2
+    if width % (2 * t.GRID):
+        raise ValueError(f"cell width {width} has no axis on the grid")
+
+    def mirrored(left, right, middle, image):
+        if len(left) != len(right):
+            raise ValueError(f"halves differ: {len(left)} against {len(right)} items")
+        return left + middle + [image(item) for item in reversed(left)]
+
+    # contact straps
+    left = sorted((strap for strap in frame.straps if strap.x < axis),
+                  key=lambda strap: (strap.x, strap.row))
+    right = sorted((strap for strap in frame.straps if strap.x > axis),
+                   key=lambda strap: (-strap.x, strap.row))
+    middle = [strap for strap in frame.straps if strap.x == axis]
+    for strap, other in zip(left, right):
+        if (twin(strap.net), strap.row) != (other.net, other.row) \
+                or abs(width - strap.x - other.x) > t.GRID:
+            raise ValueError(f"strap {strap.net} at {strap.x} has no image")
+
+    def strap_image(strap):
+        options = [StrapOption(list(option.contacts), mirror_box(option.box, width),
+                               list(option.tracks)) for option in strap.options]
+        return Strap(twin(strap.net), strap.row, width - strap.x, options)
+
+    straps = mirrored(left, right, middle, strap_image)
+
+    # diffusion, one island may span the axis
+    activ = []
+    for row in ("N", "P"):
+        boxes = sorted(box for box_row, box in frame.activ if box_row == row)
+        left = [box for box in boxes if box[2] <= axis]
+        right = [box for box in boxes if box[0] >= axis]
+        middle = [(box[0], box[1], width - box[0], box[3]) for box in boxes
+                  if box[0] < axis < box[2]]
+        activ += [(row, box) for box in mirrored(left, right, middle,
+                                                 lambda box: mirror_box(box, width))]
+
+    # gate lines and pad ranges by column
+    count = len(frame.poly)
+    if count % 2:
+        raise ValueError("a mirrored placement has an even number of columns")
+    half = count // 2
+    poly = frame.poly[:half] + [mirror_box(box, width) for box in reversed(frame.poly[:half])]
+    pads = frame.pad_ranges[:half] + [(width - high, width - low)
+                                      for low, high in reversed(frame.pad_ranges[:half])]
+    return Frame(width, activ, poly, straps, pads, mirrored=True)

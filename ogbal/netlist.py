@@ -17,6 +17,9 @@ WINDOWS = {"N": template.NMOS_WINDOW, "P": template.PMOS_WINDOW}
 SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 COUNTS = ("ng", "m", "nf")
 
+# nets that cross the cell's axis, a comment to other readers
+CROSSING = "*.CROSSING"
+
 
 class CdlError(Exception):
     pass
@@ -55,6 +58,7 @@ class Subcircuit:
     ports: list
     devices: list = field(default_factory=list)
     path: str = ""
+    crossing: list = field(default_factory=list)
 
     def fingers(self):
         """Split every device into fingers that fit its row's window."""
@@ -99,6 +103,16 @@ def pair_name(name):
     return ""
 
 
+def rail(name):
+    """'T' or 'F' for a name with a True/False suffix, else ''."""
+    for suffix in ("_T", "_F"):
+        if suffix in name:
+            tail = name.rsplit(suffix, 1)[1]
+            if tail == "" or tail.startswith("."):
+                return suffix[1]
+    return ""
+
+
 def pair_fingers(fingers):
     names = {finger.name for finger in fingers}
     for finger in fingers:
@@ -118,6 +132,9 @@ def logical_lines(text, path):
     joined = []
     for number, raw in enumerate(text.splitlines(), start=1):
         stripped = raw.strip()
+        if stripped.upper().startswith(CROSSING):
+            joined.append((number, stripped))
+            continue
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
@@ -149,6 +166,11 @@ def read_cdl(path):
             check(current, number)
             circuits[current.name] = current
             current = None
+            continue
+        if keyword == CROSSING.lower():
+            if current is None or current.crossing or len(words) < 3:
+                raise CdlError(f"{path}:{number}: misplaced or empty {CROSSING}")
+            current.crossing = words[1:]
             continue
         if keyword.startswith("m"):
             if current is None:
@@ -223,5 +245,10 @@ def check(circuit, number):
             if node not in circuit.ports and counts[node] < 2:
                 raise CdlError(f"{circuit.path}:{device.line}: {device.name} node "
                                f"{node} is not a port and joins nothing else")
+    nets = circuit.nets()
+    for net in circuit.crossing:
+        if net not in nets or pair_name(net) not in circuit.crossing:
+            raise CdlError(f"{circuit.path}:{number}: crossing net {net} is not a net "
+                           "or has no twin among the crossing nets")
     if len(set(circuit.ports)) != len(circuit.ports):
         raise CdlError(f"{circuit.path}:{number}: {circuit.name} repeats a port")

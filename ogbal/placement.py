@@ -8,6 +8,7 @@ from ortools.sat.python import cp_model
 
 from ogbal import cpsat
 from ogbal import geometry
+from ogbal import netlist
 from ogbal import template as t
 
 UNIT = t.GRID
@@ -28,11 +29,15 @@ class Placement:
     status: str
     columns: list
     counts: dict = field(default_factory=dict)
+    mirrored: bool = False
 
     def as_json(self):
-        return {"cell": self.cell, "width": self.width, "sites": self.sites,
-                "breaks": self.breaks, "status": self.status,
-                "columns": self.columns}
+        result = {"cell": self.cell, "width": self.width, "sites": self.sites,
+                  "breaks": self.breaks, "status": self.status,
+                  "columns": self.columns}
+        if self.mirrored:
+            result["mirrored"] = True
+        return result
 
 
 def scaled(value):
@@ -41,22 +46,52 @@ def scaled(value):
     return value // UNIT
 
 
-class PlacementModel:
-    """Slots left to right, each holding at most one finger of each row."""
+def twin(net):
+    return netlist.pair_name(net) or net
 
-    def __init__(self, cell, fingers, internal, mirror=True, most_sites=None, pinned=None):
+
+def mirror_column(column, width):
+    """The False image of a True column about the cell's axis."""
+    image = {"x": width - column["x"], "pad": width - column["pad"],
+             "length": column["length"], "P": None, "N": None}
+    for row in ROWS:
+        entry = column[row]
+        if entry:
+            image[row] = {"finger": netlist.pair_name(entry["finger"]),
+                          "flip": not entry["flip"],
+                          "nets": [twin(entry["nets"][1]), twin(entry["nets"][0])],
+                          "width": entry["width"], "gate": twin(entry["gate"])}
+    return image
+
+
+class PlacementModel:
+    """Slots left to right, each holding at most one finger of each row.
+
+    Where every finger has a twin, the model holds the True fingers of the
+    left half only, and the False half is their mirror image.
+    """
+
+    def __init__(self, cell, fingers, internal, mirror=True, most_sites=None, pinned=None,
+                 crossing=()):
         self.cell = cell
-        self.fingers = fingers
+        self.crossing = list(crossing)
         self.internal = internal
         self.cuts = []
         self.mirror = mirror
         self.most_sites = most_sites
         self.pinned = pinned or {}
+        self.half = mirror and bool(fingers) and all(f.partner for f in fingers)
+        self.fingers = [f for f in fingers if netlist.rail(f.name) == "T"] if self.half \
+            else fingers
 
     def build(self):
         model = cp_model.CpModel()
         fingers = self.fingers
-        slots = len(fingers)
+        if self.half:
+            # the larger row fills every slot of the half
+            slots = max(sum(1 for f in fingers if f.row == row) for row in ROWS)
+        else:
+            slots = len(fingers)
         self.slots = slots
         by_row = {row: [f for f, finger in enumerate(fingers) if finger.row == row]
                   for row in ROWS}
@@ -67,6 +102,8 @@ class PlacementModel:
         # a loose bound: every slot broken, plus both cell edges
         most_width = slots * scaled(geometry.GAP_BREAK + 2 * t.GATE_LENGTH
                                     + max(f.length for f in fingers)) + 400
+        if self.half:
+            most_width *= 2
         most_sites = -(-most_width * UNIT // t.SITE_WIDTH)
 
         # assignment
@@ -114,11 +151,14 @@ class PlacementModel:
         for k in range(slots):
             on = active[k]
             model.Add(2 * x[k] - length[k] >= 2 * edge).OnlyEnforceIf(on)
-            model.Add(2 * x[k] + length[k] + 2 * edge <= 2 * width).OnlyEnforceIf(on)
             model.Add(2 * (pad[k] - x[k]) <= 2 * pad_half + length[k]).OnlyEnforceIf(on)
             model.Add(2 * (x[k] - pad[k]) <= 2 * pad_half + length[k]).OnlyEnforceIf(on)
             model.Add(pad[k] >= pad_half + poly_edge).OnlyEnforceIf(on)
-            model.Add(pad[k] + pad_half + poly_edge <= width).OnlyEnforceIf(on)
+            if self.half:
+                model.Add(on == 1)
+            else:
+                model.Add(2 * x[k] + length[k] + 2 * edge <= 2 * width).OnlyEnforceIf(on)
+                model.Add(pad[k] + pad_half + poly_edge <= width).OnlyEnforceIf(on)
             if k + 1 < slots:
                 nxt = active[k + 1]
                 model.Add(2 * (x[k + 1] - x[k]) >= 2 * scaled(geometry.GAP_SHARED)
@@ -208,6 +248,11 @@ class PlacementModel:
                     model.Add(2 * (x[j] - x[k]) >= 2 * scaled(geometry.GAP_BREAK)
                               + length[k] + length[j]).OnlyEnforceIf(gap)
 
+        # the last slot faces its own image across the axis
+        half_breaks = len(breaks)
+        if self.half:
+            breaks.extend(self.axis(model, present, right, nets, x, pad, length, width))
+
         # mirror pairs about the slice centre
         position = [sum(k * place[f][k] for k in range(slots)) for f in range(len(fingers))]
         centre = [model.NewIntVar(0, high, f"xf{f}") for f in range(len(fingers))]
@@ -217,8 +262,9 @@ class PlacementModel:
                 model.Add(centre[f] == x[k]).OnlyEnforceIf(place[f][k])
                 model.Add(pad_of[f] == pad[k]).OnlyEnforceIf(place[f][k])
         names = {finger.name: f for f, finger in enumerate(fingers)}
-        pairs = [(f, names[finger.partner]) for f, finger in enumerate(fingers)
-                 if finger.partner and "_T" in finger.name]
+        pairs = [] if self.half else [(f, names[finger.partner])
+                                      for f, finger in enumerate(fingers)
+                                      if finger.partner and "_T" in finger.name]
         if pairs and self.mirror:
             used = sum(active)
             for a, b in pairs:
@@ -235,7 +281,7 @@ class PlacementModel:
         for f in range(len(fingers) - 1):
             same = (fingers[f].device == fingers[f + 1].device
                     and fingers[f].row == fingers[f + 1].row)
-            if same and not fingers[f].partner:
+            if same and (self.half or not fingers[f].partner):
                 model.Add(position[f] < position[f + 1])
 
         # a slice of fixed width, and fingers held at given gate centres
@@ -252,11 +298,124 @@ class PlacementModel:
                 literals.append(flip[f].Not() if turned else flip[f])
             model.AddBoolOr(literals)
 
-        model.Minimize(sites * 1000 + sum(breaks))
+        # a break of the half model is drawn twice
+        if self.half:
+            mirrored = sum(breaks[:half_breaks])
+            aligned = self.aligned(model, right, left)
+            spread = self.spread(model, position)
+            near = self.near_axis(model, position)
+            model.Minimize(sites * 100000 + 1000 * (sum(breaks) + mirrored)
+                           + 10 * sum(spread) - 20 * sum(near) - sum(aligned))
+        else:
+            model.Minimize(sites * 1000 + sum(breaks))
         self.model = model
         self.vars = dict(place=place, flip=flip, active=active, sites=sites, width=width,
-                         x=x, pad=pad, length=length, breaks=breaks)
+                         x=x, pad=pad, length=length, breaks=breaks,
+                         half_breaks=half_breaks)
         return model
+
+    def near_axis(self, model, position):
+        """Slot of each crossing net's terminal nearest the axis.
+
+        The crossover runs from there to the image of its twin's, so a
+        terminal near the axis keeps both runs short and leaves the Metal2
+        tracks free elsewhere for jogs over the pad band.
+        """
+        slots = []
+        for net in self.crossing:
+            touched = [position[f] for f, finger in enumerate(self.fingers)
+                       if net == finger.gate or net in finger.nets]
+            if touched:
+                nearest = model.NewIntVar(0, self.slots - 1, f"near{net}")
+                model.AddMaxEquality(nearest, touched)
+                slots.append(nearest)
+        return slots
+
+    def spread(self, model, position):
+        """Slots each signal net spans, a stand-in for its wire length."""
+        touched = {}
+        for f, finger in enumerate(self.fingers):
+            for net in (finger.gate,) + tuple(finger.nets):
+                if net not in ("VDD", "VSS"):
+                    touched.setdefault(net, set()).add(f)
+        spans = []
+        for net, found in sorted(touched.items()):
+            if len(found) < 2:
+                continue
+            low = model.NewIntVar(0, self.slots - 1, f"low{net}")
+            high = model.NewIntVar(0, self.slots - 1, f"high{net}")
+            for f in found:
+                model.Add(low <= position[f])
+                model.Add(high >= position[f])
+            spans.append(high - low)
+        return spans
+
+    def aligned(self, model, right, left):
+        """Junction sides where both rows face the same drain net.
+
+        A drain net of both rows, such as the completion output, can then
+        pass the pad band in one contact column, which the wiring needs
+        where pads stand every half micrometre.
+        """
+        rows = {}
+        gates = {finger.gate for finger in self.fingers}
+        for finger in self.fingers:
+            for net in finger.nets:
+                rows.setdefault(net, set()).add(finger.row)
+        shared = sorted(net for net, found in rows.items()
+                        if len(found) == 2 and net not in ("VDD", "VSS") and net not in gates)
+        literals = []
+        for net in shared:
+            for k in range(self.slots):
+                for side in (right, left):
+                    literal = model.NewBoolVar(f"aligned{net}{k}")
+                    model.Add(side["P", k, net] == 1).OnlyEnforceIf(literal)
+                    model.Add(side["N", k, net] == 1).OnlyEnforceIf(literal)
+                    literals.append(literal)
+        return literals
+
+    def axis(self, model, present, right, nets, x, pad, length, width):
+        """Junctions of the last slots with their images; returns the breaks."""
+        last = self.slots - 1
+        pad_half = scaled(geometry.PAD_HALF)
+        pad_clear = scaled(geometry.PAD_CLEAR)
+        step = width - 2 * x[last]
+        model.Add(step >= scaled(geometry.GAP_SHARED) + length[last])
+        model.Add(width - 2 * pad[last] >= 2 * pad_half + pad_clear)
+        if self.crossing:
+            # vias of the crossover on the last pad and its image keep M2.b
+            landing = t.V1_SIZE + 2 * t.V1_M2_ENDCAP
+            model.Add(width - 2 * pad[last] >= scaled(landing + t.M2_SPACE))
+        model.Add(2 * (width - x[last] - pad[last]) >= 2 * (pad_half + pad_clear)
+                  + length[last])
+
+        # Only the rails share a contact column on the axis. A signal's
+        # column there would block the Metal1 tracks that the nets crossing
+        # the axis need, such as the word lines and the crossover.
+        rails = [net for net in nets if net in ("VDD", "VSS")]
+
+        breaks = []
+        for row in ROWS:
+            for k in range(self.slots):
+                # the row's last finger, and its image next across the axis
+                later = sum(present[row][m] for m in range(k + 1, self.slots))
+                final = model.NewBoolVar(f"final{row}{k}")
+                model.Add(present[row][k] - later >= 1).OnlyEnforceIf(final)
+                model.Add(present[row][k] - later <= 0).OnlyEnforceIf(final.Not())
+                gap = width - 2 * x[k]
+                if k < last:
+                    model.Add(gap >= scaled(geometry.GAP_BREAK) + length[k]).OnlyEnforceIf(final)
+                    breaks.append(final)
+                    continue
+                joined = model.NewBoolVar(f"axis{row}")
+                model.Add(sum(right[row, k, net] for net in rails) >= 1).OnlyEnforceIf(joined)
+                model.AddImplication(joined, final)
+                model.Add(gap >= scaled(geometry.GAP_CONTACTED) + length[k]).OnlyEnforceIf(joined)
+                broken = model.NewBoolVar(f"axisbreak{row}")
+                model.AddBoolOr([final.Not(), joined, broken])
+                model.Add(gap >= scaled(geometry.GAP_BREAK) + length[k]).OnlyEnforceIf(broken)
+                breaks.append(broken)
+        return breaks
 
     def solve(self):
         model = self.build()
@@ -286,10 +445,13 @@ class PlacementModel:
             columns.append(column)
         breaks = sum(solver.Value(b) for b in v["breaks"])
         width = solver.Value(v["width"]) * UNIT
+        if self.half:
+            breaks += sum(solver.Value(b) for b in v["breaks"][:v["half_breaks"]])
+            columns += [mirror_column(column, width) for column in reversed(columns)]
         self.last = [(next(k for k in range(self.slots) if solver.Value(v["place"][f][k])),
                       bool(solver.Value(v["flip"][f]))) for f in range(len(fingers))]
         return Placement(self.cell, width, solver.Value(v["sites"]), breaks, status,
-                         columns, counts)
+                         columns, counts, self.half)
 
     def cut_last(self):
         self.cuts.append(self.last)

@@ -7,10 +7,11 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from ogbal import cpsat
+from ogbal import netlist
 from ogbal import template as t
 
 DETERMINISTIC_LIMIT = 5.0
-DIAGNOSIS_LIMIT = 2.0
+DIAGNOSIS_LIMIT = 5.0
 PAD_CHOICES = 3
 VIA_COST = 600
 M2_COST = 2
@@ -18,6 +19,13 @@ CONTACT_COST = 150
 SPAN_MARGIN = 700
 
 RESERVED = "~reserved"
+
+# word-line pins: Metal1 track under the array's Metal2 word line
+WORD_LINE_PINS = {"SEL": 840, "RACK": 2940, "RSEL": 2520}
+ROUTING_PITCH = 480
+
+# crossover runs of twin nets, on the Metal2 tracks either side of the pads
+CROSSING_TRACKS = ((1260, 2100), (2100, 1260))
 
 # Probing and repeated presolve took most of the wall time on the track
 # models and found no first wiring sooner, so both are cut back.
@@ -38,6 +46,11 @@ class Routes:
     vias: dict = field(default_factory=dict)
     access: dict = field(default_factory=dict)
     counts: dict = field(default_factory=dict)
+    crossover: dict = field(default_factory=dict)
+
+
+def twin(net):
+    return netlist.pair_name(net) or net
 
 
 def gap(a, b):
@@ -110,7 +123,7 @@ class TrackModel:
     # Grid
     # --------------------------------------------------------------------
 
-    def pad_candidates(self, low, high, centre):
+    def pad_candidates(self, low, high, centre, placed=None):
         if high - low < t.GRID * PAD_CHOICES:
             points = {low, high}
         else:
@@ -119,15 +132,25 @@ class TrackModel:
                       for i in range(PAD_CHOICES)}
         if low <= centre <= high:
             points.add(centre)
+        # the placement's own pads keep their pitch, so one choice always fits
+        if placed is not None and low <= placed <= high:
+            points.add(placed)
         return sorted(points)
 
     def grid(self):
         xs = set()
         self.pads = []
-        for k, column in enumerate(self.placement.columns):
-            low, high = self.frame.pad_ranges[k]
-            choices = self.pad_candidates(low, high, column["x"])
+        columns = self.placement.columns
+        width = self.frame.width
+        self.mirrored = self.frame.mirrored
+        for k, column in enumerate(columns):
             gate = (column["N"] or column["P"])["gate"]
+            if self.mirrored and 2 * k >= len(columns):
+                image = self.pads[len(columns) - 1 - k][1]
+                choices = sorted(width - x for x in image)
+            else:
+                low, high = self.frame.pad_ranges[k]
+                choices = self.pad_candidates(low, high, column["x"], column.get("pad"))
             self.pads.append((gate, choices))
             xs.update(choices)
         for strap in self.frame.straps:
@@ -197,6 +220,7 @@ class TrackModel:
             for a, b in zip(ys, ys[1:]):
                 vedge[x, a, b] = add("M1", (x - half, a, x + half, b), "v", (x, a, b))
         via = {}
+        upright = {}
         m2node = {}
         m2edge = {}
         for y in t.M2_CELL_TRACKS:
@@ -208,11 +232,25 @@ class TrackModel:
                 via[x, y] = (add("M1", land1, "land1", (x, y)),
                              add("V1", box(x, y, t.V1_SIZE // 2, t.V1_SIZE // 2), "via", (x, y)),
                              add("M2", land2, "land2", (x, y)))
+
+                # or landed across the track, between pads or along a jog
+                upright[x, y] = (
+                    add("M1", box(x, y, t.V1_SIZE // 2 + t.V1_IN_M1,
+                                  t.V1_SIZE // 2 + t.V1_M1_ENDCAP), "land1u", (x, y)),
+                    add("M2", box(x, y, t.V1_SIZE // 2 + t.V1_IN_M2,
+                                  t.V1_SIZE // 2 + t.V1_M2_ENDCAP), "land2u", (x, y)))
                 m2node[x, y] = add("M2", box(x, y, t.M2_WIDTH // 2, t.M2_WIDTH // 2),
                                    "m2node", (x, y))
             for a, b in zip(xs, xs[1:]):
                 m2edge[a, b, y] = add("M2", (a, y - t.M2_WIDTH // 2, b, y + t.M2_WIDTH // 2),
                                       "m2h", (a, b, y))
+
+        # Metal2 jogs over the pad band, clear of the word lines
+        m2vedge = {}
+        for x in xs:
+            for a, b in zip(t.M2_CELL_TRACKS, t.M2_CELL_TRACKS[1:]):
+                m2vedge[x, a, b] = add("M2", (x - t.M2_WIDTH // 2, a, x + t.M2_WIDTH // 2, b),
+                                       "m2v", (x, a, b))
 
         # usage booleans per net, near the net's own terminals only
         spans = self.spans(nets)
@@ -225,6 +263,26 @@ class TrackModel:
                     element.uses[net] = model.NewBoolVar(f"{element.kind}{element.key}{net}")
             if element.uses:
                 model.AddAtMostOne(element.uses.values())
+
+        # word-line landings on the routing grid
+        self.landings = {}
+        for net, y in sorted(WORD_LINE_PINS.items()):
+            if net not in nets or net not in self.circuit.ports:
+                continue
+            for x in range(ROUTING_PITCH, width, ROUTING_PITCH):
+                under = [hedge[a, b, y].uses.get(net) for a, b in zip(xs, xs[1:]) if a <= x <= b]
+                under += [node[column, y].uses.get(net) for column in self.holding(x)]
+                under = [literal for literal in under if literal is not None]
+                if not under:
+                    continue
+                landing = add("M1", box(x, y, t.V1_SIZE // 2 + t.V1_M1_ENDCAP,
+                                        t.V1_SIZE // 2 + t.V1_IN_M1), "wordpin", (x, y, net))
+                landing.uses[net] = model.NewBoolVar(f"wordpin{net}{x}")
+                model.AddBoolOr(under).OnlyEnforceIf(landing.uses[net])
+                self.landings.setdefault(net, []).append(landing)
+
+        # vias of the crossover, landed along their jogs
+        self.crossing_vias(model, add, node, m2node)
 
         # straps: one contact run per junction
         self.option = []
@@ -245,9 +303,10 @@ class TrackModel:
 
         # a via needs both landings and the cut on one net
         for key, (land1, cut, land2) in via.items():
+            across1, across2 = upright[key]
             for net in cut.uses:
-                model.Add(land1.uses[net] == cut.uses[net])
-                model.Add(land2.uses[net] == cut.uses[net])
+                model.Add(land1.uses[net] + across1.uses[net] == cut.uses[net])
+                model.Add(land2.uses[net] + across2.uses[net] == cut.uses[net])
                 model.AddImplication(cut.uses[net], node[key].uses[net])
                 model.AddImplication(cut.uses[net], m2node[key].uses[net])
 
@@ -264,6 +323,10 @@ class TrackModel:
             for net, use in element.uses.items():
                 model.AddImplication(use, m2node[a, y].uses[net])
                 model.AddImplication(use, m2node[b, y].uses[net])
+        for (x, a, b), element in m2vedge.items():
+            for net, use in element.uses.items():
+                model.AddImplication(use, m2node[x, a].uses[net])
+                model.AddImplication(use, m2node[x, b].uses[net])
 
         # pads: one contact position per gate
         self.choice = []
@@ -295,8 +358,14 @@ class TrackModel:
         for key, (_, cut, _) in via.items():
             anchors.setdefault(("M1", key), []).append(cut)
             anchors.setdefault(("M2", key), []).append(cut)
+        for (x, _), (_, cut, _) in self.crossing_via.items():
+            anchors.setdefault(("M1", (x, t.PAD_CONTACT_Y)), []).append(cut)
+            anchors.setdefault(("M2", (x, t.PAD_CONTACT_Y)), []).append(cut)
         for (a, b, y), element in m2edge.items():
             for end in ((a, y), (b, y)):
+                anchors.setdefault(("M2", end), []).append(element)
+        for (x, a, b), element in m2vedge.items():
+            for end in ((x, a), (x, b)):
                 anchors.setdefault(("M2", end), []).append(element)
         for key, element in node.items():
             for net in element.uses:
@@ -311,7 +380,7 @@ class TrackModel:
                 model.Add(element.uses[net] <= sum(holders))
 
         self.node, self.hedge, self.vedge, self.via = node, hedge, vedge, via
-        self.m2node, self.m2edge = m2node, m2edge
+        self.m2node, self.m2edge, self.m2vedge = m2node, m2edge, m2vedge
 
         # area of pads and via landings
         self.landing_area(model)
@@ -323,6 +392,16 @@ class TrackModel:
         # pins offer two via positions
         self.enable = {net: model.NewBoolVar(f"joined{net}") for net in nets}
         self.pins(model, nets, elements)
+        for net, landings in self.landings.items():
+            model.AddBoolOr([landing.uses[net] for landing in landings]).OnlyEnforceIf(
+                self.enable[net])
+        for net in WORD_LINE_PINS:
+            if net in nets and net in self.circuit.ports and net not in self.landings:
+                raise TrackError(f"{self.cell}: word line {net} has no landing on its track")
+
+        # True and False halves are images, but for the crossover
+        self.crossover(model)
+        self.mirror(model)
 
         # connectivity by flow
         self.flow(model, nets)
@@ -333,8 +412,8 @@ class TrackModel:
             if element.fixed is not None or element.kind == "strap":
                 continue
             size = element.box[2] - element.box[0] + element.box[3] - element.box[1]
-            weight = {"h": size, "v": size, "m2h": M2_COST * size, "via": VIA_COST}.get(
-                element.kind, 0)
+            weight = {"h": size, "v": size, "m2h": M2_COST * size, "m2v": M2_COST * size,
+                      "via": VIA_COST, "xvia": VIA_COST}.get(element.kind, 0)
             if weight:
                 cost.extend(weight * use for use in element.uses.values())
         for strap, picks in zip(self.frame.straps, self.option):
@@ -344,6 +423,189 @@ class TrackModel:
         model.Minimize(sum(cost))
         self.model = model
         return model
+
+    def holding(self, x):
+        """Columns whose node lies inside a word-line landing at x."""
+        reach = t.V1_SIZE // 2 + t.V1_M1_ENDCAP
+        return [column for column in self.xs if abs(column - x) <= reach]
+
+    def crossing_columns(self, net):
+        """Columns left of the axis where a crossing net may rise."""
+        axis = self.frame.width // 2
+        found = {strap.x for strap in self.frame.straps if strap.net == net}
+        for gate, choices in self.pads:
+            if gate == net:
+                found.update(choices)
+        return sorted(x for x in found if x < axis)
+
+    def crossing_vias(self, model, add, node, m2node):
+        """Vias on the pad track, with landings along it or across it.
+
+        A via that the twin's run passes lands along the track, because a
+        landing across it would come within M2.b of the run. The others land
+        across it, because a landing along it would come within M2.b of the
+        twin's via where the last pads stand a quarter micrometre from the
+        axis.
+        """
+        self.crossing_via = {}
+        named = sorted(getattr(self.circuit, "crossing", []))
+        width = self.frame.width
+        y = t.PAD_CONTACT_Y
+        places = set()
+        for net in named:
+            for x in self.crossing_columns(net):
+                places.update({x, width - x})
+        narrow = {"M1": t.V1_SIZE // 2 + t.V1_IN_M1, "M2": t.V1_SIZE // 2 + t.V1_IN_M2}
+        wide = {"M1": t.V1_SIZE // 2 + t.V1_M1_ENDCAP, "M2": t.V1_SIZE // 2 + t.V1_M2_ENDCAP}
+        for x, way in sorted((x, way) for x in places for way in ("along", "across")):
+            if way == "along":
+                shapes = {layer: box(x, y, wide[layer], narrow[layer]) for layer in narrow}
+            else:
+                shapes = {layer: box(x, y, narrow[layer], wide[layer]) for layer in narrow}
+            land1 = add("M1", shapes["M1"], "xland1", (x, y, way))
+            cut = add("V1", box(x, y, t.V1_SIZE // 2, t.V1_SIZE // 2), "xvia", (x, y, way))
+            land2 = add("M2", shapes["M2"], "xland2", (x, y, way))
+            for net in named:
+                if net not in node[x, y].uses or net not in m2node[x, y].uses:
+                    continue
+                for element in (land1, cut, land2):
+                    element.uses[net] = model.NewBoolVar(f"{element.kind}{x}{net}")
+                model.Add(land1.uses[net] == cut.uses[net])
+                model.Add(land2.uses[net] == cut.uses[net])
+                model.AddImplication(cut.uses[net], node[x, y].uses[net])
+                model.AddImplication(cut.uses[net], m2node[x, y].uses[net])
+            self.crossing_via[x, way] = (land1, cut, land2)
+
+    def run(self, start, end, y, ways):
+        """A Metal2 run between vias on the pad track, with a jog at each end."""
+        inside = [x for x in self.xs if start <= x <= end]
+        elements = [self.m2node[x, y] for x in inside]
+        elements += [self.m2edge[a, b, y] for a, b in zip(inside, inside[1:])]
+        low, high = sorted((y, t.PAD_CONTACT_Y))
+        for x, way in zip((start, end), ways):
+            elements += list(self.crossing_via[x, way]) + [self.m2vedge[x, low, high]]
+        return elements
+
+    def crossover(self, model):
+        """One Metal2 run across the axis for each crossing net.
+
+        The True net leaves the pad track by a via at one of its own columns
+        left of the axis, jogs to its track and runs to the image of a column
+        of its twin, and the False net does the same on the other track. The
+        vias are images of each other, so only the jogs and runs are left out
+        of the mirror. The two runs have the same length, and each has a word
+        line and the middle track as its Metal2 neighbours in the array.
+        """
+        self.relaxed = {}
+        self.exempt = set()
+        self.crossings = []
+        named = sorted(getattr(self.circuit, "crossing", []))
+        if not named:
+            return
+        if not self.mirrored:
+            raise TrackError(f"{self.cell}: crossing nets named but the placement has no mirror")
+        width = self.frame.width
+        columns = self.crossing_columns
+
+        for true_net in [net for net in named if netlist.rail(net) == "T"]:
+            false_net = twin(true_net)
+            candidates = []
+            for true_y, false_y in CROSSING_TRACKS:
+                for true_x in columns(true_net):
+                    for false_x in columns(false_net):
+                        if true_x == false_x:
+                            continue
+                        # the twin's run passes the via nearer the axis
+                        true_way = "along" if false_x < true_x else "across"
+                        false_way = "along" if true_x < false_x else "across"
+                        ways = {true_net: (true_way, false_way), false_net: (false_way, true_way)}
+                        motif = {true_net: self.run(true_x, width - false_x, true_y, ways[true_net]),
+                                 false_net: self.run(false_x, width - true_x, false_y,
+                                                     ways[false_net])}
+                        images = {true_net: self.run(false_x, width - true_x, true_y,
+                                                     ways[false_net]),
+                                  false_net: self.run(true_x, width - false_x, false_y,
+                                                      ways[true_net])}
+                        if any(net not in element.uses for net, elements in motif.items()
+                               for element in elements):
+                            continue
+                        literal = model.NewBoolVar(f"cross{true_x}_{false_x}_{true_y}")
+                        candidates.append((literal, motif, (true_x, false_x, true_y, false_y)))
+
+                        # the run is used, its image is not, and neither mirrors
+                        for net in (true_net, false_net):
+                            ids = {id(element) for element in motif[net]}
+                            for element in motif[net]:
+                                model.AddImplication(literal, element.uses[net])
+                            for element in images[net]:
+                                if id(element) not in ids and net in element.uses:
+                                    model.AddImplication(literal, element.uses[net].Not())
+                        for element in motif[true_net] + motif[false_net] + \
+                                images[true_net] + images[false_net]:
+                            key = (element.layer, element.kind, element.key)
+                            relaxed = self.relaxed.setdefault(key, [])
+                            if literal not in relaxed:
+                                relaxed.append(literal)
+            if not candidates:
+                raise TrackError(f"{self.cell}: {true_net} and {false_net} have no crossover")
+            picks = [literal for literal, _, _ in candidates]
+            both = [self.enable[true_net], self.enable[false_net]]
+            model.Add(sum(picks) == 1).OnlyEnforceIf(both)
+            for literal in both:
+                model.Add(sum(picks) == 0).OnlyEnforceIf(literal.Not())
+            self.exempt.update((true_net, false_net))
+            self.crossings.append((true_net, false_net, candidates))
+
+    def mirror(self, model):
+        """Each element's use by a net equals its image's use by the twin."""
+        if not self.mirrored:
+            return
+        width = self.frame.width
+
+        def image_key(kind, key):
+            if kind in ("h", "m2h"):
+                return (width - key[1], width - key[0], key[2])
+            if kind in ("v", "m2v"):
+                return (width - key[0], key[1], key[2])
+            return (width - key[0],) + tuple(key[1:])
+
+        found = {(element.layer, element.kind, element.key): element
+                 for element in self.elements
+                 if element.fixed is None and element.kind != "strap"}
+        for (layer, kind, key), element in found.items():
+            other = found.get((layer, kind, image_key(kind, key)))
+            if other is None:
+                raise TrackError(f"{self.cell}: {kind} {key} has no mirror image")
+            relaxed = [literal.Not() for literal in self.relaxed.get((layer, kind, key), [])]
+            for net, use in element.uses.items():
+                partner = twin(net)
+                image = other.uses.get(partner, 0)
+                if relaxed and net in self.exempt:
+                    model.Add(use == image).OnlyEnforceIf(relaxed)
+                else:
+                    model.Add(use == image)
+
+        # straps, pads and pin positions
+        place = {(strap.x, strap.row): index for index, strap in enumerate(self.frame.straps)}
+        for index, strap in enumerate(self.frame.straps):
+            other = place.get((width - strap.x, strap.row))
+            if other is None or len(self.option[other]) != len(self.option[index]):
+                raise TrackError(f"{self.cell}: strap at {strap.x} has no mirror image")
+            for pick, image in zip(self.option[index], self.option[other]):
+                model.Add(pick == image)
+        count = len(self.pads)
+        for k, picks in enumerate(self.choice):
+            image = self.choice[count - 1 - k]
+            for x, pick in picks.items():
+                if width - x not in image:
+                    raise TrackError(f"{self.cell}: pad at {x} has no mirror image")
+                model.Add(pick == image[width - x])
+        for net, options in self.access.items():
+            image = dict(self.access.get(twin(net), []))
+            for (x, y), option in options:
+                if (width - x, y) not in image:
+                    raise TrackError(f"{self.cell}: pin position of {net} has no image")
+                model.Add(option == image[width - x, y])
 
     def spans(self, nets):
         """Columns each net may use: its terminals and a margin."""
@@ -432,11 +694,34 @@ class TrackModel:
                 for trigger in triggers:
                     model.AddBoolOr(options).OnlyEnforceIf(trigger)
 
-        # second metal
+        # second metal; a jog that turns into a run, or spans all three
+        # tracks, is large too
         need = landing_reach("M2")
+        tracks = t.M2_CELL_TRACKS
         for (x, y), (_, cut, _) in self.via.items():
             for net, use in cut.uses.items():
-                model.AddBoolOr(runs("M2", x, y, net, need)).OnlyEnforceIf(use)
+                options = runs("M2", x, y, net, need)
+                jogs = [self.m2vedge[x, a, b] for a, b in zip(tracks, tracks[1:])]
+                if all(net in jog.uses for jog in jogs):
+                    tall = model.NewBoolVar("")
+                    for jog in jogs:
+                        model.AddImplication(tall, jog.uses[net])
+                    options.append(tall)
+                for jog in jogs:
+                    if y not in jog.key[1:] or net not in jog.uses:
+                        continue
+                    far = jog.key[2] if jog.key[1] == y else jog.key[1]
+                    i = index[x]
+                    for j in (i - 1, i + 1):
+                        if not 0 <= j < len(xs):
+                            continue
+                        edge = self.m2edge[min(x, xs[j]), max(x, xs[j]), far]
+                        if net in edge.uses:
+                            turn = model.NewBoolVar("")
+                            model.AddImplication(turn, jog.uses[net])
+                            model.AddImplication(turn, edge.uses[net])
+                            options.append(turn)
+                model.AddBoolOr(options).OnlyEnforceIf(use)
 
     def spacing(self, model, elements, spaces):
         used = {}
@@ -533,7 +818,13 @@ class TrackModel:
             for (a, b, y), element in m2edge.items():
                 if net in element.uses:
                     arc(("M2", (a, y)), ("M2", (b, y)), element.uses[net])
-            for key, (_, cut, _) in via.items():
+            for (x, a, b), element in self.m2vedge.items():
+                if net in element.uses:
+                    arc(("M2", (x, a)), ("M2", (x, b)), element.uses[net])
+            cuts = [(key, cut) for key, (_, cut, _) in via.items()]
+            cuts += [((x, t.PAD_CONTACT_Y), cut)
+                     for (x, _), (_, cut, _) in self.crossing_via.items()]
+            for key, cut in cuts:
                 if net in cut.uses:
                     arc(("M1", key), ("M2", key), cut.uses[net])
             for index, terminal in enumerate(terminals):
@@ -568,20 +859,30 @@ class TrackModel:
         metal1 = [element for element in elements if element.layer == "M1"]
         for net in ports:
             options = []
-            for (x, y), (land1, _, _) in self.via.items():
-                if net not in self.node[x, y].uses:
+            for (x, y), element in self.node.items():
+                if net not in element.uses:
                     continue
+                land1 = self.via[x, y][0] if (x, y) in self.via else None
                 option = model.NewBoolVar(f"pin{net}{x}_{y}")
-                model.AddImplication(option, self.node[x, y].uses[net])
-                for element in metal1:
-                    if element is land1 or gap(element.box, land1.box) >= t.M1_SPACE:
-                        continue
-                    other = total_use(element) - use_of(element, net)
-                    if isinstance(other, int):
-                        if other > 0:
-                            model.Add(option == 0)
-                        continue
-                    model.Add(option + other <= 1)
+                model.AddImplication(option, element.uses[net])
+
+                # the landing may run along the track or across it
+                along = box(x, y, t.V1_SIZE // 2 + t.V1_M1_ENDCAP, t.V1_SIZE // 2 + t.V1_IN_M1)
+                upright = box(x, y, t.V1_SIZE // 2 + t.V1_IN_M1, t.V1_SIZE // 2 + t.V1_M1_ENDCAP)
+                turns = []
+                for landing in (along, upright):
+                    clear = model.NewBoolVar(f"clear{net}{x}_{y}")
+                    turns.append(clear)
+                    for element in metal1:
+                        if element is land1 or gap(element.box, landing) >= t.M1_SPACE:
+                            continue
+                        other = total_use(element) - use_of(element, net)
+                        if isinstance(other, int):
+                            if other > 0:
+                                model.Add(clear == 0)
+                            continue
+                        model.Add(clear + other <= 1)
+                model.AddBoolOr(turns).OnlyEnforceIf(option)
                 options.append(((x, y), option))
             self.access[net] = options
             # two options closer than a via pitch count once
@@ -629,16 +930,20 @@ class TrackModel:
             return "no wiring even with no net joined (pads, straps or landings)", spent
         joined = []
         for net in sorted(self.enable):
-            status, used = self.trial(joined + [net])
+            if net in joined:
+                continue
+            group = [net] + [other for other in [twin(net)] if other != net
+                             and other in self.enable]
+            status, used = self.trial(joined + group)
             spent += used
             if status == "UNKNOWN":
                 return f"undecided within {DIAGNOSIS_LIMIT:g} deterministic s at net {net}", \
                     spent
             if status != "INFEASIBLE":
-                joined.append(net)
+                joined.extend(group)
                 continue
             if joined:
-                status, used = self.trial([net])
+                status, used = self.trial(group)
                 spent += used
                 if status != "INFEASIBLE":
                     return f"no path for net {net} once " + ", ".join(joined) + \
@@ -663,6 +968,18 @@ class TrackModel:
                     target.setdefault(net, []).append(element.box)
         routes.access = {net: [key for key, option in options if solver.Value(option)]
                          for net, options in self.access.items()}
+        names = {"M1": "Metal1", "M2": "Metal2", "V1": "Via1"}
+        for true_net, false_net, candidates in self.crossings:
+            literal, motif, (true_x, false_x, true_y, false_y) = next(
+                candidate for candidate in candidates if solver.Value(candidate[0]))
+            width = self.frame.width
+            for net, start, end, y in ((true_net, true_x, width - false_x, true_y),
+                                       (false_net, false_x, width - true_x, false_y)):
+                shapes = [(names[element.layer], element.box) for element in motif[net]
+                          if element.kind == "m2v"]
+                half = t.M2_WIDTH // 2
+                shapes.append(("Metal2", (start - half, y - half, end + half, y + half)))
+                routes.crossover[net] = shapes
         return routes
 
     def attached(self, solver, pads, straps):
@@ -687,7 +1004,13 @@ class TrackModel:
             for (a, b, y), element in self.m2edge.items():
                 if used(element, net):
                     link(("M2", (a, y)), ("M2", (b, y)))
-            for key, (_, cut, _) in self.via.items():
+            for (x, a, b), element in self.m2vedge.items():
+                if used(element, net):
+                    link(("M2", (x, a)), ("M2", (x, b)))
+            cuts = [(key, cut) for key, (_, cut, _) in self.via.items()]
+            cuts += [((x, t.PAD_CONTACT_Y), cut)
+                     for (x, _), (_, cut, _) in self.crossing_via.items()]
+            for key, cut in cuts:
                 if used(cut, net):
                     link(("M1", key), ("M2", key))
             starts = []
@@ -712,7 +1035,14 @@ class TrackModel:
                 kept.add((net, layer, kind, key))
                 if layer == "M1" and key in self.via:
                     kept.update({(net, "M1", "land1", key), (net, "V1", "via", key),
-                                 (net, "M2", "land2", key)})
+                                 (net, "M2", "land2", key), (net, "M1", "land1u", key),
+                                 (net, "M2", "land2u", key)})
+                if layer == "M1" and key[1] == t.PAD_CONTACT_Y:
+                    for way in ("along", "across"):
+                        if (key[0], way) in self.crossing_via:
+                            place = key + (way,)
+                            kept.update({(net, "M1", "xland1", place), (net, "V1", "xvia", place),
+                                         (net, "M2", "xland2", place)})
             for (a, b, y) in self.hedge:
                 if ("M1", (a, y)) in seen and ("M1", (b, y)) in seen:
                     kept.add((net, "M1", "h", (a, b, y)))
@@ -722,4 +1052,13 @@ class TrackModel:
             for (a, b, y) in self.m2edge:
                 if ("M2", (a, y)) in seen and ("M2", (b, y)) in seen:
                     kept.add((net, "M2", "m2h", (a, b, y)))
+            for (x, a, b) in self.m2vedge:
+                if ("M2", (x, a)) in seen and ("M2", (x, b)) in seen:
+                    kept.add((net, "M2", "m2v", (x, a, b)))
+            for landing in self.landings.get(net, []):
+                x, y, _ = landing.key
+                if any(("M1", (a, y)) in seen and ("M1", (b, y)) in seen
+                       for a, b in zip(self.xs, self.xs[1:]) if a <= x <= b) \
+                        or any(("M1", (column, y)) in seen for column in self.holding(x)):
+                    kept.add((net, "M1", "wordpin", landing.key))
         return kept

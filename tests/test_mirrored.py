@@ -1,0 +1,206 @@
+# ------------------------------------------------------------------------
+# test_mirrored.py   Half placement, mirrored frame, wiring and crossover
+# ------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from ogbal import build
+from ogbal import cells
+from ogbal import cpsat
+from ogbal import frame as frames
+from ogbal import geometry
+from ogbal import mirror
+from ogbal import netlist
+from ogbal import template as t
+from ogbal import tracks
+from ogbal.placement import PlacementModel
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+LATCH = "twin_latch"
+
+
+def load(path, name):
+    circuit = netlist.read_cdl(path)[name]
+    fingers = circuit.fingers()
+    return circuit, fingers, geometry.internal_nets(circuit, fingers)
+
+
+def twin(net):
+    return netlist.pair_name(net) or net
+
+
+# ------------------------------------------------------------------------
+# Storage bit placement, True half only
+# ------------------------------------------------------------------------
+
+@pytest.fixture(scope="module", params=[1, 2, 4])
+def storage_bit(request):
+    name = f"ogbal_drbit_{request.param}"
+    circuit, fingers, internal = load(ROOT / "cells" / name / f"{name}.cdl", name)
+    placed = PlacementModel(name, fingers, internal, crossing=circuit.crossing).solve()
+    return circuit, fingers, internal, placed
+
+
+def test_storage_bit_placement_optimal(storage_bit):
+    circuit, fingers, _, placed = storage_bit
+    assert placed.status == "OPTIMAL"
+    assert placed.mirrored
+    assert len(fingers) == sum(1 for column in placed.columns for row in "PN" if column[row])
+
+
+def test_storage_bit_columns_mirror(storage_bit):
+    _, _, _, placed = storage_bit
+    columns = placed.columns
+    for left, right in zip(columns, reversed(columns)):
+        assert left["x"] + right["x"] == placed.width
+        assert left["pad"] + right["pad"] == placed.width
+        for row in "PN":
+            if not left[row]:
+                assert not right[row]
+                continue
+            assert right[row]["finger"] == netlist.pair_name(left[row]["finger"])
+            assert right[row]["flip"] != left[row]["flip"]
+            assert right[row]["nets"] == [twin(net) for net in reversed(left[row]["nets"])]
+
+
+def test_storage_bit_frame_mirrors(storage_bit):
+    _, _, internal, placed = storage_bit
+    frame = frames.build_frame(placed, internal)
+    width = frame.width
+    straps = {(strap.x, strap.row): strap for strap in frame.straps}
+    for (x, row), strap in straps.items():
+        image = straps[width - x, row]
+        assert image.net == twin(strap.net)
+        assert [option.contacts for option in image.options] == \
+            [option.contacts for option in strap.options]
+    boxes = {(row, box) for row, box in frame.activ}
+    for row, box in boxes:
+        assert (row, (width - box[2], box[1], width - box[0], box[3])) in boxes
+    for low, high in frame.pad_ranges:
+        assert (width - high, width - low) in frame.pad_ranges
+
+
+def test_axis_junction_rail_or_break(storage_bit):
+    _, _, _, placed = storage_bit
+    middle = len(placed.columns) // 2 - 1
+    left, right = placed.columns[middle], placed.columns[middle + 1]
+    for row in "PN":
+        if left[row] and right[row] and left[row]["nets"][1] not in ("VDD", "VSS"):
+            assert right["x"] - left["x"] >= geometry.GAP_BREAK + left["length"]
+
+
+# ------------------------------------------------------------------------
+# Cross-coupled pair: wiring with one crossover
+# ------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def latch():
+    circuit, _, _ = load(CASES / f"{LATCH}.cdl", LATCH)
+    solution, report = build.solve_cell(LATCH, circuit)
+    return circuit, solution, report
+
+
+def test_latch_wired_with_crossover(latch):
+    _, solution, report = latch
+    assert report["mirrored"]
+    assert report["sites"] == 5
+    assert set(solution["routes"]["crossover"]) == {"y_T", "y_F"}
+
+
+def test_latch_refusal_has_cause(latch):
+    _, _, report = latch
+    for refusal in report["refused"]:
+        assert refusal["cause"]
+
+
+def test_latch_drawn_mirror(latch):
+    _, solution, _ = latch
+    layout, cell, _ = cells.draw_solution(solution)
+    assert mirror.problems(layout, cell, cells.crossover(solution)) == []
+
+
+def test_latch_crossing_runs_equal(latch):
+    _, solution, _ = latch
+    runs = {}
+    for net, shapes in solution["routes"]["crossover"].items():
+        widest = max((box for layer, box in shapes if layer == "Metal2"),
+                     key=lambda box: box[2] - box[0])
+        runs[net] = widest
+    true_run, false_run = runs["y_T"], runs["y_F"]
+    assert true_run[2] - true_run[0] == false_run[2] - false_run[0]
+    assert true_run[1] != false_run[1]
+    width = solution["placement"]["width"]
+    assert true_run[0] + false_run[2] == width
+
+
+@pytest.fixture(scope="module")
+def latch_model(latch):
+    circuit, solution, _ = latch
+    placed = cells.Stored(solution["placement"])
+    frame = frames.build_frame(placed, set(solution["internal"]))
+    return circuit, placed, frame
+
+
+def pinned(latch_model, false_on_image):
+    """Feasibility with y_T held on a track node that a free solve uses."""
+    circuit, placed, frame = latch_model
+    router = tracks.TrackModel(LATCH, placed, frame, circuit)
+    model = router.build()
+    for literal in router.enable.values():
+        model.Add(literal == 1)
+    solver, status, _ = cpsat.run(model, 10.0, **tracks.SOLVER_PARAMETERS)
+    assert status in ("OPTIMAL", "FEASIBLE")
+    x, y = next(key for key, element in sorted(router.node.items())
+                if y_used(solver, element) and key[1] != t.PAD_CONTACT_Y)
+
+    router = tracks.TrackModel(LATCH, placed, frame, circuit)
+    model = router.build()
+    for literal in router.enable.values():
+        model.Add(literal == 1)
+    model.Add(router.node[x, y].uses["y_T"] == 1)
+    image = router.node[frame.width - x, y]
+    model.Add(image.uses["y_F"] == (1 if false_on_image else 0))
+    _, status, _ = cpsat.run(model, 10.0, **tracks.SOLVER_PARAMETERS)
+    return status
+
+
+def y_used(solver, element):
+    return "y_T" in element.uses and solver.Value(element.uses["y_T"])
+
+
+def test_twin_on_image_track_wires(latch_model):
+    assert pinned(latch_model, True) in ("OPTIMAL", "FEASIBLE")
+
+
+def test_twin_off_image_track_refused(latch_model):
+    assert pinned(latch_model, False) == "INFEASIBLE"
+
+
+# ------------------------------------------------------------------------
+# Crossing names in the schematic
+# ------------------------------------------------------------------------
+
+def test_crossing_read():
+    circuit = netlist.read_cdl(CASES / f"{LATCH}.cdl")[LATCH]
+    assert circuit.crossing == ["y_T", "y_F"]
+
+
+def test_crossing_without_twin_fails():
+    with pytest.raises(netlist.CdlError, match="CROSSING"):
+        netlist.read_cdl(CASES / "crossing_garbled.cdl")
+
+
+def test_word_line_landing_on_grid():
+    name = "ogbal_drbit_1"
+    circuit, fingers, internal = load(ROOT / "cells" / name / f"{name}.cdl", name)
+    placed = PlacementModel(name, fingers, internal, crossing=circuit.crossing).solve()
+    router = tracks.TrackModel(name, placed, frames.build_frame(placed, internal), circuit)
+    router.build()
+    for net, y in (("SEL", 840), ("RACK", 2940)):
+        assert router.landings[net]
+        for landing in router.landings[net]:
+            x, track, _ = landing.key
+            assert track == y and x % t.SITE_WIDTH == 0

@@ -10,7 +10,7 @@ The two commands below, run from the repository root, are the whole set-up on a 
 
 | Command | Action |
 |---|---|
-| `make` | creates the virtual environment .venv when it is missing (Python 3.11 or later, the package with its test extra), then builds the library into build/ (GDS in build/gds, LEF in build/lef, solver reports in build/solver) |
+| `make` | creates the virtual environment .venv when it is missing (Python 3.11 or later, the package with its test extra), then builds the library into build/ (GDS in build/gds, LEF in build/lef, solver reports in build/solver) and writes the extracted netlists to build/extracted with `signoff extract` |
 | `make test` | builds, runs the tests and then `signoff run signoff/ogbal.toml` |
 
 The build solves each cell in a process of its own, as many at a time as `nproc` gives, or JOBS=N. Every solve runs on one CP-SAT worker with a fixed seed and a limit in deterministic time, so the solutions do not depend on the number of processes. CI runs .ci/run, which installs what is missing, prints the open items and then runs `make test`.
@@ -38,6 +38,7 @@ The repository is laid out as the table below shows.
 |---|---|
 | ogbal/ | the package: slice template, netlist reader, placement and track models, enumeration, drawing, PCells and LEF writer |
 | cells/NAME/ | hand-written CDL and Verilog of cell NAME |
+| benches/ | ngspice decks and their drivers, such as the sizing run of the storage bit |
 | lef/ | committed LEF views |
 | signoff/ | sign-off configuration, the locked limits file and the pending list |
 | tests/ | tests |
@@ -57,7 +58,9 @@ The library holds the cells below at present. Every other cell of the architectu
 | ogbal_celem2_4 | the same, output inverter of four fingers | 10 | 10 | 0 | 18.1440 | 0.588 |
 | ogbal_tap_1 | ntap and ptap strips under the rails | - | 1 | - | 1.8144 | 0.059 |
 
-The placement of each C-element is proven optimal by CP-SAT, and an exhaustive enumeration of every column order and flip of ogbal_celem2_1 gives the same width. The track model wires the placement on the six inner Metal1 tracks, the Metal2 tracks at 1.26, 1.68 and 2.10, and the contact and pad columns. It picks the gate pad positions and, in every contact column, the run of contacts that keeps the fewest tracks blocked. A placement that cannot be wired is cut, and the report names the first net that found no path or the rule that the drawn wiring broke. The solver writes each cell's placement and wiring to ogbal/solutions/NAME.json, which is committed, so that the PCells open in KLayout without OR-Tools. The build always solves afresh, and sign-off compares the fresh files with the committed ones.
+The storage bit ogbal_drbit (drives 1, 2 and 4) has its schematic, Verilog model and sizing run (doc/cells.rst), and its placement is proven optimal at 18, 20 and 24 sites with the True half alone placed and the False half drawn as its image. No wiring of it has been found yet (design review E16), so it is not drawn or signed off and stands in signoff/pending. The mirrored wiring and its one crossover are in the track model, and a cross-coupled pair in tests/cases wires with them at 5 sites and passes drc and lvs.
+
+The placement of each C-element is proven optimal by CP-SAT, and an exhaustive enumeration of every column order and flip of ogbal_celem2_1 gives the same width. The track model wires the placement on the six inner Metal1 tracks, the Metal2 tracks at 1.26, 1.68 and 2.10 with jogs between them, and the contact and pad columns. It picks the gate pad positions and, in every contact column, the run of contacts that keeps the fewest tracks blocked. A placement that cannot be wired is cut, and the report names the first net that found no path or the rule that the drawn wiring broke. The solver writes each cell's placement and wiring to ogbal/solutions/NAME.json, which is committed, so that the PCells open in KLayout without OR-Tools. The build always solves afresh, and sign-off compares the fresh files with the committed ones.
 
 The solver report also gives the deterministic time of CP-SAT and the wall time of every cell and of the whole build. In the clean-clone CI run of commit 9e04617, pinned to 2 cores (`taskset -c 0,1`, so 2 processes), the build took 65.8 s of wall time and 16.3 deterministic s for the three C-elements, by its solver report, against the budget of 5 minutes for the solver over all cells (architecture document, section 10). That CI run took 6 min 11 s in all. The wall time ran 5 to 9 times the deterministic time on this machine. A refused wiring costs about one feasibility solve per net, which finds the cause that the report gives.
 
