@@ -62,7 +62,7 @@ The storage bit ogbal_drbit (drives 1, 2 and 4) has its schematic, Verilog model
 
 The placement of each C-element is proven optimal by CP-SAT, and an exhaustive enumeration of every column order and flip of ogbal_celem2_1 gives the same width. The track model wires the placement on the six inner Metal1 tracks, the Metal2 tracks at 1.26, 1.68 and 2.10 with jogs between them, and the contact and pad columns. It picks the gate pad positions and, in every contact column, the run of contacts that keeps the fewest tracks blocked. A placement that cannot be wired is cut, and the report names the first net that found no path or the rule that the drawn wiring broke. The solver writes each cell's placement and wiring to ogbal/solutions/NAME.json, which is committed, so that the PCells open in KLayout without OR-Tools. The build always solves afresh, and sign-off compares the fresh files with the committed ones.
 
-The solver report also gives the deterministic time of CP-SAT and the wall time of every cell and of the whole build. In the clean-clone CI run of commit 9e04617, pinned to 2 cores (`taskset -c 0,1`, so 2 processes), the build took 65.8 s of wall time and 16.3 deterministic s for the three C-elements, by its solver report, against the budget of 5 minutes for the solver over all cells (architecture document, section 10). That CI run took 6 min 11 s in all. The wall time ran 5 to 9 times the deterministic time on this machine. A refused wiring costs about one feasibility solve per net, which finds the cause that the report gives.
+The solver report also gives the deterministic time of CP-SAT and the wall time of every cell and of the whole build. In the clean-clone CI run of commit 70055e7, pinned to 2 cores (`taskset -c 0,1`, so 2 processes), the build took 72.1 s of wall time and 16.3 deterministic s for the three C-elements, by its solver report, against the budget of 5 minutes for the solver over all cells (architecture document, section 10). That CI run took 8 min 46 s in all. The wall time ran 5 to 9 times the deterministic time on this machine. A refused wiring costs about one feasibility solve per net, which finds the cause that the report gives.
 
 ## 6. KLayout use
 
