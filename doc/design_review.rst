@@ -414,12 +414,14 @@ cross-coupled pair. The rows are listed below.
        terminals near the axis.
      - tests/test_mirrored.py (the axis junction is a rail or a break).
    * - E16
-     - No wiring was found for ogbal_drbit at any drive. Every placement
-       tried was refused (drive 1 up to 20 sites, drive 2 up to 21, drive
-       4 at 24). With the mirror, the crossover, the pin rule and the
-       word-line landings all taken out, the first placement of ogbal_drbit_4
-       still had no wiring (INFEASIBLE), and on ogbal_drbit_1 the plain
-       track model wired every net but Q_T and Q_F.
+     - No wiring was found for ogbal_drbit at any drive. On commit 70055e7
+       the first 15 placements of drive 1 (18 to 20 sites), 13 of drive 2
+       (20 to 22) and 9 of drive 4 (24 and 25) were all refused, 2 of them
+       UNKNOWN at the limit and the rest INFEASIBLE. With the mirror, the
+       crossover, the pin rule and the word-line landings all taken out,
+       the first placement of ogbal_drbit_4 still had no wiring
+       (INFEASIBLE), and on the first placement of ogbal_drbit_1 the same
+       plain track model wired every net but Q_T and Q_F.
      - serious
      - None yet, so the storage bit is not drawn or signed off. The track
        grid lacks the capacity: Metal1 between the six tracks and in
