@@ -208,10 +208,6 @@ def build_frame(placement, internal):
     return frame
 
 
-def twin(net):
-    return netlist.pair_name(net) or net
-
-
 def mirror_box(box, width):
     return (width - box[2], box[1], width - box[0], box[3])
 
@@ -239,14 +235,14 @@ def mirror_frame(frame):
                    key=lambda strap: (-strap.x, strap.row))
     middle = [strap for strap in frame.straps if strap.x == axis]
     for strap, other in zip(left, right):
-        if (twin(strap.net), strap.row) != (other.net, other.row) \
+        if (netlist.twin(strap.net), strap.row) != (other.net, other.row) \
                 or abs(width - strap.x - other.x) > t.GRID:
             raise ValueError(f"strap {strap.net} at {strap.x} has no image")
 
     def strap_image(strap):
         options = [StrapOption(list(option.contacts), mirror_box(option.box, width),
                                list(option.tracks)) for option in strap.options]
-        return Strap(twin(strap.net), strap.row, width - strap.x, options)
+        return Strap(netlist.twin(strap.net), strap.row, width - strap.x, options)
 
     straps = mirrored(left, right, middle, strap_image)
 

@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from ogbal import template as t
-from ogbal.netlist import pair_name
+from ogbal.netlist import pair_name, twin
 
 SHAPE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2",
                 "Metal1.pin", "Metal2.pin")
@@ -105,7 +105,7 @@ def problems(layout, cell, crossover):
         texts = {(text.string, text.x, text.y)
                  for text in db.Texts(cell.begin_shapes_rec(index)).each()}
         for string, x, y in sorted(texts):
-            if (pair_name(string) or string, box.left + box.right - x, y) not in texts:
+            if (twin(string), box.left + box.right - x, y) not in texts:
                 found.append(f"{name}: label {string} at ({x / 1000:.3f}, {y / 1000:.3f}) um"
                              " has no mirrored partner")
     return found

@@ -93,24 +93,34 @@ class Subcircuit:
         return names
 
 
-def pair_name(name):
-    """The True/False partner of a name, or '' when it has none."""
-    for suffix, other in (("_T", "_F"), ("_F", "_T")):
+def split_rail(name):
+    """(head, 'T' or 'F', tail) of a name with a True/False suffix, else None."""
+    for suffix in ("_T", "_F"):
         if suffix in name:
             head, tail = name.rsplit(suffix, 1)
             if tail == "" or tail.startswith("."):
-                return head + other + tail
-    return ""
+                return head, suffix[1], tail
+    return None
+
+
+def pair_name(name):
+    """The True/False partner of a name, or '' when it has none."""
+    parts = split_rail(name)
+    if parts is None:
+        return ""
+    head, side, tail = parts
+    return head + ("_F" if side == "T" else "_T") + tail
 
 
 def rail(name):
     """'T' or 'F' for a name with a True/False suffix, else ''."""
-    for suffix in ("_T", "_F"):
-        if suffix in name:
-            tail = name.rsplit(suffix, 1)[1]
-            if tail == "" or tail.startswith("."):
-                return suffix[1]
-    return ""
+    parts = split_rail(name)
+    return parts[1] if parts else ""
+
+
+def twin(name):
+    """The partner of a name, or the name itself when it has none."""
+    return pair_name(name) or name
 
 
 def pair_fingers(fingers):

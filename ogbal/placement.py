@@ -46,10 +46,6 @@ def scaled(value):
     return value // UNIT
 
 
-def twin(net):
-    return netlist.pair_name(net) or net
-
-
 def mirror_column(column, width):
     """The False image of a True column about the cell's axis."""
     image = {"x": width - column["x"], "pad": width - column["pad"],
@@ -59,8 +55,9 @@ def mirror_column(column, width):
         if entry:
             image[row] = {"finger": netlist.pair_name(entry["finger"]),
                           "flip": not entry["flip"],
-                          "nets": [twin(entry["nets"][1]), twin(entry["nets"][0])],
-                          "width": entry["width"], "gate": twin(entry["gate"])}
+                          "nets": [netlist.twin(entry["nets"][1]),
+                                   netlist.twin(entry["nets"][0])],
+                          "width": entry["width"], "gate": netlist.twin(entry["gate"])}
     return image
 
 

@@ -49,10 +49,6 @@ class Routes:
     crossover: dict = field(default_factory=dict)
 
 
-def twin(net):
-    return netlist.pair_name(net) or net
-
-
 def gap(a, b):
     """Chebyshev gap between two boxes; zero or less when they touch."""
     return max(a[0] - b[2], b[0] - a[2], a[1] - b[3], b[1] - a[3])
@@ -81,6 +77,13 @@ def key_span(element):
 
 def box(x, y, half_x, half_y):
     return (x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def landing(x, y, layer, along=True):
+    """Via1 landing on Metal1 or Metal2, with its end caps along the track or across it."""
+    narrow = t.V1_SIZE // 2 + (t.V1_IN_M1 if layer == "M1" else t.V1_IN_M2)
+    wide = t.V1_SIZE // 2 + (t.V1_M1_ENDCAP if layer == "M1" else t.V1_M2_ENDCAP)
+    return box(x, y, wide, narrow) if along else box(x, y, narrow, wide)
 
 
 def landing_reach(layer):
@@ -225,20 +228,13 @@ class TrackModel:
         m2edge = {}
         for y in t.M2_CELL_TRACKS:
             for x in xs:
-                land1 = box(x, y, t.V1_SIZE // 2 + t.V1_M1_ENDCAP,
-                            t.V1_SIZE // 2 + t.V1_IN_M1)
-                land2 = box(x, y, t.V1_SIZE // 2 + t.V1_M2_ENDCAP,
-                            t.V1_SIZE // 2 + t.V1_IN_M2)
-                via[x, y] = (add("M1", land1, "land1", (x, y)),
+                via[x, y] = (add("M1", landing(x, y, "M1"), "land1", (x, y)),
                              add("V1", box(x, y, t.V1_SIZE // 2, t.V1_SIZE // 2), "via", (x, y)),
-                             add("M2", land2, "land2", (x, y)))
+                             add("M2", landing(x, y, "M2"), "land2", (x, y)))
 
                 # or landed across the track, between pads or along a jog
-                upright[x, y] = (
-                    add("M1", box(x, y, t.V1_SIZE // 2 + t.V1_IN_M1,
-                                  t.V1_SIZE // 2 + t.V1_M1_ENDCAP), "land1u", (x, y)),
-                    add("M2", box(x, y, t.V1_SIZE // 2 + t.V1_IN_M2,
-                                  t.V1_SIZE // 2 + t.V1_M2_ENDCAP), "land2u", (x, y)))
+                upright[x, y] = (add("M1", landing(x, y, "M1", False), "land1u", (x, y)),
+                                 add("M2", landing(x, y, "M2", False), "land2u", (x, y)))
                 m2node[x, y] = add("M2", box(x, y, t.M2_WIDTH // 2, t.M2_WIDTH // 2),
                                    "m2node", (x, y))
             for a, b in zip(xs, xs[1:]):
@@ -275,11 +271,10 @@ class TrackModel:
                 under = [literal for literal in under if literal is not None]
                 if not under:
                     continue
-                landing = add("M1", box(x, y, t.V1_SIZE // 2 + t.V1_M1_ENDCAP,
-                                        t.V1_SIZE // 2 + t.V1_IN_M1), "wordpin", (x, y, net))
-                landing.uses[net] = model.NewBoolVar(f"wordpin{net}{x}")
-                model.AddBoolOr(under).OnlyEnforceIf(landing.uses[net])
-                self.landings.setdefault(net, []).append(landing)
+                pin = add("M1", landing(x, y, "M1"), "wordpin", (x, y, net))
+                pin.uses[net] = model.NewBoolVar(f"wordpin{net}{x}")
+                model.AddBoolOr(under).OnlyEnforceIf(pin.uses[net])
+                self.landings.setdefault(net, []).append(pin)
 
         # vias of the crossover, landed along their jogs
         self.crossing_vias(model, add, node, m2node)
@@ -355,12 +350,13 @@ class TrackModel:
         for (x, a, b), element in vedge.items():
             for end in ((x, a), (x, b)):
                 anchors.setdefault(("M1", end), []).append(element)
-        for key, (_, cut, _) in via.items():
+        # every via cut by its grid node, crossover vias included
+        self.cuts = [(key, cut) for key, (_, cut, _) in via.items()]
+        self.cuts += [((x, t.PAD_CONTACT_Y), cut)
+                      for (x, _), (_, cut, _) in self.crossing_via.items()]
+        for key, cut in self.cuts:
             anchors.setdefault(("M1", key), []).append(cut)
             anchors.setdefault(("M2", key), []).append(cut)
-        for (x, _), (_, cut, _) in self.crossing_via.items():
-            anchors.setdefault(("M1", (x, t.PAD_CONTACT_Y)), []).append(cut)
-            anchors.setdefault(("M2", (x, t.PAD_CONTACT_Y)), []).append(cut)
         for (a, b, y), element in m2edge.items():
             for end in ((a, y), (b, y)):
                 anchors.setdefault(("M2", end), []).append(element)
@@ -455,16 +451,11 @@ class TrackModel:
         for net in named:
             for x in self.crossing_columns(net):
                 places.update({x, width - x})
-        narrow = {"M1": t.V1_SIZE // 2 + t.V1_IN_M1, "M2": t.V1_SIZE // 2 + t.V1_IN_M2}
-        wide = {"M1": t.V1_SIZE // 2 + t.V1_M1_ENDCAP, "M2": t.V1_SIZE // 2 + t.V1_M2_ENDCAP}
         for x, way in sorted((x, way) for x in places for way in ("along", "across")):
-            if way == "along":
-                shapes = {layer: box(x, y, wide[layer], narrow[layer]) for layer in narrow}
-            else:
-                shapes = {layer: box(x, y, narrow[layer], wide[layer]) for layer in narrow}
-            land1 = add("M1", shapes["M1"], "xland1", (x, y, way))
+            along = way == "along"
+            land1 = add("M1", landing(x, y, "M1", along), "xland1", (x, y, way))
             cut = add("V1", box(x, y, t.V1_SIZE // 2, t.V1_SIZE // 2), "xvia", (x, y, way))
-            land2 = add("M2", shapes["M2"], "xland2", (x, y, way))
+            land2 = add("M2", landing(x, y, "M2", along), "xland2", (x, y, way))
             for net in named:
                 if net not in node[x, y].uses or net not in m2node[x, y].uses:
                     continue
@@ -508,7 +499,7 @@ class TrackModel:
         columns = self.crossing_columns
 
         for true_net in [net for net in named if netlist.rail(net) == "T"]:
-            false_net = twin(true_net)
+            false_net = netlist.twin(true_net)
             candidates = []
             for true_y, false_y in CROSSING_TRACKS:
                 for true_x in columns(true_net):
@@ -519,7 +510,8 @@ class TrackModel:
                         true_way = "along" if false_x < true_x else "across"
                         false_way = "along" if true_x < false_x else "across"
                         ways = {true_net: (true_way, false_way), false_net: (false_way, true_way)}
-                        motif = {true_net: self.run(true_x, width - false_x, true_y, ways[true_net]),
+                        motif = {true_net: self.run(true_x, width - false_x, true_y,
+                                                    ways[true_net]),
                                  false_net: self.run(false_x, width - true_x, false_y,
                                                      ways[false_net])}
                         images = {true_net: self.run(false_x, width - true_x, true_y,
@@ -578,7 +570,7 @@ class TrackModel:
                 raise TrackError(f"{self.cell}: {kind} {key} has no mirror image")
             relaxed = [literal.Not() for literal in self.relaxed.get((layer, kind, key), [])]
             for net, use in element.uses.items():
-                partner = twin(net)
+                partner = netlist.twin(net)
                 image = other.uses.get(partner, 0)
                 if relaxed and net in self.exempt:
                     model.Add(use == image).OnlyEnforceIf(relaxed)
@@ -601,7 +593,7 @@ class TrackModel:
                     raise TrackError(f"{self.cell}: pad at {x} has no mirror image")
                 model.Add(pick == image[width - x])
         for net, options in self.access.items():
-            image = dict(self.access.get(twin(net), []))
+            image = dict(self.access.get(netlist.twin(net), []))
             for (x, y), option in options:
                 if (width - x, y) not in image:
                     raise TrackError(f"{self.cell}: pin position of {net} has no image")
@@ -780,8 +772,7 @@ class TrackModel:
 
     def flow(self, model, nets):
         """Every terminal and chosen pin position draws one unit from the first."""
-        node, hedge, vedge, via, m2edge = self.node, self.hedge, self.vedge, self.via, \
-            self.m2edge
+        hedge, vedge, m2edge = self.hedge, self.vedge, self.m2edge
         for net in nets:
             terminals = []
             for strap in self.frame.straps:
@@ -821,10 +812,7 @@ class TrackModel:
             for (x, a, b), element in self.m2vedge.items():
                 if net in element.uses:
                     arc(("M2", (x, a)), ("M2", (x, b)), element.uses[net])
-            cuts = [(key, cut) for key, (_, cut, _) in via.items()]
-            cuts += [((x, t.PAD_CONTACT_Y), cut)
-                     for (x, _), (_, cut, _) in self.crossing_via.items()]
-            for key, cut in cuts:
+            for key, cut in self.cuts:
                 if net in cut.uses:
                     arc(("M1", key), ("M2", key), cut.uses[net])
             for index, terminal in enumerate(terminals):
@@ -867,14 +855,13 @@ class TrackModel:
                 model.AddImplication(option, element.uses[net])
 
                 # the landing may run along the track or across it
-                along = box(x, y, t.V1_SIZE // 2 + t.V1_M1_ENDCAP, t.V1_SIZE // 2 + t.V1_IN_M1)
-                upright = box(x, y, t.V1_SIZE // 2 + t.V1_IN_M1, t.V1_SIZE // 2 + t.V1_M1_ENDCAP)
                 turns = []
-                for landing in (along, upright):
+                for along in (True, False):
+                    shape = landing(x, y, "M1", along)
                     clear = model.NewBoolVar(f"clear{net}{x}_{y}")
                     turns.append(clear)
                     for element in metal1:
-                        if element is land1 or gap(element.box, landing) >= t.M1_SPACE:
+                        if element is land1 or gap(element.box, shape) >= t.M1_SPACE:
                             continue
                         other = total_use(element) - use_of(element, net)
                         if isinstance(other, int):
@@ -932,7 +919,7 @@ class TrackModel:
         for net in sorted(self.enable):
             if net in joined:
                 continue
-            group = [net] + [other for other in [twin(net)] if other != net
+            group = [net] + [other for other in [netlist.twin(net)] if other != net
                              and other in self.enable]
             status, used = self.trial(joined + group)
             spent += used
@@ -968,14 +955,13 @@ class TrackModel:
                     target.setdefault(net, []).append(element.box)
         routes.access = {net: [key for key, option in options if solver.Value(option)]
                          for net, options in self.access.items()}
-        names = {"M1": "Metal1", "M2": "Metal2", "V1": "Via1"}
         for true_net, false_net, candidates in self.crossings:
             literal, motif, (true_x, false_x, true_y, false_y) = next(
                 candidate for candidate in candidates if solver.Value(candidate[0]))
             width = self.frame.width
             for net, start, end, y in ((true_net, true_x, width - false_x, true_y),
                                        (false_net, false_x, width - true_x, false_y)):
-                shapes = [(names[element.layer], element.box) for element in motif[net]
+                shapes = [("Metal2", element.box) for element in motif[net]
                           if element.kind == "m2v"]
                 half = t.M2_WIDTH // 2
                 shapes.append(("Metal2", (start - half, y - half, end + half, y + half)))
@@ -1007,10 +993,7 @@ class TrackModel:
             for (x, a, b), element in self.m2vedge.items():
                 if used(element, net):
                     link(("M2", (x, a)), ("M2", (x, b)))
-            cuts = [(key, cut) for key, (_, cut, _) in self.via.items()]
-            cuts += [((x, t.PAD_CONTACT_Y), cut)
-                     for (x, _), (_, cut, _) in self.crossing_via.items()]
-            for key, cut in cuts:
+            for key, cut in self.cuts:
                 if used(cut, net):
                     link(("M1", key), ("M2", key))
             starts = []

@@ -110,11 +110,7 @@ def twin_pairs(circuit):
     pairs = []
     for name in sorted(names):
         partner = netlist.pair_name(name)
-        if partner not in names:
-            continue
-        index = next(place for place, (mine, theirs) in enumerate(zip(name, partner))
-                     if mine != theirs)
-        if name[index] == "T":
+        if partner in names and netlist.rail(name) == "T":
             pairs.append((name, partner))
     return pairs
 

@@ -28,10 +28,6 @@ def load(path, name):
     return circuit, fingers, geometry.internal_nets(circuit, fingers)
 
 
-def twin(net):
-    return netlist.pair_name(net) or net
-
-
 # ------------------------------------------------------------------------
 # Storage bit placement, True half only
 # ------------------------------------------------------------------------
@@ -63,7 +59,8 @@ def test_storage_bit_columns_mirror(storage_bit):
                 continue
             assert right[row]["finger"] == netlist.pair_name(left[row]["finger"])
             assert right[row]["flip"] != left[row]["flip"]
-            assert right[row]["nets"] == [twin(net) for net in reversed(left[row]["nets"])]
+            assert right[row]["nets"] == [netlist.twin(net)
+                                          for net in reversed(left[row]["nets"])]
 
 
 def test_storage_bit_frame_mirrors(storage_bit):
@@ -73,7 +70,7 @@ def test_storage_bit_frame_mirrors(storage_bit):
     straps = {(strap.x, strap.row): strap for strap in frame.straps}
     for (x, row), strap in straps.items():
         image = straps[width - x, row]
-        assert image.net == twin(strap.net)
+        assert image.net == netlist.twin(strap.net)
         assert [option.contacts for option in image.options] == \
             [option.contacts for option in strap.options]
     boxes = {(row, box) for row, box in frame.activ}
