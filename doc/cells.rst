@@ -121,7 +121,7 @@ belong to drives 1, 2 and 4.
      - 1
    * - MNN_T
      - NOR pull-down
-     - Q_T
+     - Q_F
      - 0.74
      - 0.13
      - 1
@@ -130,8 +130,10 @@ The stacks and the keeper are those of ogbal_celem2 with a third device in
 each stack. The data input sits next to the rail in both stacks. The NOR
 pull-up is split into two stacks of half the PMOS width of the kit's
 sg13g2_nor2_1 (1.12), in opposite order, and each pull-down takes the kit's
-NMOS width. Every device then has a twin, and Q_T and Q_F carry the same gate
-load. Q_T and Q_F are the two nets that cross the cell's axis, and the CDL
+NMOS width. Each pull-down takes the gate of the LACK-side pull-up in its own
+half (MNN_T and MPN2_T both on Q_F), so the two share one poly line and LACK
+has one contact column in both rows. Every device then has a twin, and Q_T and
+Q_F carry the same gate load: one pull-down and two half pull-ups each. Q_T and Q_F are the two nets that cross the cell's axis, and the CDL
 names them on its ``*.CROSSING`` line.
 
 1.4 Sizing

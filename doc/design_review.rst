@@ -312,7 +312,7 @@ the engine or the cells as its fix says.
 
 The second round of the plan review covered the storage bit, the read
 buffer, mirrored wiring and word-line pins (R13 to R15). The cases E11 to
-E16 were found while the storage bit was being wired, by feasibility solves
+E22 were found while the storage bit was being wired, by feasibility solves
 of the track model on its placements and by `signoff run` on a small
 cross-coupled pair. The rows are listed below.
 
@@ -336,13 +336,15 @@ cross-coupled pair. The rows are listed below.
        the same length, and their vias are images of each other, so only the
        jogs and runs are left out of the mirror. The build checks the drawn
        mirror and stops when it fails.
-     - tests/test_mirrored.py (a cross-coupled pair wired at 5 sites with
+     - tests/test_mirrored.py (a cross-coupled pair wired at 6 sites with
        one crossover, runs of equal length, drawn mirror check passing);
        tests/test_mirror.py (the check on a mirrored cell, a shape moved by
        5 nm, runs of unequal length). A `signoff run --only
        drc,lvs,abutment,lef` on the pair with ogbal_tap_1, run by hand with
-       a configuration outside the repository, passed. The storage bit is
-       not wired yet (E16).
+       a configuration outside the repository, passed on commit 70055e7
+       (5 sites) and on this commit's code (6 sites, Metal2 crossover,
+       mirror check passing). The storage bit is not signed off yet (E16,
+       E21).
    * - R14
      - One placement solve over all 26 fingers of ogbal_drbit_1 took 420 s,
        and drive 4 ended FEASIBLE.
@@ -352,9 +354,10 @@ cross-coupled pair. The rows are listed below.
        half as their image. The last slots face their own images across the
        axis.
      - tests/test_mirrored.py: placement OPTIMAL at drives 1, 2 and 4
-       (18, 20 and 24 sites, 1.2, 2.7 and 5.6 deterministic s on one
-       worker, run by hand on this commit's code). The solver bench does not
-       cover the storage bit until it is built.
+       (21, 24 and 28 sites with the rules of E17 and E19, 0.6, 2.2 and 3.7
+       deterministic s on one worker, run by hand on this commit's code;
+       18, 20 and 24 sites before them). The solver bench does not cover
+       the storage bit until it is built.
    * - R15
      - Junction midpoints and pad candidates rounded on each side on their
        own leave grid columns 5 nm apart that have no image.
@@ -423,12 +426,86 @@ cross-coupled pair. The rows are listed below.
        (INFEASIBLE), and on the first placement of ogbal_drbit_1 the same
        plain track model wired every net but Q_T and Q_F.
      - serious
-     - None yet, so the storage bit is not drawn or signed off. The track
-       grid lacks the capacity: Metal1 between the six tracks and in
-       columns other than contact and pad columns (allowed by the
-       architecture document, section 4.3, and not added under E7), and a
-       placement model that keeps the output inverter next to the keeper,
-       are the next steps.
+     - Partly fixed by E17 to E20: without the rule of E21 the storage bit
+       wires at its first placement at every drive. It is still not drawn
+       or signed off, because the drawn mirror check refuses its crossing
+       runs (E21).
      - Feasibility solves of the track model run by hand outside the
        repository; on the pending list as todo:cell:ogbal_drbit_1, _2 and
        _4.
+   * - E17
+     - The drain nets of both rows (state_x, Q_x and LACK) had no column
+       where the contacts of both rows meet with the pad band open beside
+       it. Each crossed the pad band by a Metal2 jog, and the jogs took the
+       Metal2 tracks that SEL and RACK need to pass the contact columns.
+     - serious
+     - In the half placement model, every net with contacts in both rows,
+       rails and inner nets aside, has one contact column in both rows (a
+       junction shared in both rows, or the island ends of one column),
+       and the pads either side keep 0.34 (a Metal1 wire and its spacing)
+       from it; at a shared junction the 40 nm that Act.c may move it is
+       added. A cell where no such column exists has no placement.
+     - tests/test_mirrored.py (state_T, Q_T and LACK each have such a
+       column at drives 1, 2 and 4; tests/cases/riser_unaligned.cdl has no
+       placement under the rule and 7 sites without it, by hand).
+   * - E18
+     - The NOR pull-down on Q_T shared no poly line with a LACK-side
+       pull-up, whose gate is Q_F, so LACK never had one contact column in
+       both rows (E17).
+     - serious
+     - MNN_T takes Q_F and MNN_F takes Q_T, the gates of the LACK-side
+       pull-ups of their own halves. The circuit is the same: Q_T and Q_F
+       each still drive one pull-down and two half pull-ups.
+     - The schematics and doc/cells.rst. No lvs, since the cell is not
+       drawn; the sizing run was not repeated, as no device changed net.
+   * - E19
+     - With the NOR away from the axis, the crossover ran across most of
+       the cell, and its Metal2 runs on 1.26 and 2.10 took the tracks that
+       SEL and RACK need to pass the contact columns of E17.
+     - serious
+     - Fingers whose gate is the twin of a crossing net take the last two
+       slots of the half. Beside the Metal2 crossover, the track model
+       offers one on Metal1: a wire from a pad of each crossing net to
+       track 2.10 or 1.26, and a run to the image of its twin's pad. A
+       mirrored cell's track solve has 60 deterministic s instead of 5.
+     - Solves of this commit's code by hand, without the rule of E21: the
+       first placement of drive 1, 2 and 4 (21, 24 and 28 sites, placement
+       OPTIMAL) wired with a Metal1 crossover, track status FEASIBLE at the
+       limit, 446 to 590 s of wall time each, and the drawn wiring broke no
+       area or spacing rule (the build's own check; drc was not run).
+   * - E20
+     - A refused placement was cut at every width. Under E17 the
+       cross-coupled pair of tests/cases has one column order, and after
+       its 4-site wiring was refused no placement was left.
+     - serious
+     - A refused placement is cut at its width or less, so the same order
+       may come back wider, where pads and columns spread. The celem2 cells
+       grew no width, so their cuts act as before.
+     - tests/test_mirrored.py (the pair wires at 6 sites; 5 before E17,
+       where the contact of y_T stood under the pad).
+   * - E21
+     - The two runs of a Metal1 crossover have different neighbours away
+       from the pad track. On drive 1 the run on 1.26 had a VSS contact
+       column 0.42 below it and the run on 2.10 a wire 0.26 above it, and
+       the drawn mirror check refused the cell ("crossing runs spaced
+       differently", 0.26 against 0.42 at drives 1 and 4, 0.26 against
+       0.42 beside 0.21 at drive 2).
+     - serious
+     - Not fixed. Under a Metal1 crossover the track model now asks, over
+       each run, for a wire of another net on the next track out that the
+       net's flow reaches (loose metal is not drawn), and for nothing
+       nearer the run. Under that rule the first placement of drive 1 has no
+       wiring (INFEASIBLE after 7.7 deterministic s): the VSS contact
+       columns of the pull-downs next to the axis block track 0.84 there.
+       A placement that keeps track 0.84 open under the crossover is the
+       next step.
+     - Solve by hand on this commit's code; the build stops on the mirror
+       check, so the storage bit stays out of the library.
+   * - E22
+     - A port's pin shapes repeat its Metal1, so a Metal1 crossover run
+       showed on Metal1.pin as a shape with no image.
+     - minor
+     - The mirror check leaves the pin copy of a crossover box out, as it
+       does the box.
+     - tests/test_mirror.py (a Metal1 crossover on the pin layer passes; a
+       pin shape off the crossover still fails).

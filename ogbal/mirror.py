@@ -58,6 +58,9 @@ def problems(layout, cell, crossover):
                 continue
             piece = db.Region(db.Box(left, bottom, right, top))
             exempt[name] |= piece | piece.transformed(mirror)
+            # a port's pin shape repeats its metal, crossover included
+            if f"{name}.pin" in exempt:
+                exempt[f"{name}.pin"] |= piece | piece.transformed(mirror)
             if not (piece - regions[name]).is_empty():
                 found.append(f"{net}: crossover box {um(piece.bbox())} not drawn on {name}")
 

@@ -14,6 +14,7 @@ from ogbal import template as t
 UNIT = t.GRID
 DETERMINISTIC_LIMIT = 120.0
 ROWS = ("P", "N")
+RAILS = ("VDD", "VSS")
 
 
 class PlacementError(Exception):
@@ -287,9 +288,13 @@ class PlacementModel:
         for name, centre_x in self.pinned.items():
             model.Add(centre[names[name]] == scaled(centre_x))
 
-        # placements refused by the track model
-        for cut in self.cuts:
-            literals = []
+        # placements refused by the track model, at their width or less; the
+        # same order may come back wider, where pads and columns spread
+        for index, (cut, refused_sites) in enumerate(self.cuts):
+            wider = model.NewBoolVar(f"wider{index}")
+            model.Add(sites > refused_sites).OnlyEnforceIf(wider)
+            model.Add(sites <= refused_sites).OnlyEnforceIf(wider.Not())
+            literals = [wider]
             for f, (slot, turned) in enumerate(cut):
                 literals.append(place[f][slot].Not())
                 literals.append(flip[f].Not() if turned else flip[f])
@@ -297,6 +302,8 @@ class PlacementModel:
 
         # a break of the half model is drawn twice
         if self.half:
+            self.risers(model, right, left, x, pad, length)
+            self.crossing_slots(model, position)
             mirrored = sum(breaks[:half_breaks])
             aligned = self.aligned(model, right, left)
             spread = self.spread(model, position)
@@ -310,6 +317,85 @@ class PlacementModel:
                          x=x, pad=pad, length=length, breaks=breaks,
                          half_breaks=half_breaks)
         return model
+
+    def risers(self, model, right, left, x, pad, length):
+        """One contact column per drain net of both rows, clear of pads.
+
+        Pads stand every half micrometre in the pad band, so a drain net of
+        both rows, such as a latch's state node, its output or the
+        completion output, gets one column where both rows face it at the
+        same x and the pads either side keep a Metal1 wire and its spacing
+        from it. That wire joins the two rows without Metal2.
+        """
+        rows = {}
+        for finger in self.fingers:
+            for net in finger.nets:
+                rows.setdefault(net, set()).add(finger.row)
+        needed = sorted(net for net, found in rows.items()
+                        if len(found) == 2 and net not in RAILS and net not in self.internal)
+        clear = scaled(t.M1_WIDTH + t.M1_SPACE)
+        reach = scaled(t.CONTACT_REACH)
+        # a wider finger's Act.c may move a shared junction's column this far
+        shift = scaled(t.ACT_EXTENSION - t.CONTACT_REACH)
+        last = self.slots - 1
+        shared = {key: value[0] for key, value in self.shared.items()}
+        halves = []
+        for k in range(self.slots):
+            half = model.NewIntVar(0, max(scaled(f.length) for f in self.fingers), f"half{k}")
+            model.Add(2 * half == length[k])
+            halves.append(half)
+        for net in needed:
+            options = []
+            for k in range(self.slots):
+                for side, other in (("right", k + 1), ("left", k - 1)):
+                    if side == "right" and k == last:
+                        continue
+                    faces = right if side == "right" else left
+                    riser = model.NewBoolVar(f"riser{net}{k}{side}")
+                    for row in ROWS:
+                        model.Add(faces[row, k, net] == 1).OnlyEnforceIf(riser)
+                    # the contact column, doubled, and how far it may move
+                    column = model.NewIntVar(-10 ** 7, 10 ** 7, f"riserx{net}{k}{side}")
+                    margin = model.NewIntVar(0, 2 * shift + 1, f"riserm{net}{k}{side}")
+                    sign = 1 if side == "right" else -1
+                    end = 2 * x[k] + sign * (length[k] + 2 * reach)
+                    if 0 <= other < self.slots:
+                        junction = min(k, other)
+                        joined = model.NewBoolVar(f"riserjoined{net}{k}{side}")
+                        model.Add(shared["P", junction] + shared["N", junction] == 2
+                                  ).OnlyEnforceIf(joined)
+                        model.Add(shared["P", junction] + shared["N", junction] == 0
+                                  ).OnlyEnforceIf([riser, joined.Not()])
+                        lower, upper = sorted((k, other))
+                        middle = x[lower] + halves[lower] + x[upper] - halves[upper]
+                        model.Add(column == middle).OnlyEnforceIf(joined)
+                        model.Add(margin == 2 * shift + 1).OnlyEnforceIf(joined)
+                        model.Add(column == end).OnlyEnforceIf(joined.Not())
+                        model.Add(margin == 0).OnlyEnforceIf(joined.Not())
+                    else:
+                        model.Add(column == end)
+                        model.Add(margin == 0)
+                    before, after = (k, other) if side == "right" else (other, k)
+                    if 0 <= before < self.slots:
+                        model.Add(2 * (pad[before] + clear) <= column - margin
+                                  ).OnlyEnforceIf(riser)
+                    if 0 <= after < self.slots:
+                        model.Add(2 * (pad[after] - clear) >= column + margin
+                                  ).OnlyEnforceIf(riser)
+                    options.append(riser)
+            if not options:
+                raise PlacementError(f"{self.cell}: net {net} has no contact column")
+            model.AddBoolOr(options)
+
+    def crossing_slots(self, model, position):
+        """Gates on the twin of a crossing net take the last two slots.
+
+        Their pads and the twins' images are the ends of the crossover, so
+        the crossing runs stay next to the axis.
+        """
+        for f, finger in enumerate(self.fingers):
+            if finger.gate in self.crossing and netlist.rail(finger.gate) == "F":
+                model.Add(position[f] >= self.slots - 2)
 
     def near_axis(self, model, position):
         """Slot of each crossing net's terminal nearest the axis.
@@ -445,8 +531,9 @@ class PlacementModel:
         if self.half:
             breaks += sum(solver.Value(b) for b in v["breaks"][:v["half_breaks"]])
             columns += [mirror_column(column, width) for column in reversed(columns)]
-        self.last = [(next(k for k in range(self.slots) if solver.Value(v["place"][f][k])),
-                      bool(solver.Value(v["flip"][f]))) for f in range(len(fingers))]
+        self.last = ([(next(k for k in range(self.slots) if solver.Value(v["place"][f][k])),
+                       bool(solver.Value(v["flip"][f]))) for f in range(len(fingers))],
+                     solver.Value(v["sites"]))
         return Placement(self.cell, width, solver.Value(v["sites"]), breaks, status,
                          columns, counts, self.half)
 

@@ -11,6 +11,9 @@ from ogbal import netlist
 from ogbal import template as t
 
 DETERMINISTIC_LIMIT = 5.0
+# A mirrored cell's model holds both halves, the crossover and the image
+# constraints; the storage bit's first wiring came after about 30 of these.
+MIRRORED_LIMIT = 60.0
 DIAGNOSIS_LIMIT = 5.0
 PAD_CHOICES = 3
 VIA_COST = 600
@@ -24,8 +27,9 @@ RESERVED = "~reserved"
 WORD_LINE_PINS = {"SEL": 840, "RACK": 2940, "RSEL": 2520}
 ROUTING_PITCH = 480
 
-# crossover runs of twin nets, on the Metal2 tracks either side of the pads
+# crossover runs of twin nets, on the tracks either side of the pads
 CROSSING_TRACKS = ((1260, 2100), (2100, 1260))
+CROSSING_LAYERS = ("M2", "M1")
 
 # Probing and repeated presolve took most of the wall time on the track
 # models and found no first wiring sooner, so both are cut back.
@@ -397,6 +401,7 @@ class TrackModel:
 
         # True and False halves are images, but for the crossover
         self.crossover(model)
+        self.neighbour_witnesses(model)
         self.mirror(model)
 
         # connectivity by flow
@@ -477,6 +482,74 @@ class TrackModel:
             elements += list(self.crossing_via[x, way]) + [self.m2vedge[x, low, high]]
         return elements
 
+    def bridge(self, start, end, y):
+        """A Metal1 run between two pads, with a wire from each pad to it."""
+        inside = [x for x in self.xs if start <= x <= end]
+        elements = [self.node[x, y] for x in inside]
+        elements += [self.hedge[a, b, y] for a, b in zip(inside, inside[1:])]
+        low, high = sorted((y, t.PAD_CONTACT_Y))
+        for x in (start, end):
+            elements += [self.vedge[x, low, high], self.node[x, t.PAD_CONTACT_Y]]
+        return elements
+
+    def outer_neighbours(self, model, literal, start, end, y, net, own):
+        """The same Metal1 neighbour beyond each run of a Metal1 crossover.
+
+        Towards the pad track the neighbours of the two runs are images
+        under the mirror. Away from it, the next track must hold metal
+        somewhere over the run, of another net (the run's own metal is one
+        polygon with it) and carrying its flow (loose metal is not drawn),
+        and nothing may stand nearer the run than a wire on that track, so
+        both runs see 0.26 on that side.
+        """
+        half = t.M1_WIDTH // 2
+        step = t.M1_TRACKS[1] - t.M1_TRACKS[0]
+        outer = y + step if y > t.PAD_CONTACT_Y else y - step
+        if outer not in self.ys:
+            model.Add(literal == 0)
+            return
+        inside = [x for x in self.xs if start <= x <= end]
+        self.neighbours.append((literal, [(other, (x, outer)) for x in inside
+                                          for other in self.node[x, outer].uses
+                                          if other != net]))
+        # the nearest edge a shape beyond the run may have
+        edge = outer - half if outer > y else outer + half
+        low, high = start - half, end + half
+        ids = {id(element) for element in own}
+        for element in self.elements:
+            if element.layer != "M1" or id(element) in ids or not element.uses:
+                continue
+            left, bottom, right, top = element.box
+            if right <= low or left >= high:
+                continue
+            if outer > y:
+                nearer = bottom < edge and top > y + half
+            else:
+                nearer = top > edge and bottom < y - half
+            if nearer and (bottom >= y + half or top <= y - half):
+                for use in element.uses.values():
+                    model.AddImplication(literal, use.Not())
+
+    def neighbour_witnesses(self, model):
+        """A sink of its net's flow on each outer-track node a crossover may need.
+
+        Loose metal is not drawn, so the track beyond a Metal1 crossover
+        run counts as held only where some net's flow reaches it.
+        """
+        self.witnesses = {}
+        found = {}
+        for literal, places in self.neighbours:
+            chosen = []
+            for net, key in places:
+                if (net, key) not in found:
+                    found[net, key] = model.NewBoolVar(f"witness{net}{key}")
+                    self.witnesses.setdefault(net, []).append((key, found[net, key]))
+                chosen.append(found[net, key])
+            if chosen:
+                model.AddBoolOr(chosen).OnlyEnforceIf(literal)
+            else:
+                model.Add(literal == 0)
+
     def crossover(self, model):
         """One Metal2 run across the axis for each crossing net.
 
@@ -490,6 +563,7 @@ class TrackModel:
         self.relaxed = {}
         self.exempt = set()
         self.crossings = []
+        self.neighbours = []
         named = sorted(getattr(self.circuit, "crossing", []))
         if not named:
             return
@@ -498,31 +572,49 @@ class TrackModel:
         width = self.frame.width
         columns = self.crossing_columns
 
+        def starts(layer, net):
+            if layer == "M2":
+                return columns(net)
+            return [x for x in columns(net) if (x, net) in pad_of]
+
+        def motif_of(layer, start, end, y, ways):
+            if layer == "M2":
+                return self.run(start, end, y, ways)
+            return self.bridge(start, end, y)
+
+        pad_of = {(x, gate) for gate, choices in self.pads for x in choices}
         for true_net in [net for net in named if netlist.rail(net) == "T"]:
             false_net = netlist.twin(true_net)
             candidates = []
-            for true_y, false_y in CROSSING_TRACKS:
-                for true_x in columns(true_net):
-                    for false_x in columns(false_net):
+            for layer, (true_y, false_y) in [(layer, tracks) for layer in CROSSING_LAYERS
+                                             for tracks in CROSSING_TRACKS]:
+                for true_x in starts(layer, true_net):
+                    for false_x in starts(layer, false_net):
                         if true_x == false_x:
                             continue
                         # the twin's run passes the via nearer the axis
                         true_way = "along" if false_x < true_x else "across"
                         false_way = "along" if true_x < false_x else "across"
                         ways = {true_net: (true_way, false_way), false_net: (false_way, true_way)}
-                        motif = {true_net: self.run(true_x, width - false_x, true_y,
+                        motif = {true_net: motif_of(layer, true_x, width - false_x, true_y,
                                                     ways[true_net]),
-                                 false_net: self.run(false_x, width - true_x, false_y,
+                                 false_net: motif_of(layer, false_x, width - true_x, false_y,
                                                      ways[false_net])}
-                        images = {true_net: self.run(false_x, width - true_x, true_y,
+                        images = {true_net: motif_of(layer, false_x, width - true_x, true_y,
                                                      ways[false_net]),
-                                  false_net: self.run(true_x, width - false_x, false_y,
+                                  false_net: motif_of(layer, true_x, width - false_x, false_y,
                                                       ways[true_net])}
                         if any(net not in element.uses for net, elements in motif.items()
                                for element in elements):
                             continue
-                        literal = model.NewBoolVar(f"cross{true_x}_{false_x}_{true_y}")
-                        candidates.append((literal, motif, (true_x, false_x, true_y, false_y)))
+                        literal = model.NewBoolVar(f"cross{layer}{true_x}_{false_x}_{true_y}")
+                        candidates.append((literal, motif,
+                                           (true_x, false_x, true_y, false_y, layer)))
+                        if layer == "M1":
+                            self.outer_neighbours(model, literal, true_x, width - false_x,
+                                                  true_y, true_net, motif[true_net])
+                            self.outer_neighbours(model, literal, false_x, width - true_x,
+                                                  false_y, false_net, motif[false_net])
 
                         # the run is used, its image is not, and neither mirrors
                         for net in (true_net, false_net):
@@ -771,7 +863,7 @@ class TrackModel:
                         model.AddBoolOr(clause)
 
     def flow(self, model, nets):
-        """Every terminal and chosen pin position draws one unit from the first."""
+        """Every terminal, chosen pin position and witness draws one unit from the first."""
         hedge, vedge, m2edge = self.hedge, self.vedge, self.m2edge
         for net in nets:
             terminals = []
@@ -786,7 +878,7 @@ class TrackModel:
                 if gate == net:
                     terminals.append([("M1", (x, t.PAD_CONTACT_Y), self.choice[k][x])
                                       for x in choices])
-            sinks = self.access.get(net, [])
+            sinks = self.access.get(net, []) + self.witnesses.get(net, [])
             if not terminals or len(terminals) + len(sinks) < 2:
                 continue
             supply = len(terminals) - 1 + len(sinks)
@@ -820,15 +912,18 @@ class TrackModel:
                     arc(("T", index), (layer, key), literal)
 
             enable = self.enable[net]
-            drawn = {("M1", key): option for key, option in sinks}
-            for place, option in drawn.items():
+            drawn = {}
+            for key, option in sinks:
+                drawn.setdefault(("M1", key), []).append(option)
+            for place, options in drawn.items():
                 if place not in balance:
-                    model.Add(option == 0)
+                    for option in options:
+                        model.Add(option == 0)
             for place, terms in balance.items():
                 if place[0] == "T":
                     continue
                 if place in drawn:
-                    model.Add(sum(terms) == drawn[place]).OnlyEnforceIf(enable)
+                    model.Add(sum(terms) == sum(drawn[place])).OnlyEnforceIf(enable)
                     model.Add(sum(terms) == 0).OnlyEnforceIf(enable.Not())
                 else:
                     model.Add(sum(terms) == 0)
@@ -889,7 +984,8 @@ class TrackModel:
         model = self.build()
         for literal in self.enable.values():
             model.Add(literal == 1)
-        solver, name, counts = cpsat.run(model, DETERMINISTIC_LIMIT, **SOLVER_PARAMETERS)
+        limit = MIRRORED_LIMIT if self.mirrored else DETERMINISTIC_LIMIT
+        solver, name, counts = cpsat.run(model, limit, **SOLVER_PARAMETERS)
         if name in ("OPTIMAL", "FEASIBLE"):
             return self.extract(solver, name, counts), name, counts
         if name not in ("INFEASIBLE", "UNKNOWN"):
@@ -898,7 +994,7 @@ class TrackModel:
             self.cause, spent = self.diagnose()
             counts["deterministic_time"] = round(counts["deterministic_time"] + spent, 3)
         else:
-            self.cause = f"no wiring found within {DETERMINISTIC_LIMIT:g} deterministic s"
+            self.cause = f"no wiring found within {limit:g} deterministic s"
         return None, name, counts
 
     def trial(self, joined):
@@ -956,15 +1052,16 @@ class TrackModel:
         routes.access = {net: [key for key, option in options if solver.Value(option)]
                          for net, options in self.access.items()}
         for true_net, false_net, candidates in self.crossings:
-            literal, motif, (true_x, false_x, true_y, false_y) = next(
+            literal, motif, (true_x, false_x, true_y, false_y, layer) = next(
                 candidate for candidate in candidates if solver.Value(candidate[0]))
             width = self.frame.width
+            name = {"M1": "Metal1", "M2": "Metal2"}[layer]
+            half = {"M1": t.M1_WIDTH, "M2": t.M2_WIDTH}[layer] // 2
             for net, start, end, y in ((true_net, true_x, width - false_x, true_y),
                                        (false_net, false_x, width - true_x, false_y)):
-                shapes = [("Metal2", element.box) for element in motif[net]
-                          if element.kind == "m2v"]
-                half = t.M2_WIDTH // 2
-                shapes.append(("Metal2", (start - half, y - half, end + half, y + half)))
+                shapes = [(name, element.box) for element in motif[net]
+                          if element.kind in ("m2v", "v")]
+                shapes.append((name, (start - half, y - half, end + half, y + half)))
                 routes.crossover[net] = shapes
         return routes
 

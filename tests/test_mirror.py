@@ -22,7 +22,7 @@ def crossing(left, right, y):
     return shapes
 
 
-def twin_cell(width=WIDTH, boundary=True, false_run=(940, 2640)):
+def twin_cell(width=WIDTH, boundary=True, false_run=(940, 2640), metal1=False):
     layout = db.Layout()
     layout.dbu = t.DBU_UM
     cell = layout.create_cell("twin")
@@ -51,6 +51,15 @@ def twin_cell(width=WIDTH, boundary=True, false_run=(940, 2640)):
     text("Metal1.text", "SEL", width // 2, 840)
 
     crossover = {"Q_T": crossing(1200, 2900, 1260), "Q_F": crossing(*false_run, 2100)}
+    if metal1:
+        # runs on Metal1 either side of the pad track, with a line above
+        # the pair as SEL is below it, so both runs see the same spaces
+        draw("Metal1", (0, 2440, width, 2600))
+        half = t.M1_WIDTH // 2
+        crossover = {"Q_T": [("Metal1", (1700, 2100 - half, 3300, 2100 + half))],
+                     "Q_F": [("Metal1", (width - 3300, 1260 - half, width - 1700, 1260 + half))]}
+        for shapes in crossover.values():
+            draw("Metal1.pin", shapes[0][1])
     for shapes in crossover.values():
         for name, box in shapes:
             draw(name, box)
@@ -119,3 +128,15 @@ def test_crossover_box_must_be_drawn():
     crossover["Q_T"].append(("Metal2", (1200, 1500, 2900, 1700)))
     found = problems(layout, cell, crossover)
     assert any(line.startswith("Q_T: crossover box") for line in found)
+
+
+
+def test_metal1_crossover_pin_passes():
+    assert problems(*twin_cell(metal1=True)) == []
+
+
+def test_metal1_pin_outside_crossover_fails():
+    layout, cell, crossover = twin_cell(metal1=True)
+    cell.shapes(layout.layer(*t.LAYERS["Metal1.pin"])).insert(db.Box(1700, 2440, 1860, 2600))
+    found = problems(layout, cell, crossover)
+    assert len(found) == 1 and found[0].startswith("Metal1.pin: not mirrored")

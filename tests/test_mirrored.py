@@ -15,7 +15,7 @@ from ogbal import mirror
 from ogbal import netlist
 from ogbal import template as t
 from ogbal import tracks
-from ogbal.placement import PlacementModel
+from ogbal.placement import PlacementError, PlacementModel
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -89,6 +89,39 @@ def test_axis_junction_rail_or_break(storage_bit):
             assert right["x"] - left["x"] >= geometry.GAP_BREAK + left["length"]
 
 
+@pytest.mark.parametrize("net", ["state_T", "Q_T", "LACK"])
+def test_storage_bit_riser_column(storage_bit, net):
+    """Both rows' contacts at one x, with every pad a Metal1 pitch away."""
+    _, _, internal, placed = storage_bit
+    frame = frames.build_frame(placed, internal)
+    rows = {}
+    for strap in frame.straps:
+        if strap.net == net and strap.x < frame.width // 2:
+            rows.setdefault(strap.x, set()).add(strap.row)
+    pads = [column["pad"] for column in placed.columns]
+    clear = t.M1_WIDTH + t.M1_SPACE
+    risers = [x for x, found in rows.items() if found == {"P", "N"}
+              and all(abs(pad - x) >= clear for pad in pads)]
+    assert risers
+
+
+def test_storage_bit_crossing_gates_at_axis(storage_bit):
+    _, _, _, placed = storage_bit
+    half = len(placed.columns) // 2
+    for k, column in enumerate(placed.columns[:half]):
+        for row in "PN":
+            if column[row] and column[row]["gate"] == "Q_F":
+                assert k >= half - 2
+
+
+def test_riser_needs_aligned_rows():
+    """A drain net with no column of both rows has no placement."""
+    circuit, fingers, internal = load(CASES / "riser_unaligned.cdl", "riser_unaligned")
+    model = PlacementModel("riser_unaligned", fingers, internal, crossing=circuit.crossing)
+    with pytest.raises(PlacementError, match="INFEASIBLE"):
+        model.solve()
+
+
 # ------------------------------------------------------------------------
 # Cross-coupled pair: wiring with one crossover
 # ------------------------------------------------------------------------
@@ -103,7 +136,7 @@ def latch():
 def test_latch_wired_with_crossover(latch):
     _, solution, report = latch
     assert report["mirrored"]
-    assert report["sites"] == 5
+    assert report["sites"] == 6
     assert set(solution["routes"]["crossover"]) == {"y_T", "y_F"}
 
 

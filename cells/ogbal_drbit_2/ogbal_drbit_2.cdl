@@ -37,12 +37,14 @@ MNI_F  Q_F     state_F VSS   VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=2
 
 * completion NOR
 * The pull-up is split into two half-width stacks in opposite order, so
-* that every NOR device has a twin and Q_T and Q_F see equal loads.
+* that every NOR device has a twin and Q_T and Q_F see equal loads. Each
+* pull-down takes the gate of the LACK-side pull-up of its own stack, so
+* the two share a poly line and LACK one contact column in both rows.
 MPN1_T nor_T   Q_T     VDD   VDD sg13_lv_pmos m=1 w=0.56u l=0.13u ng=1
 MPN2_T LACK    Q_F     nor_T VDD sg13_lv_pmos m=1 w=0.56u l=0.13u ng=1
-MNN_T  LACK    Q_T     VSS   VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MNN_T  LACK    Q_F     VSS   VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 
 MPN1_F nor_F   Q_F     VDD   VDD sg13_lv_pmos m=1 w=0.56u l=0.13u ng=1
 MPN2_F LACK    Q_T     nor_F VDD sg13_lv_pmos m=1 w=0.56u l=0.13u ng=1
-MNN_F  LACK    Q_F     VSS   VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MNN_F  LACK    Q_T     VSS   VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 .ENDS
