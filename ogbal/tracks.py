@@ -551,14 +551,17 @@ class TrackModel:
                 model.Add(literal == 0)
 
     def crossover(self, model):
-        """One Metal2 run across the axis for each crossing net.
+        """One run across the axis for each crossing net, on Metal2 or Metal1.
 
-        The True net leaves the pad track by a via at one of its own columns
-        left of the axis, jogs to its track and runs to the image of a column
-        of its twin, and the False net does the same on the other track. The
-        vias are images of each other, so only the jogs and runs are left out
-        of the mirror. The two runs have the same length, and each has a word
-        line and the middle track as its Metal2 neighbours in the array.
+        On Metal2, the True net leaves the pad track by a via at one of its
+        own columns left of the axis, jogs to its track and runs to the
+        image of a column of its twin, and the False net does the same on
+        the other track. The vias are images of each other, so only the jogs
+        and runs are left out of the mirror. The two runs have the same
+        length, and each has a word line and the middle track as its Metal2
+        neighbours in the array. On Metal1, each net rises from a pad of its
+        own to its track and runs to the image of a pad of its twin, with
+        the neighbours that outer_neighbours asks for.
         """
         self.relaxed = {}
         self.exempt = set()
