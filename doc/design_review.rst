@@ -456,8 +456,10 @@ cross-coupled pair. The rows are listed below.
      - MNN_T takes Q_F and MNN_F takes Q_T, the gates of the LACK-side
        pull-ups of their own halves. The circuit is the same: Q_T and Q_F
        each still drive one pull-down and two half pull-ups.
-     - The schematics and doc/cells.rst. No lvs, since the cell is not
-       drawn; the sizing run was not repeated, as no device changed net.
+     - The schematics and doc/cells.rst. The sizing run on this commit's
+       schematics gave the same margins as before (327 and 546 mV at tt,
+       348 and 494 mV at ss, every drive and rail). No lvs, since the cell
+       is not drawn.
    * - E19
      - With the NOR away from the axis, the crossover ran across most of
        the cell, and its Metal2 runs on 1.26 and 2.10 took the tracks that
