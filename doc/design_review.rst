@@ -480,11 +480,16 @@ cross-coupled pair. The rows are listed below.
        cross-coupled pair of tests/cases has one column order, and after
        its 4-site wiring was refused no placement was left.
      - serious
-     - A refused placement is cut at its width or less, so the same order
-       may come back wider, where pads and columns spread. The celem2 cells
-       grew no width, so their cuts act as before.
+     - In the half model a refused placement is cut at its width or less,
+       so the same order may come back wider, where pads and columns
+       spread. Elsewhere an order is still cut at every width: with the
+       width reified in every cut, aoi22's solve, which has one refusal,
+       ran over 8 minutes by hand without ending and was stopped, and the
+       pytest fixture of the three gates took 739 s; without it the solve
+       took 196 s (28.3 deterministic s, as before).
      - tests/test_mirrored.py (the pair wires at 6 sites; 5 before E17,
-       where the contact of y_T stood under the pad).
+       where the contact of y_T stood under the pad); tests/test_wiring.py
+       (aoi22 at 6 sites after one refusal, as before).
    * - E21
      - The two runs of a Metal1 crossover have different neighbours away
        from the pad track. On drive 1 the run on 1.26 had a VSS contact

@@ -288,13 +288,17 @@ class PlacementModel:
         for name, centre_x in self.pinned.items():
             model.Add(centre[names[name]] == scaled(centre_x))
 
-        # placements refused by the track model, at their width or less; the
-        # same order may come back wider, where pads and columns spread
+        # placements refused by the track model. The half model has few
+        # orders, so it cuts one at its width or less and the same order may
+        # come back wider; elsewhere the reified width slowed the proof, and
+        # an order is cut at every width.
         for index, (cut, refused_sites) in enumerate(self.cuts):
-            wider = model.NewBoolVar(f"wider{index}")
-            model.Add(sites > refused_sites).OnlyEnforceIf(wider)
-            model.Add(sites <= refused_sites).OnlyEnforceIf(wider.Not())
-            literals = [wider]
+            literals = []
+            if self.half:
+                wider = model.NewBoolVar(f"wider{index}")
+                model.Add(sites > refused_sites).OnlyEnforceIf(wider)
+                model.Add(sites <= refused_sites).OnlyEnforceIf(wider.Not())
+                literals.append(wider)
             for f, (slot, turned) in enumerate(cut):
                 literals.append(place[f][slot].Not())
                 literals.append(flip[f].Not() if turned else flip[f])
