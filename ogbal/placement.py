@@ -322,6 +322,15 @@ class PlacementModel:
                          half_breaks=half_breaks)
         return model
 
+    def drain_nets(self):
+        """Nets with diffusion in both rows, rails aside, in name order."""
+        rows = {}
+        for finger in self.fingers:
+            for net in finger.nets:
+                rows.setdefault(net, set()).add(finger.row)
+        return sorted(net for net, found in rows.items()
+                      if len(found) == 2 and net not in RAILS)
+
     def risers(self, model, right, left, x, pad, length):
         """One contact column per drain net of both rows, clear of pads.
 
@@ -331,12 +340,7 @@ class PlacementModel:
         same x and the pads either side keep a Metal1 wire and its spacing
         from it. That wire joins the two rows without Metal2.
         """
-        rows = {}
-        for finger in self.fingers:
-            for net in finger.nets:
-                rows.setdefault(net, set()).add(finger.row)
-        needed = sorted(net for net, found in rows.items()
-                        if len(found) == 2 and net not in RAILS and net not in self.internal)
+        needed = self.drain_nets()
         clear = scaled(t.M1_WIDTH + t.M1_SPACE)
         reach = scaled(t.CONTACT_REACH)
         # a wider finger's Act.c may move a shared junction's column this far
@@ -444,13 +448,8 @@ class PlacementModel:
         pass the pad band in one contact column, which the wiring needs
         where pads stand every half micrometre.
         """
-        rows = {}
         gates = {finger.gate for finger in self.fingers}
-        for finger in self.fingers:
-            for net in finger.nets:
-                rows.setdefault(net, set()).add(finger.row)
-        shared = sorted(net for net, found in rows.items()
-                        if len(found) == 2 and net not in ("VDD", "VSS") and net not in gates)
+        shared = [net for net in self.drain_nets() if net not in gates]
         literals = []
         for net in shared:
             for k in range(self.slots):

@@ -12,7 +12,8 @@ from ogbal import template as t
 
 DETERMINISTIC_LIMIT = 5.0
 # A mirrored cell's model holds both halves, the crossover and the image
-# constraints; the storage bit's first wiring came after about 30 of these.
+# constraints; without the equal-neighbour rule of the Metal1 crossover, the
+# storage bit's first wiring came within 30 of these (design review E19).
 MIRRORED_LIMIT = 60.0
 DIAGNOSIS_LIMIT = 5.0
 PAD_CHOICES = 3
