@@ -426,10 +426,10 @@ cross-coupled pair. The rows are listed below.
        (INFEASIBLE), and on the first placement of ogbal_drbit_1 the same
        plain track model wired every net but Q_T and Q_F.
      - serious
-     - Partly fixed by E17 to E20: without the rule of E21 the storage bit
-       wires at its first placement at every drive. It is still not drawn
-       or signed off, because the drawn mirror check refuses its crossing
-       runs (E21).
+     - Partly fixed by E17 to E20, and the Metal1 crossover that they
+       wired was replaced by the fixed motif of R16. Under the motif's
+       window the storage bit has no wiring (E23), so it is still not drawn
+       or signed off.
      - Feasibility solves of the track model run by hand outside the
        repository; on the pending list as todo:cell:ogbal_drbit_1, _2 and
        _4.
@@ -444,10 +444,14 @@ cross-coupled pair. The rows are listed below.
        junction shared in both rows, or the island ends of one column),
        and the pads either side keep 0.34 (a Metal1 wire and its spacing)
        from it; at a shared junction the 40 nm that Act.c may move it is
-       added. A cell where no such column exists has no placement.
-     - tests/test_mirrored.py (state_T, Q_T and LACK each have such a
-       column at drives 1, 2 and 4; tests/cases/riser_unaligned.cdl has no
-       placement under the rule and 7 sites without it, by hand).
+       added. A cell where no such column exists has no placement. In a
+       cell with a crossover the column stands left of the motif window
+       (R16), and the nets of the fingers gated by the twin of the crossing
+       net (LACK in the storage bit) are exempt, because those fingers stand
+       at the axis inside the window.
+     - tests/test_mirrored.py (state_T and Q_T each have such a column left
+       of the window at drives 1, 2 and 4; tests/cases/riser_unaligned.cdl
+       has no placement under the rule and 7 sites without it, by hand).
    * - E18
      - The NOR pull-down on Q_T shared no poly line with a LACK-side
        pull-up, whose gate is Q_F, so LACK never had one contact column in
@@ -465,16 +469,15 @@ cross-coupled pair. The rows are listed below.
        the cell, and its Metal2 runs on 1.26 and 2.10 took the tracks that
        SEL and RACK need to pass the contact columns of E17.
      - serious
-     - Fingers whose gate is the twin of a crossing net take the last two
-       slots of the half. Beside the Metal2 crossover, the track model
-       offers one on Metal1: a wire from a pad of each crossing net to
-       track 2.10 or 1.26, and a run to the image of its twin's pad. A
-       mirrored cell's track solve has 60 deterministic s instead of 5.
-     - Solves of this commit's code by hand, without the rule of E21: the
-       first placement of drive 1, 2 and 4 (21, 24 and 28 sites, placement
-       OPTIMAL) wired with a Metal1 crossover, track status FEASIBLE at the
-       limit, 446 to 590 s of wall time each, and the drawn wiring broke no
-       area or spacing rule (the build's own check; drc was not run).
+     - Fingers whose gate is the twin of a crossing net stand alone in the
+       last slot of the half, and fingers gated by the crossing net itself
+       in the slot before, with their pad one motif step (0.50) further out,
+       where the net's own run starts. The pad before those is gated by the
+       crossing net too, or stands 0.91 further out, so that the net can
+       leave the pad track by Via1 outside the window. The Metal1 crossover
+       that this row once added is removed (R16).
+     - tests/test_mirrored.py (Q_F gates alone in the last column, Q_T gates
+       one step out, window inside the cell, at drives 1, 2 and 4).
    * - E20
      - A refused placement was cut at every width. Under E17 the
        cross-coupled pair of tests/cases has one column order, and after
@@ -498,21 +501,131 @@ cross-coupled pair. The rows are listed below.
        differently", 0.26 against 0.42 at drives 1 and 4, 0.26 against
        0.42 beside 0.21 at drive 2).
      - serious
-     - Not fixed. Under a Metal1 crossover the track model now asks, over
-       each run, for a wire of another net on the next track out that the
-       net's flow reaches (loose metal is not drawn), and for nothing
-       nearer the run. Under that rule the first placement of drive 1 has no
-       wiring (INFEASIBLE after 7.7 deterministic s): the VSS contact
-       columns of the pull-downs next to the axis block track 0.84 there.
-       A placement that keeps track 0.84 open under the crossover is the
-       next step.
-     - Solve by hand on this commit's code; the build stops on the mirror
-       check, so the storage bit stays out of the library.
+     - Superseded by R16. The Metal1 crossover, the equal-neighbour rule
+       and its flow sinks are removed from the track model.
+     - tests/test_mirror.py (an unequal neighbour beside one run in the
+       window fails).
    * - E22
      - A port's pin shapes repeat its Metal1, so a Metal1 crossover run
        showed on Metal1.pin as a shape with no image.
      - minor
-     - The mirror check leaves the pin copy of a crossover box out, as it
-       does the box.
-     - tests/test_mirror.py (a Metal1 crossover on the pin layer passes; a
-       pin shape off the crossover still fails).
+     - Superseded by R16 and R20. No crossover is drawn on Metal1 any more,
+       and the pin layers are checked like the metal, mirrored outside the
+       window and turned inside it.
+     - tests/test_mirror.py (a shape moved in or out of the window fails on
+       every wiring layer it is drawn on).
+
+5. Third round: the storage-bit crossover
+=========================================
+
+The third round of the plan review (R16 to R20) replaced the searched
+crossover with a fixed Metal2 motif. The motif and its window were built into
+the engine, and the storage bit was then solved again. Case E23 is what that
+solve found. The rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R16
+     - A Metal1 crossover cannot give both runs the same neighbours, because
+       every NMOS contact column covers the track at 0.84 and nothing on the
+       PMOS side covers 2.52.
+     - serious
+     - The crossover is the fixed Metal2 motif of the architecture document,
+       section 4.3 (ogbal/motif.py). The True net lands by Via1 on the pad
+       track at -q and +p, the False net at -p and +q, with q = p + 0.50, and
+       each runs on its own track (1.26 or 2.10) with p + q + 0.20 of
+       Metal2. Each Metal1 landing is 0.29 by 0.32, which meets M1.d with
+       its pad alone. In the window (|x| <= q + 0.36, y between the wires of
+       tracks 0.84 and 2.52), Metal2 and Via1 hold the motif only, no
+       contact run or word-line landing enters, and every Metal1 grid
+       element equals its half turn, twin nets exchanged and nets without
+       twins matched as a group. Outside it the wiring is mirrored. p is the
+       placed distance of the last pad from the axis (0.405 on the storage
+       bit's first placements), not the 0.255 of the plan, because the
+       pull-ups gated by Q_F have no rail next to the axis and take a break
+       there.
+     - tests/test_motif.py (run lengths, landings at p and q, M2.b between
+       landings, M1.d, half turn, stored motif read back);
+       tests/test_mirrored.py (the cross-coupled pair wires at 6 sites with
+       the motif and passes the drawn check). The storage bit is not wired
+       (E23).
+   * - R17
+     - The mirrored track solves of the storage bit took 446 to 590 s each,
+       over the 5 min solver budget of the whole build.
+     - serious
+     - The motif is drawn, not searched: its shapes are fixed elements of
+       the track model, and the crossover candidates and neighbour sinks
+       are gone. The C-elements build unchanged.
+     - `make` on this commit: ogbal_celem2 solutions and LEF byte-equal to
+       the committed ones, 16.3 deterministic s, 67.6 s wall on 3
+       processes. The storage bit is not in the build, so its time is not
+       in the solver report; its first placement's refused track solve
+       took 20.2 deterministic s and 258 s of wall time by hand (E23).
+   * - R18
+     - A failed mirror check stopped the build after the cell was solved, so
+       the next placement was never tried.
+     - serious
+     - The drawn check runs in the cut loop after the wiring check. A
+       refused placement is cut, and the solver report names the first
+       shapes that failed.
+     - tests/test_mirrored.py (the first drawn check of the cross-coupled
+       pair is made to refuse by a stub; the placement is cut, the cause is
+       reported, and the next wiring passes the real check).
+   * - R19
+     - The check compared only the nearest space above and below each run,
+       so a neighbour of unequal length passed.
+     - serious
+     - Every shape is compared. Outside the window each layer equals its
+       mirror image, inside it each wiring layer equals its half turn, and
+       diffusion, poly and contacts are mirrored throughout. Given the nets,
+       each twin's metal maps onto its twin's, and metal of nets without a
+       twin onto such nets.
+     - tests/test_mirror.py (a neighbour of unequal length in the window, a
+       window shape moved by 5 nm and an outside shape moved by 5 nm all
+       fail; twins drawn mirrored but not exchanged fail). The drawn storage
+       bit does not exist yet (E23).
+   * - R20
+     - A port's Metal1 copied to its pin put a Metal1 crossover of Q_T over
+       the False half, where a router could join it.
+     - minor
+     - The crossover is on Metal2, and the LEF writes Metal2 over the window
+       as one obstruction and leaves it out of every pin.
+     - tests/test_mirrored.py (the LEF of the cross-coupled pair has no
+       Metal2 in a pin and an obstruction over the whole window). The lef
+       and abutment checks of ogbal_drbit wait for the cell.
+   * - E23
+     - Under the window, ogbal_drbit has no wiring. The pull-down MNN_T,
+       gated by Q_F since E18, must stand in the last slot, inside the
+       window. Its LACK contact there is boxed on track 0.84 between VSS
+       contact columns (at the axis, or on its other side), so LACK must
+       rise through the window. Under the half turn the rise takes tracks
+       1.26, 2.10 and 2.52 at that x and at its image, and the PMOS contact
+       columns of the last slot take 2.94. Metal2 in the window is the
+       motif's, so SEL and RACK, which have gates in both halves, find no
+       track across the axis. With MNN_T back on Q_T (before E18) it stands
+       with MPN1_T one slot out, still inside the window, and its LACK
+       contact is boxed the same way.
+     - serious
+     - None found. The window rule of the architecture document, section
+       4.3, cannot be met by the storage bit's netlist as drawn on this
+       template. A narrower window does not help, because the LACK contact
+       lies within q of the axis. Ways out need a change to the plan, such
+       as SEL and RACK as pins in two pieces that the array's Metal2 word
+       lines join, or the completion NOR moved out of the storage bit, so
+       that Q_T and Q_F need not cross at all.
+     - Solves by hand on this commit's code, with scripts outside the
+       repository. Placement OPTIMAL at 21, 23 and 27 sites for drives 1,
+       2 and 4 (0.2, 0.4 and 0.9 deterministic s). On drive 1's first
+       placement the track model wired D_T, D_F, LACK, Q_T and Q_F and then
+       found no path for RACK (INFEASIBLE, 20.2 deterministic s, 258 s).
+       Feasibility trials on that placement with only some nets joined:
+       SEL and RACK together wire (3.1 deterministic s), while LACK with
+       SEL, LACK with RACK, and all three are each INFEASIBLE (2.8 to 2.9
+       deterministic s). The storage bit stays on the pending list.

@@ -71,9 +71,14 @@ def solve_cell(name, circuit):
         if routes is not None:
             layout, cell, nets = draw.draw_cell(name, placed, frame, routes, circuit.ports)
             problems = wiring_problems(nets)
+            if problems:
+                cause = "drawn wiring breaks " + "; ".join(problems)
+            elif placed.mirrored:
+                crossover = router.motif
+                problems = mirror.problems(layout, cell, crossover, nets)
+                cause = "drawn mirror check: " + "; ".join(problems[:3])
             if not problems:
                 break
-            cause = "drawn wiring breaks " + "; ".join(problems)
         else:
             cause = f"tracks {status}, {router.cause}"
         refused.append({"sites": placed.sites, "cause": cause})
@@ -126,12 +131,12 @@ def solution_text(solution):
     return json.dumps(solution, indent=1, sort_keys=True) + "\n"
 
 
-def write_views(out, name, layout, cell, nets, width, schematic):
+def write_views(out, name, layout, cell, nets, width, schematic, window=None):
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "lef").mkdir(parents=True, exist_ok=True)
     layout.write(str(out / "gds" / f"{name}.gds"))
     directions = lef.pin_directions(schematic, name)
-    lef.write_lef(out / "lef" / f"{name}.lef", name, width, nets, directions)
+    lef.write_lef(out / "lef" / f"{name}.lef", name, width, nets, directions, window)
 
 
 def report_text(reports, wall, jobs):
@@ -200,13 +205,14 @@ def main(argv=None):
         (out / "solver" / f"{spec.name}.json").write_text(solution_text(solution))
         layout, cell, nets = cells.draw_solution(solution)
         if solution["placement"].get("mirrored"):
-            found = mirror.problems(layout, cell, cells.crossover(solution))
+            found = mirror.problems(layout, cell, cells.crossover(solution), nets)
             if found:
-                raise BuildError(f"{spec.name}: drawn cell is not its own mirror image: "
+                raise BuildError(f"{spec.name}: stored cell is not its own mirror image: "
                                  + "; ".join(found))
             report["mirror_check"] = "passed"
+        crossover = cells.crossover(solution)
         write_views(out, spec.name, layout, cell, nets, solution["placement"]["width"],
-                    schematic)
+                    schematic, crossover.window if crossover else None)
         reports.append(report)
         print(f"{spec.name}: {report['sites']} sites (least {report['least_sites']}), "
               f"{report['breaks']} breaks, placement {report['status']}, "

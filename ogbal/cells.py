@@ -8,6 +8,7 @@ from pathlib import Path
 
 from ogbal import draw
 from ogbal import frame as frames
+from ogbal import motif
 
 SOLUTIONS = Path(__file__).resolve().parent / "solutions"
 
@@ -45,10 +46,11 @@ def draw_solution(solution):
 
 
 def crossover(solution):
-    """Crossover shapes of a stored solution, by net, as (layer, box)."""
-    stored = solution["routes"].get("crossover", {})
-    return {net: [(layer, tuple(box)) for layer, box in shapes]
-            for net, shapes in stored.items()}
+    """The crossover motif of a stored solution, or None."""
+    stored = solution["routes"].get("crossover")
+    if not stored:
+        return None
+    return motif.from_json(stored, solution["placement"]["width"])
 
 
 def load_solution(name):

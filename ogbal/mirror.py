@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# mirror.py   True/False mirror check about the cell axis
+# mirror.py   True/False mirror and crossover half-turn check
 # ------------------------------------------------------------------------
 
 import klayout.db as db
@@ -7,11 +7,10 @@ import klayout.db as db
 from ogbal import template as t
 from ogbal.netlist import pair_name, twin
 
-SHAPE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2",
-                "Metal1.pin", "Metal2.pin")
-TEXT_LAYERS  = ("Metal1.text", "Metal2.text")
-RUN_LAYERS   = ("Metal1", "Metal2")
-REACH        = 2000
+FRONT_LAYERS  = ("Activ", "GatPoly", "Cont")
+WIRING_LAYERS = ("Metal1", "Via1", "Metal2", "Metal1.pin", "Metal2.pin")
+NET_LAYERS    = ("Metal1", "Via1", "Metal2")
+TEXT_LAYERS   = ("Metal1.text", "Metal2.text")
 
 
 def um(box):
@@ -26,79 +25,71 @@ def flat(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def spaces(shapes, segment):
-    """Space up and down to the nearest other shape over the segment."""
-    others = shapes.not_interacting(db.Region(segment))
-    left, bottom, right, top = segment.left, segment.bottom, segment.right, segment.top
-    above = others & db.Region(db.Box(left, top, right, top + REACH))
-    below = others & db.Region(db.Box(left, bottom - REACH, right, bottom))
-    up = [polygon.bbox().bottom - top for polygon in above.each()]
-    down = [bottom - polygon.bbox().top for polygon in below.each()]
-    return {min(up) if up else None, min(down) if down else None}
+def first(region):
+    """The lowest, then leftmost, box of a region, for the report."""
+    return min((polygon.bbox() for polygon in region.each()),
+               key=lambda item: (item.bottom, item.left))
 
 
-def problems(layout, cell, crossover):
-    """Every way the drawn cell fails to mirror its True and False legs."""
+def unmatched(shapes, image):
+    """Where a region and its image differ, or None."""
+    difference = shapes.merged() ^ image.merged()
+    return None if difference.is_empty() else first(difference)
+
+
+def problems(layout, cell, crossover=None, nets=None):
+    """Every way the drawn cell fails its mirror, and the window its half turn.
+
+    Outside the crossover's window every shape has its mirror image about
+    the axis, and inside it every wiring shape has its image under a half
+    turn about the pad track on the axis. Diffusion, poly and contacts are
+    mirrored throughout, because the placement is. Given the drawn shapes
+    by net, a twin net's shapes must also map onto its twin's, and those of
+    nets without a twin onto nets without one.
+    """
     boundary = flat(layout, cell, "prBoundary")
     if boundary.is_empty():
         return ["no prBoundary"]
     box = boundary.bbox()
     if (box.left + box.right) % (2 * t.GRID):
         return [f"prBoundary {um(box)} puts the axis off the {t.GRID} nm grid"]
-    mirror = db.Trans(db.Vector(box.left + box.right, 0)) * db.Trans.M90
-    regions = {name: flat(layout, cell, name) for name in SHAPE_LAYERS}
+    span = box.left + box.right
+    mirror = db.Trans(db.Vector(span, 0)) * db.Trans.M90
+    turn = db.Trans(2, False, db.Vector(span, 2 * t.PAD_CONTACT_Y))
+    window = db.Region()
     found = []
-
-    # crossover boxes by layer
-    exempt = {name: db.Region() for name in SHAPE_LAYERS}
-    for net, shapes in sorted(crossover.items()):
-        for name, (left, bottom, right, top) in shapes:
-            if name not in exempt:
-                found.append(f"{net}: crossover box on unknown layer {name!r}")
-                continue
-            piece = db.Region(db.Box(left, bottom, right, top))
-            exempt[name] |= piece | piece.transformed(mirror)
-            # a port's pin shape repeats its metal, crossover included
-            if f"{name}.pin" in exempt:
-                exempt[f"{name}.pin"] |= piece | piece.transformed(mirror)
-            if not (piece - regions[name]).is_empty():
-                found.append(f"{net}: crossover box {um(piece.bbox())} not drawn on {name}")
+    if crossover is not None:
+        window = db.Region(db.Box(*crossover.window))
+        if not (window ^ window.transformed(mirror)).is_empty() \
+                or not (window ^ window.transformed(turn)).is_empty():
+            found.append(f"crossover window {um(window.bbox())} is not centred on the axis"
+                         " and the pad track")
 
     # shapes
-    for name, shapes in regions.items():
-        difference = (shapes ^ shapes.transformed(mirror)) - exempt[name]
-        if not difference.is_empty():
-            first = min((polygon.bbox() for polygon in difference.each()),
-                        key=lambda item: (item.bottom, item.left))
-            found.append(f"{name}: not mirrored at {um(first)}")
+    regions = {}
+    for name in FRONT_LAYERS + WIRING_LAYERS:
+        shapes = regions[name] = flat(layout, cell, name)
+        outside = shapes if name in FRONT_LAYERS else shapes - window
+        place = unmatched(outside, outside.transformed(mirror))
+        if place is not None:
+            found.append(f"{name}: not mirrored at {um(place)}")
+        if name in WIRING_LAYERS and not window.is_empty():
+            inside = shapes & window
+            place = unmatched(inside, inside.transformed(turn))
+            if place is not None:
+                found.append(f"{name}: not turned in the window at {um(place)}")
 
-    # crossing segments
-    segments = {}
-    for net, shapes in crossover.items():
-        runs = [(right - left, name, db.Box(left, bottom, right, top))
-                for name, (left, bottom, right, top) in shapes if name in RUN_LAYERS]
-        if runs:
-            _, name, segment = max(runs, key=lambda run: run[0])
-            segments[net] = (name, segment, spaces(regions[name], segment))
-    for net in sorted(crossover):
-        partner = pair_name(net)
-        if partner not in crossover:
-            found.append(f"{net}: crosses the axis without its partner")
-            continue
-        if net > partner:
-            continue
-        if net not in segments or partner not in segments:
-            found.append(f"{net}/{partner}: no crossing run on Metal1 or Metal2")
-            continue
-        name, segment, space = segments[net]
-        other_name, other, other_space = segments[partner]
-        if (name, segment.width(), segment.height()) != (
-                other_name, other.width(), other.height()):
-            found.append(f"{net}/{partner}: crossing runs differ, {name} {um(segment)}"
-                         f" against {other_name} {um(other)}")
-        elif space != other_space:
-            found.append(f"{net}/{partner}: crossing runs spaced differently,"
-                         f" {sorted(space, key=str)} against {sorted(other_space, key=str)} nm")
+    # the motif as the solution gives it
+    if crossover is not None:
+        for net, shapes in sorted(crossover.shapes().items()):
+            for name, shape in shapes:
+                piece = db.Region(db.Box(*shape))
+                if not (piece - regions[name]).is_empty():
+                    found.append(f"{net}: crossover box {um(piece.bbox())} not drawn on {name}")
+
+    # shapes by net
+    if nets is not None:
+        found += net_problems(nets, mirror, turn, window)
 
     # labels
     for name in TEXT_LAYERS:
@@ -108,7 +99,33 @@ def problems(layout, cell, crossover):
         texts = {(text.string, text.x, text.y)
                  for text in db.Texts(cell.begin_shapes_rec(index)).each()}
         for string, x, y in sorted(texts):
-            if (twin(string), box.left + box.right - x, y) not in texts:
+            if (twin(string), span - x, y) not in texts:
                 found.append(f"{name}: label {string} at ({x / 1000:.3f}, {y / 1000:.3f}) um"
                              " has no mirrored partner")
+    return found
+
+
+def net_problems(nets, mirror, turn, window):
+    """Twin nets map onto their twins, other nets onto nets without one."""
+    found = []
+    for name in NET_LAYERS:
+        shapes = {net: layers[name].merged() for net, layers in nets.items() if name in layers}
+        plain = db.Region()
+        for net, region in sorted(shapes.items()):
+            image = shapes.get(twin(net), db.Region())
+            place = unmatched(region - window, (image - window).transformed(mirror))
+            if place is not None:
+                found.append(f"{net}: {name} not mirrored onto {twin(net)} at {um(place)}")
+            if not pair_name(net):
+                plain += region & window
+            elif not window.is_empty():
+                place = unmatched(region & window, (image & window).transformed(turn))
+                if place is not None:
+                    found.append(f"{net}: {name} not turned onto {twin(net)} in the window"
+                                 f" at {um(place)}")
+        if not window.is_empty():
+            place = unmatched(plain, plain.transformed(turn))
+            if place is not None:
+                found.append(f"nets without twins: {name} not turned in the window at "
+                             f"{um(place)}")
     return found

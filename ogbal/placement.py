@@ -8,6 +8,7 @@ from ortools.sat.python import cp_model
 
 from ogbal import cpsat
 from ogbal import geometry
+from ogbal import motif
 from ogbal import netlist
 from ogbal import template as t
 
@@ -307,7 +308,7 @@ class PlacementModel:
         # a break of the half model is drawn twice
         if self.half:
             self.risers(model, right, left, x, pad, length)
-            self.crossing_slots(model, position)
+            self.crossing_slots(model, position, pad, place)
             mirrored = sum(breaks[:half_breaks])
             aligned = self.aligned(model, right, left)
             spread = self.spread(model, position)
@@ -341,6 +342,15 @@ class PlacementModel:
         from it. That wire joins the two rows without Metal2.
         """
         needed = self.drain_nets()
+        if self.crossing:
+            # the twin's gates stand at the axis, inside the motif window, so
+            # nets of theirs join outside it without a column of both rows
+            twins = {netlist.twin(net) for net in self.crossing
+                     if netlist.rail(net) == "T"}
+            beside = {net for finger in self.fingers if finger.gate in twins
+                      for net in finger.nets}
+            needed = [net for net in needed if net not in beside]
+            edge = self.window_reach(pad) - scaled(t.M1_WIDTH)
         clear = scaled(t.M1_WIDTH + t.M1_SPACE)
         reach = scaled(t.CONTACT_REACH)
         # a wider finger's Act.c may move a shared junction's column this far
@@ -390,20 +400,57 @@ class PlacementModel:
                     if 0 <= after < self.slots:
                         model.Add(2 * (pad[after] - clear) >= column + margin
                                   ).OnlyEnforceIf(riser)
+                    if self.crossing:
+                        model.Add(column + margin <= edge).OnlyEnforceIf(riser)
                     options.append(riser)
             if not options:
                 raise PlacementError(f"{self.cell}: net {net} has no contact column")
             model.AddBoolOr(options)
 
-    def crossing_slots(self, model, position):
-        """Gates on the twin of a crossing net take the last two slots.
+    def crossing_slots(self, model, position, pad, place):
+        """The crossover's pads: the twin's gates last, the net's own beside them.
 
-        Their pads and the twins' images are the ends of the crossover, so
-        the crossing runs stay next to the axis.
+        The last slot holds only fingers gated by the twin of a crossing
+        net, whose pad is the near landing of the twin's run. The slot
+        before it holds only fingers gated by the crossing net itself, with
+        its pad one motif step further out, where the net's own run starts.
+        A half with no such fingers keeps that slot's pad clear of the far
+        landing instead. The pad further out is the net's own, or stands far
+        enough off for the net to leave the pad track by Via1 outside the
+        window, since the runs through the window may take the tracks either
+        side.
         """
+        last = self.slots - 1
+        own = {net for net in self.crossing if netlist.rail(net) == "T"}
+        twins = {netlist.twin(net) for net in own}
+        gated = [f for f, finger in enumerate(self.fingers) if finger.gate in own]
         for f, finger in enumerate(self.fingers):
-            if finger.gate in self.crossing and netlist.rail(finger.gate) == "F":
-                model.Add(position[f] >= self.slots - 2)
+            if finger.gate in twins:
+                model.Add(position[f] == last)
+            else:
+                model.Add(position[f] <= last - 1)
+                if gated and finger.gate not in own:
+                    model.Add(position[f] <= last - 2)
+        # the window, with its Metal2 clearance, lies inside the cell
+        model.Add(self.window_reach(pad) >= 0)
+        if last < 1:
+            return
+        pad_clear = motif.M1_LANDING_X + t.M1_SPACE + t.M1_WIDTH // 2
+        if gated:
+            model.Add(pad[last] - pad[last - 1] == scaled(motif.STEP))
+        else:
+            model.Add(pad[last] - pad[last - 1] >= scaled(motif.STEP + pad_clear))
+        if not gated or last < 2:
+            return
+        leave = motif.MARGIN + motif.M2_LANDING_X + pad_clear
+        for f, finger in enumerate(self.fingers):
+            if finger.gate not in own:
+                model.Add(pad[last - 1] - pad[last - 2] >= scaled(leave)
+                          ).OnlyEnforceIf(place[f][last - 2])
+
+    def window_reach(self, pad):
+        """Doubled distance from the cell edge to the motif window's left side."""
+        return 2 * pad[self.slots - 1] - scaled(2 * (motif.STEP + motif.MARGIN))
 
     def near_axis(self, model, position):
         """Slot of each crossing net's terminal nearest the axis.
@@ -414,8 +461,12 @@ class PlacementModel:
         """
         slots = []
         for net in self.crossing:
+            # the motif ends on the gates, so the net's driver is what moves
             touched = [position[f] for f, finger in enumerate(self.fingers)
-                       if net == finger.gate or net in finger.nets]
+                       if net in finger.nets]
+            if not touched:
+                touched = [position[f] for f, finger in enumerate(self.fingers)
+                           if net == finger.gate]
             if touched:
                 nearest = model.NewIntVar(0, self.slots - 1, f"near{net}")
                 model.AddMaxEquality(nearest, touched)

@@ -7,13 +7,12 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from ogbal import cpsat
+from ogbal import motif as motifs
 from ogbal import netlist
 from ogbal import template as t
 
 DETERMINISTIC_LIMIT = 5.0
-# A mirrored cell's model holds both halves, the crossover and the image
-# constraints; without the equal-neighbour rule of the Metal1 crossover, the
-# storage bit's first wiring came within 30 of these (design review E19).
+# A mirrored cell's model holds both halves and the image constraints
 MIRRORED_LIMIT = 60.0
 DIAGNOSIS_LIMIT = 5.0
 PAD_CHOICES = 3
@@ -27,10 +26,6 @@ RESERVED = "~reserved"
 # word-line pins: Metal1 track under the array's Metal2 word line
 WORD_LINE_PINS = {"SEL": 840, "RACK": 2940, "RSEL": 2520}
 ROUTING_PITCH = 480
-
-# crossover runs of twin nets, on the tracks either side of the pads
-CROSSING_TRACKS = ((1260, 2100), (2100, 1260))
-CROSSING_LAYERS = ("M2", "M1")
 
 # Probing and repeated presolve took most of the wall time on the track
 # models and found no first wiring sooner, so both are cut back.
@@ -151,11 +146,22 @@ class TrackModel:
         columns = self.placement.columns
         width = self.frame.width
         self.mirrored = self.frame.mirrored
+        self.motif = self.crossover()
+        held = set()
+        if self.motif:
+            # the motif's pads stay where the placement put them
+            last = len(columns) // 2 - 1
+            held = {last, last - 1} if last >= 1 and self.motif_pad(columns[last - 1]) \
+                else {last}
+            xs.update(x for points in self.motif.vias().values() for x, _ in points)
+            xs.add(self.motif.axis)
         for k, column in enumerate(columns):
             gate = (column["N"] or column["P"])["gate"]
             if self.mirrored and 2 * k >= len(columns):
                 image = self.pads[len(columns) - 1 - k][1]
                 choices = sorted(width - x for x in image)
+            elif k in held:
+                choices = [column["pad"]]
             else:
                 low, high = self.frame.pad_ranges[k]
                 choices = self.pad_candidates(low, high, column["x"], column.get("pad"))
@@ -165,6 +171,49 @@ class TrackModel:
             xs.add(strap.x)
         self.xs = sorted(xs)
         self.ys = list(t.M1_TRACKS)
+
+    def crossover(self):
+        """The fixed motif of a cell whose CDL names crossing nets, else None."""
+        named = list(getattr(self.circuit, "crossing", []))
+        if not named:
+            return None
+        if not self.mirrored:
+            raise TrackError(f"{self.cell}: crossing nets named but the placement has no mirror")
+        own = sorted(net for net in named if netlist.rail(net) == "T")
+        if len(own) != 1:
+            raise TrackError(f"{self.cell}: the motif crosses one twin pair, not {len(own)}")
+        true_net = own[0]
+        columns = self.placement.columns
+        last = columns[len(columns) // 2 - 1]
+        gate = (last["N"] or last["P"])["gate"]
+        if gate != netlist.twin(true_net):
+            raise TrackError(f"{self.cell}: the last column before the axis is gated by "
+                             f"{gate}, not {netlist.twin(true_net)}")
+        try:
+            found = motifs.Motif(self.frame.width, self.frame.width // 2 - last["pad"],
+                                 true_net, netlist.twin(true_net))
+        except motifs.MotifError as error:
+            raise TrackError(f"{self.cell}: {error}") from None
+        return found
+
+    def motif_pad(self, column):
+        """Whether a column's pad carries the True run's far landing."""
+        gate = (column["N"] or column["P"])["gate"]
+        return gate == self.motif.true_net and \
+            column["pad"] == self.motif.axis - self.motif.q
+
+    def in_window(self, shape):
+        """Whether a box overlaps the motif window by some area."""
+        if not self.motif:
+            return False
+        left, bottom, right, top = self.motif.window
+        return shape[0] < right and shape[2] > left and shape[1] < top and shape[3] > bottom
+
+    def within_window(self, shape):
+        if not self.motif:
+            return False
+        left, bottom, right, top = self.motif.window
+        return shape[0] >= left and shape[2] <= right and shape[1] >= bottom and shape[3] <= top
 
     def nets(self):
         names = set()
@@ -208,6 +257,11 @@ class TrackModel:
                        y + t.M2_WIDTH // 2), "reserved", name, fixed=RESERVED)
         for index, (layer, shape) in enumerate(self.keepout):
             add(layer, shape, "keepout", index, fixed=RESERVED)
+        layer_of = {"Metal1": "M1", "Via1": "V1", "Metal2": "M2"}
+        if self.motif:
+            for net, shapes in sorted(self.motif.shapes().items()):
+                for index, (name, shape) in enumerate(shapes):
+                    add(layer_of[name], shape, "motif", (net, index), fixed=net)
 
         # grid metal
         pad_x = {x for _, choices in self.pads for x in choices}
@@ -264,6 +318,9 @@ class TrackModel:
                     element.uses[net] = model.NewBoolVar(f"{element.kind}{element.key}{net}")
             if element.uses:
                 model.AddAtMostOne(element.uses.values())
+            if element.layer in ("M2", "V1") and self.in_window(element.box):
+                for use in element.uses.values():
+                    model.Add(use == 0)
 
         # word-line landings on the routing grid
         self.landings = {}
@@ -274,15 +331,12 @@ class TrackModel:
                 under = [hedge[a, b, y].uses.get(net) for a, b in zip(xs, xs[1:]) if a <= x <= b]
                 under += [node[column, y].uses.get(net) for column in self.holding(x)]
                 under = [literal for literal in under if literal is not None]
-                if not under:
+                if not under or self.in_window(landing(x, y, "M1")):
                     continue
                 pin = add("M1", landing(x, y, "M1"), "wordpin", (x, y, net))
                 pin.uses[net] = model.NewBoolVar(f"wordpin{net}{x}")
                 model.AddBoolOr(under).OnlyEnforceIf(pin.uses[net])
                 self.landings.setdefault(net, []).append(pin)
-
-        # vias of the crossover, landed along their jogs
-        self.crossing_vias(model, add, node, m2node)
 
         # straps: one contact run per junction
         self.option = []
@@ -290,6 +344,10 @@ class TrackModel:
         for index, strap in enumerate(self.frame.straps):
             picks = [model.NewBoolVar(f"strap{index}_{o}") for o in range(len(strap.options))]
             model.AddExactlyOne(picks)
+            # no contact column stands in the motif window
+            for option, pick in zip(strap.options, picks):
+                if self.in_window(option.box):
+                    model.Add(pick == 0)
             self.option.append(picks)
             for option, pick in zip(strap.options, picks):
                 element = add("M1", option.box, "strap", (strap.x, index))
@@ -355,10 +413,8 @@ class TrackModel:
         for (x, a, b), element in vedge.items():
             for end in ((x, a), (x, b)):
                 anchors.setdefault(("M1", end), []).append(element)
-        # every via cut by its grid node, crossover vias included
+        # every via cut by its grid node
         self.cuts = [(key, cut) for key, (_, cut, _) in via.items()]
-        self.cuts += [((x, t.PAD_CONTACT_Y), cut)
-                      for (x, _), (_, cut, _) in self.crossing_via.items()]
         for key, cut in self.cuts:
             anchors.setdefault(("M1", key), []).append(cut)
             anchors.setdefault(("M2", key), []).append(cut)
@@ -400,9 +456,7 @@ class TrackModel:
             if net in nets and net in self.circuit.ports and net not in self.landings:
                 raise TrackError(f"{self.cell}: word line {net} has no landing on its track")
 
-        # True and False halves are images, but for the crossover
-        self.crossover(model)
-        self.neighbour_witnesses(model)
+        # True and False halves are images, and the window its own half turn
         self.mirror(model)
 
         # connectivity by flow
@@ -415,7 +469,7 @@ class TrackModel:
                 continue
             size = element.box[2] - element.box[0] + element.box[3] - element.box[1]
             weight = {"h": size, "v": size, "m2h": M2_COST * size, "m2v": M2_COST * size,
-                      "via": VIA_COST, "xvia": VIA_COST}.get(element.kind, 0)
+                      "via": VIA_COST}.get(element.kind, 0)
             if weight:
                 cost.extend(weight * use for use in element.uses.values())
         for strap, picks in zip(self.frame.straps, self.option):
@@ -431,224 +485,18 @@ class TrackModel:
         reach = t.V1_SIZE // 2 + t.V1_M1_ENDCAP
         return [column for column in self.xs if abs(column - x) <= reach]
 
-    def crossing_columns(self, net):
-        """Columns left of the axis where a crossing net may rise."""
-        axis = self.frame.width // 2
-        found = {strap.x for strap in self.frame.straps if strap.net == net}
-        for gate, choices in self.pads:
-            if gate == net:
-                found.update(choices)
-        return sorted(x for x in found if x < axis)
-
-    def crossing_vias(self, model, add, node, m2node):
-        """Vias on the pad track, with landings along it or across it.
-
-        A via that the twin's run passes lands along the track, because a
-        landing across it would come within M2.b of the run. The others land
-        across it, because a landing along it would come within M2.b of the
-        twin's via where the last pads stand a quarter micrometre from the
-        axis.
-        """
-        self.crossing_via = {}
-        named = sorted(getattr(self.circuit, "crossing", []))
-        width = self.frame.width
-        y = t.PAD_CONTACT_Y
-        places = set()
-        for net in named:
-            for x in self.crossing_columns(net):
-                places.update({x, width - x})
-        for x, way in sorted((x, way) for x in places for way in ("along", "across")):
-            along = way == "along"
-            land1 = add("M1", landing(x, y, "M1", along), "xland1", (x, y, way))
-            cut = add("V1", box(x, y, t.V1_SIZE // 2, t.V1_SIZE // 2), "xvia", (x, y, way))
-            land2 = add("M2", landing(x, y, "M2", along), "xland2", (x, y, way))
-            for net in named:
-                if net not in node[x, y].uses or net not in m2node[x, y].uses:
-                    continue
-                for element in (land1, cut, land2):
-                    element.uses[net] = model.NewBoolVar(f"{element.kind}{x}{net}")
-                model.Add(land1.uses[net] == cut.uses[net])
-                model.Add(land2.uses[net] == cut.uses[net])
-                model.AddImplication(cut.uses[net], node[x, y].uses[net])
-                model.AddImplication(cut.uses[net], m2node[x, y].uses[net])
-            self.crossing_via[x, way] = (land1, cut, land2)
-
-    def run(self, start, end, y, ways):
-        """A Metal2 run between vias on the pad track, with a jog at each end."""
-        inside = [x for x in self.xs if start <= x <= end]
-        elements = [self.m2node[x, y] for x in inside]
-        elements += [self.m2edge[a, b, y] for a, b in zip(inside, inside[1:])]
-        low, high = sorted((y, t.PAD_CONTACT_Y))
-        for x, way in zip((start, end), ways):
-            elements += list(self.crossing_via[x, way]) + [self.m2vedge[x, low, high]]
-        return elements
-
-    def bridge(self, start, end, y):
-        """A Metal1 run between two pads, with a wire from each pad to it."""
-        inside = [x for x in self.xs if start <= x <= end]
-        elements = [self.node[x, y] for x in inside]
-        elements += [self.hedge[a, b, y] for a, b in zip(inside, inside[1:])]
-        low, high = sorted((y, t.PAD_CONTACT_Y))
-        for x in (start, end):
-            elements += [self.vedge[x, low, high], self.node[x, t.PAD_CONTACT_Y]]
-        return elements
-
-    def outer_neighbours(self, model, literal, start, end, y, net, own):
-        """The same Metal1 neighbour beyond each run of a Metal1 crossover.
-
-        Towards the pad track the neighbours of the two runs are images
-        under the mirror. Away from it, the next track must hold metal
-        somewhere over the run, of another net (the run's own metal is one
-        polygon with it) and carrying its flow (loose metal is not drawn),
-        and nothing may stand nearer the run than a wire on that track, so
-        both runs see 0.26 on that side.
-        """
-        half = t.M1_WIDTH // 2
-        step = t.M1_TRACKS[1] - t.M1_TRACKS[0]
-        outer = y + step if y > t.PAD_CONTACT_Y else y - step
-        if outer not in self.ys:
-            model.Add(literal == 0)
-            return
-        inside = [x for x in self.xs if start <= x <= end]
-        self.neighbours.append((literal, [(other, (x, outer)) for x in inside
-                                          for other in self.node[x, outer].uses
-                                          if other != net]))
-        # the nearest edge a shape beyond the run may have
-        edge = outer - half if outer > y else outer + half
-        low, high = start - half, end + half
-        ids = {id(element) for element in own}
-        for element in self.elements:
-            if element.layer != "M1" or id(element) in ids or not element.uses:
-                continue
-            left, bottom, right, top = element.box
-            if right <= low or left >= high:
-                continue
-            if outer > y:
-                nearer = bottom < edge and top > y + half
-            else:
-                nearer = top > edge and bottom < y - half
-            if nearer and (bottom >= y + half or top <= y - half):
-                for use in element.uses.values():
-                    model.AddImplication(literal, use.Not())
-
-    def neighbour_witnesses(self, model):
-        """A sink of its net's flow on each outer-track node a crossover may need.
-
-        Loose metal is not drawn, so the track beyond a Metal1 crossover
-        run counts as held only where some net's flow reaches it.
-        """
-        self.witnesses = {}
-        found = {}
-        for literal, places in self.neighbours:
-            chosen = []
-            for net, key in places:
-                if (net, key) not in found:
-                    found[net, key] = model.NewBoolVar(f"witness{net}{key}")
-                    self.witnesses.setdefault(net, []).append((key, found[net, key]))
-                chosen.append(found[net, key])
-            if chosen:
-                model.AddBoolOr(chosen).OnlyEnforceIf(literal)
-            else:
-                model.Add(literal == 0)
-
-    def crossover(self, model):
-        """One run across the axis for each crossing net, on Metal2 or Metal1.
-
-        On Metal2, the True net leaves the pad track by a via at one of its
-        own columns left of the axis, jogs to its track and runs to the
-        image of a column of its twin, and the False net does the same on
-        the other track. The vias are images of each other, so only the jogs
-        and runs are left out of the mirror. The two runs have the same
-        length, and each has a word line and the middle track as its Metal2
-        neighbours in the array. On Metal1, each net rises from a pad of its
-        own to its track and runs to the image of a pad of its twin, with
-        the neighbours that outer_neighbours asks for.
-        """
-        self.relaxed = {}
-        self.exempt = set()
-        self.crossings = []
-        self.neighbours = []
-        named = sorted(getattr(self.circuit, "crossing", []))
-        if not named:
-            return
-        if not self.mirrored:
-            raise TrackError(f"{self.cell}: crossing nets named but the placement has no mirror")
-        width = self.frame.width
-        columns = self.crossing_columns
-
-        def starts(layer, net):
-            if layer == "M2":
-                return columns(net)
-            return [x for x in columns(net) if (x, net) in pad_of]
-
-        def motif_of(layer, start, end, y, ways):
-            if layer == "M2":
-                return self.run(start, end, y, ways)
-            return self.bridge(start, end, y)
-
-        pad_of = {(x, gate) for gate, choices in self.pads for x in choices}
-        for true_net in [net for net in named if netlist.rail(net) == "T"]:
-            false_net = netlist.twin(true_net)
-            candidates = []
-            for layer, (true_y, false_y) in [(layer, tracks) for layer in CROSSING_LAYERS
-                                             for tracks in CROSSING_TRACKS]:
-                for true_x in starts(layer, true_net):
-                    for false_x in starts(layer, false_net):
-                        if true_x == false_x:
-                            continue
-                        # the twin's run passes the via nearer the axis
-                        true_way = "along" if false_x < true_x else "across"
-                        false_way = "along" if true_x < false_x else "across"
-                        ways = {true_net: (true_way, false_way), false_net: (false_way, true_way)}
-                        motif = {true_net: motif_of(layer, true_x, width - false_x, true_y,
-                                                    ways[true_net]),
-                                 false_net: motif_of(layer, false_x, width - true_x, false_y,
-                                                     ways[false_net])}
-                        images = {true_net: motif_of(layer, false_x, width - true_x, true_y,
-                                                     ways[false_net]),
-                                  false_net: motif_of(layer, true_x, width - false_x, false_y,
-                                                      ways[true_net])}
-                        if any(net not in element.uses for net, elements in motif.items()
-                               for element in elements):
-                            continue
-                        literal = model.NewBoolVar(f"cross{layer}{true_x}_{false_x}_{true_y}")
-                        candidates.append((literal, motif,
-                                           (true_x, false_x, true_y, false_y, layer)))
-                        if layer == "M1":
-                            self.outer_neighbours(model, literal, true_x, width - false_x,
-                                                  true_y, true_net, motif[true_net])
-                            self.outer_neighbours(model, literal, false_x, width - true_x,
-                                                  false_y, false_net, motif[false_net])
-
-                        # the run is used, its image is not, and neither mirrors
-                        for net in (true_net, false_net):
-                            ids = {id(element) for element in motif[net]}
-                            for element in motif[net]:
-                                model.AddImplication(literal, element.uses[net])
-                            for element in images[net]:
-                                if id(element) not in ids and net in element.uses:
-                                    model.AddImplication(literal, element.uses[net].Not())
-                        for element in motif[true_net] + motif[false_net] + \
-                                images[true_net] + images[false_net]:
-                            key = (element.layer, element.kind, element.key)
-                            relaxed = self.relaxed.setdefault(key, [])
-                            if literal not in relaxed:
-                                relaxed.append(literal)
-            if not candidates:
-                raise TrackError(f"{self.cell}: {true_net} and {false_net} have no crossover")
-            picks = [literal for literal, _, _ in candidates]
-            both = [self.enable[true_net], self.enable[false_net]]
-            model.Add(sum(picks) == 1).OnlyEnforceIf(both)
-            for literal in both:
-                model.Add(sum(picks) == 0).OnlyEnforceIf(literal.Not())
-            self.exempt.update((true_net, false_net))
-            self.crossings.append((true_net, false_net, candidates))
-
     def mirror(self, model):
-        """Each element's use by a net equals its image's use by the twin."""
+        """Each element's use by a net equals its image's use by the twin.
+
+        Inside the motif window the image is taken under the half turn
+        about the pad track on the axis, where a net without a twin may be
+        matched by any other net without one. An element across the
+        window's edge takes both images.
+        """
         if not self.mirrored:
             return
         width = self.frame.width
+        turn = 2 * t.PAD_CONTACT_Y
 
         def image_key(kind, key):
             if kind in ("h", "m2h"):
@@ -657,21 +505,36 @@ class TrackModel:
                 return (width - key[0], key[1], key[2])
             return (width - key[0],) + tuple(key[1:])
 
+        def turned_key(kind, key):
+            if kind == "h":
+                return (width - key[1], width - key[0], turn - key[2])
+            if kind == "v":
+                return (width - key[0], turn - key[2], turn - key[1])
+            return (width - key[0], turn - key[1]) + tuple(key[2:])
+
         found = {(element.layer, element.kind, element.key): element
                  for element in self.elements
                  if element.fixed is None and element.kind != "strap"}
         for (layer, kind, key), element in found.items():
-            other = found.get((layer, kind, image_key(kind, key)))
+            if not self.within_window(element.box):
+                other = found.get((layer, kind, image_key(kind, key)))
+                if other is None:
+                    raise TrackError(f"{self.cell}: {kind} {key} has no mirror image")
+                for net, use in element.uses.items():
+                    model.Add(use == other.uses.get(netlist.twin(net), 0))
+            if layer != "M1" or not self.in_window(element.box) or not element.uses:
+                continue
+            other = found.get((layer, kind, turned_key(kind, key)))
             if other is None:
-                raise TrackError(f"{self.cell}: {kind} {key} has no mirror image")
-            relaxed = [literal.Not() for literal in self.relaxed.get((layer, kind, key), [])]
+                raise TrackError(f"{self.cell}: {kind} {key} has no image under the half turn")
+            plain = []
             for net, use in element.uses.items():
-                partner = netlist.twin(net)
-                image = other.uses.get(partner, 0)
-                if relaxed and net in self.exempt:
-                    model.Add(use == image).OnlyEnforceIf(relaxed)
+                if netlist.pair_name(net):
+                    model.Add(use == other.uses.get(netlist.twin(net), 0))
                 else:
-                    model.Add(use == image)
+                    plain.append(use)
+            model.Add(sum(plain) == sum(use for net, use in other.uses.items()
+                                        if not netlist.pair_name(net)))
 
         # straps, pads and pin positions
         place = {(strap.x, strap.row): index for index, strap in enumerate(self.frame.straps)}
@@ -767,9 +630,13 @@ class TrackModel:
                     break
             return options
 
-        # first metal
+        # first metal; the motif's own landings are large enough
         need = landing_reach("M1")
+        landed = {point for points in self.motif.vias().values() for point in points} \
+            if self.motif else set()
         for (x, y), element in self.node.items():
+            if (x, y) in landed:
+                continue
             for net in element.uses:
                 triggers = []
                 if (x, y) in self.via and net in self.via[x, y][1].uses:
@@ -850,7 +717,10 @@ class TrackModel:
                             and other == 0:
                         continue
                     if layer == "V1":
-                        model.AddBoolOr([one.Not(), other.Not()])
+                        if isinstance(other, int):
+                            model.Add(one == 0)
+                        else:
+                            model.AddBoolOr([one.Not(), other.Not()])
                         continue
                     # too close or touching: one net only; the drawing closes
                     # same-net gaps under the spacing rule
@@ -867,7 +737,7 @@ class TrackModel:
                         model.AddBoolOr(clause)
 
     def flow(self, model, nets):
-        """Every terminal, chosen pin position and witness draws one unit from the first."""
+        """Every terminal and chosen pin position draws one unit from the first."""
         hedge, vedge, m2edge = self.hedge, self.vedge, self.m2edge
         for net in nets:
             terminals = []
@@ -882,7 +752,7 @@ class TrackModel:
                 if gate == net:
                     terminals.append([("M1", (x, t.PAD_CONTACT_Y), self.choice[k][x])
                                       for x in choices])
-            sinks = self.access.get(net, []) + self.witnesses.get(net, [])
+            sinks = self.access.get(net, [])
             if not terminals or len(terminals) + len(sinks) < 2:
                 continue
             supply = len(terminals) - 1 + len(sinks)
@@ -911,6 +781,9 @@ class TrackModel:
             for key, cut in self.cuts:
                 if net in cut.uses:
                     arc(("M1", key), ("M2", key), cut.uses[net])
+            if self.motif and net in self.motif.vias():
+                far, near = self.motif.vias()[net]
+                arc(("M1", far), ("M1", near), 1)
             for index, terminal in enumerate(terminals):
                 for layer, key, literal in terminal:
                     arc(("T", index), (layer, key), literal)
@@ -952,6 +825,8 @@ class TrackModel:
                 land1 = self.via[x, y][0] if (x, y) in self.via else None
                 option = model.NewBoolVar(f"pin{net}{x}_{y}")
                 model.AddImplication(option, element.uses[net])
+                if self.in_window(landing(x, y, "M1")):
+                    model.Add(option == 0)
 
                 # the landing may run along the track or across it
                 turns = []
@@ -1055,18 +930,12 @@ class TrackModel:
                     target.setdefault(net, []).append(element.box)
         routes.access = {net: [key for key, option in options if solver.Value(option)]
                          for net, options in self.access.items()}
-        for true_net, false_net, candidates in self.crossings:
-            literal, motif, (true_x, false_x, true_y, false_y, layer) = next(
-                candidate for candidate in candidates if solver.Value(candidate[0]))
-            width = self.frame.width
-            name = {"M1": "Metal1", "M2": "Metal2"}[layer]
-            half = {"M1": t.M1_WIDTH, "M2": t.M2_WIDTH}[layer] // 2
-            for net, start, end, y in ((true_net, true_x, width - false_x, true_y),
-                                       (false_net, false_x, width - true_x, false_y)):
-                shapes = [(name, element.box) for element in motif[net]
-                          if element.kind in ("m2v", "v")]
-                shapes.append((name, (start - half, y - half, end + half, y + half)))
-                routes.crossover[net] = shapes
+        if self.motif:
+            targets = {"Metal1": routes.metal1, "Metal2": routes.metal2, "Via1": routes.vias}
+            for net, shapes in sorted(self.motif.shapes().items()):
+                for name, shape in shapes:
+                    targets[name].setdefault(net, []).append(shape)
+            routes.crossover = self.motif.as_json()
         return routes
 
     def attached(self, solver, pads, straps):
@@ -1097,6 +966,9 @@ class TrackModel:
             for key, cut in self.cuts:
                 if used(cut, net):
                     link(("M1", key), ("M2", key))
+            if self.motif and net in self.motif.vias():
+                far, near = self.motif.vias()[net]
+                link(("M1", far), ("M1", near))
             starts = []
             for strap, choice in zip(self.frame.straps, straps):
                 if strap.net == net:
@@ -1121,12 +993,6 @@ class TrackModel:
                     kept.update({(net, "M1", "land1", key), (net, "V1", "via", key),
                                  (net, "M2", "land2", key), (net, "M1", "land1u", key),
                                  (net, "M2", "land2u", key)})
-                if layer == "M1" and key[1] == t.PAD_CONTACT_Y:
-                    for way in ("along", "across"):
-                        if (key[0], way) in self.crossing_via:
-                            place = key + (way,)
-                            kept.update({(net, "M1", "xland1", place), (net, "V1", "xvia", place),
-                                         (net, "M2", "xland2", place)})
             for (a, b, y) in self.hedge:
                 if ("M1", (a, y)) in seen and ("M1", (b, y)) in seen:
                     kept.add((net, "M1", "h", (a, b, y)))

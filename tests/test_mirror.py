@@ -1,142 +1,219 @@
 # ------------------------------------------------------------------------
-# test_mirror.py   Mirror check on small synthetic twin cells
+# test_mirror.py   Mirror and half-turn check on small cells
 # ------------------------------------------------------------------------
 
 import klayout.db as db
+import pytest
 
+from ogbal import mirror
+from ogbal import motif
 from ogbal import template as t
-from ogbal.mirror import problems
+from ogbal.netlist import twin
 
 WIDTH = 8 * t.SITE_WIDTH
+P     = 405
+
+# ------------------------------------------------------------------------
+# Drawn cell
+# ------------------------------------------------------------------------
+
+ACTIV      = (300, 480, 1200, 1440)
+GATE       = (600, 300, 730, 1620)
+INNER_GATE = (1600, 1000, 1730, 1900)
+A_WIRE     = (400, 1180, 560, 2180)
+WORD_LINE  = (0, 760, WIDTH, 920)
+
+# in line with the end of the Q_T run, and its turned partner beyond the
+# start of the Q_F run, both M2.b from the run
+NEIGHBOUR  = (2635, 1160, 2835, 1360)
+PARTNER    = (1005, 2000, 1205, 2200)
 
 
-def crossing(left, right, y):
-    """Metal2 run with a Via1 cut and landings at both ends."""
-    half = t.M2_WIDTH // 2
-    shapes = [("Metal2", (left, y - half, right, y + half))]
-    for end in (left + t.V1_M2_ENDCAP, right - t.V1_M2_ENDCAP - t.V1_SIZE):
-        cut = (end, y - t.V1_SIZE // 2, end + t.V1_SIZE, y + t.V1_SIZE // 2)
-        shapes.append(("Via1", cut))
-        shapes.append(("Metal1", (cut[0] - 10, cut[1] - 10, cut[2] + 10, cut[3] + 10)))
-        shapes.append(("Metal2", (cut[0] - 5, cut[1] - 5, cut[2] + 5, cut[3] + 5)))
-    return shapes
+def image(box):
+    left, bottom, right, top = box
+    return (WIDTH - right, bottom, WIDTH - left, top)
 
 
-def twin_cell(width=WIDTH, boundary=True, false_run=(940, 2640), metal1=False):
-    layout = db.Layout()
-    layout.dbu = t.DBU_UM
-    cell = layout.create_cell("twin")
+class Sketch:
+    """A mirrored twin cell with the Q_T/Q_F motif at its axis."""
 
-    def draw(name, box):
-        cell.shapes(layout.layer(*t.LAYERS[name])).insert(db.Box(*box))
+    def __init__(self, width=WIDTH, boundary=True):
+        self.layout = db.Layout()
+        self.layout.dbu = t.DBU_UM
+        self.cell = self.layout.create_cell("twin")
+        self.crossover = motif.Motif(WIDTH, P, "Q_T", "Q_F")
+        self.nets = {}
+        if boundary:
+            self.draw("prBoundary", (0, 0, width, t.CELL_HEIGHT))
 
-    def text(name, string, x, y):
-        cell.shapes(layout.layer(*t.LAYERS[name])).insert(db.Text(string, db.Trans(x, y)))
+        # mirrored pairs
+        self.pair("Activ", ACTIV)
+        self.pair("GatPoly", GATE)
+        self.pair("GatPoly", INNER_GATE)
+        self.pair("Metal1", A_WIRE, "A_T")
+        self.pair("Metal1.pin", A_WIRE)
+        self.label("A_T", 480, 1680)
+        self.label("A_F", WIDTH - 480, 1680)
 
-    if boundary:
-        draw("prBoundary", (0, 0, width, t.CELL_HEIGHT))
+        # shared word line
+        self.draw("Metal1", WORD_LINE, "SEL")
+        self.label("SEL", WIDTH // 2, 840)
 
-    # mirrored pairs
-    for name, (left, bottom, right, top) in (("Activ", (300, 480, 1200, 1440)),
-                                            ("GatPoly", (600, 300, 730, 1620)),
-                                            ("Metal1", (400, 1180, 560, 2180)),
-                                            ("Metal1.pin", (400, 1180, 560, 2180))):
-        draw(name, (left, bottom, right, top))
-        draw(name, (width - right, bottom, width - left, top))
-    text("Metal1.text", "A_T", 480, 1680)
-    text("Metal1.text", "A_F", width - 480, 1680)
+        # motif
+        for net, shapes in self.crossover.shapes().items():
+            for name, box in shapes:
+                self.draw(name, box, net)
 
-    # shared word line on the axis
-    draw("Metal1", (0, 760, width, 920))
-    text("Metal1.text", "SEL", width // 2, 840)
+    def layer(self, name):
+        return self.cell.shapes(self.layout.layer(*t.LAYERS[name]))
 
-    crossover = {"Q_T": crossing(1200, 2900, 1260), "Q_F": crossing(*false_run, 2100)}
-    if metal1:
-        # runs on Metal1 either side of the pad track, with a line above
-        # the pair as SEL is below it, so both runs see the same spaces
-        draw("Metal1", (0, 2440, width, 2600))
-        half = t.M1_WIDTH // 2
-        crossover = {"Q_T": [("Metal1", (1700, 2100 - half, 3300, 2100 + half))],
-                     "Q_F": [("Metal1", (width - 3300, 1260 - half, width - 1700, 1260 + half))]}
-        for shapes in crossover.values():
-            draw("Metal1.pin", shapes[0][1])
-    for shapes in crossover.values():
-        for name, box in shapes:
-            draw(name, box)
-    return layout, cell, crossover
+    def draw(self, name, box, net=None):
+        self.layer(name).insert(db.Box(*box))
+        if net is not None and name in mirror.NET_LAYERS:
+            layers = self.nets.setdefault(net, {})
+            layers.setdefault(name, db.Region()).insert(db.Box(*box))
 
+    def pair(self, name, box, net=None):
+        self.draw(name, box, net)
+        self.draw(name, image(box), twin(net) if net else None)
 
-def test_mirrored_cell_passes():
-    assert problems(*twin_cell()) == []
+    def label(self, string, x, y):
+        self.layer("Metal1.text").insert(db.Text(string, db.Trans(x, y)))
 
+    def find(self, name, box):
+        return next(shape for shape in self.layer(name).each() if shape.box == db.Box(*box))
 
-def test_moved_shape_names_its_layer():
-    layout, cell, crossover = twin_cell()
-    poly = cell.shapes(layout.layer(*t.LAYERS["GatPoly"]))
-    shape = next(shape for shape in poly.each() if shape.box.left > WIDTH // 2)
-    shape.box = shape.box.moved(5, 0)
-    found = problems(layout, cell, crossover)
-    assert len(found) == 1 and found[0].startswith("GatPoly")
+    def move(self, name, box, dx):
+        shape = self.find(name, box)
+        shape.box = shape.box.moved(dx, 0)
 
+    def erase(self, name, box):
+        self.layer(name).erase(self.find(name, box))
 
-def test_shorter_crossing_run_fails():
-    found = problems(*twin_cell(false_run=(945, 2640)))
-    assert any("Q_F/Q_T" in line and "differ" in line for line in found)
+    def check(self, nets=False, crossover=None):
+        return mirror.problems(self.layout, self.cell, crossover or self.crossover,
+                               self.nets if nets else None)
 
 
-def test_uneven_crossing_neighbours_fail():
-    layout, cell, crossover = twin_cell()
-    metal2 = cell.shapes(layout.layer(*t.LAYERS["Metal2"]))
-    metal2.insert(db.Box(2700, 1500, 2900, 1700))
-    metal2.insert(db.Box(WIDTH - 2900, 1500, WIDTH - 2700, 1700))
-    found = problems(layout, cell, crossover)
-    assert len(found) == 1 and "spaced differently" in found[0]
+# ------------------------------------------------------------------------
+# Geometry
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("nets", [False, True])
+def test_mirrored_cell_passes(nets):
+    assert Sketch().check(nets) == []
+
+
+def test_window_clears_outer_wiring():
+    left, bottom, right, top = Sketch().crossover.window
+    assert (left, bottom, right, top) == (655, 920, 3185, 2440)
+    assert left > A_WIRE[2] and WORD_LINE[3] <= bottom
+
+
+@pytest.mark.parametrize("longer", [0, 40])
+def test_unequal_neighbours_fail(longer):
+    sketch = Sketch()
+    sketch.draw("Metal2", NEIGHBOUR)
+    left, bottom, right, top = PARTNER
+    sketch.draw("Metal2", (left - longer, bottom, right, top))
+    found = sketch.check()
+    if longer:
+        assert len(found) == 1 and found[0].startswith("Metal2: not turned in the window at")
+    else:
+        assert found == []
+
+
+def test_moved_shape_in_window_fails():
+    sketch = Sketch()
+    sketch.draw("Metal2", NEIGHBOUR)
+    sketch.draw("Metal2", PARTNER)
+    sketch.move("Metal2", PARTNER, 5)
+    found = sketch.check()
+    assert len(found) == 1 and found[0].startswith("Metal2: not turned in the window at")
+
+
+def test_moved_shape_outside_window_fails():
+    sketch = Sketch()
+    sketch.move("Metal1", image(A_WIRE), 5)
+    found = sketch.check()
+    assert len(found) == 1 and found[0].startswith("Metal1: not mirrored at")
+
+
+def test_moved_gate_in_window_names_gatpoly():
+    # the gate lies inside the window, where poly is mirrored and not turned
+    sketch = Sketch()
+    sketch.move("GatPoly", image(INNER_GATE), 5)
+    found = sketch.check()
+    assert len(found) == 1 and found[0].startswith("GatPoly: not mirrored at")
+
+
+# ------------------------------------------------------------------------
+# Nets
+# ------------------------------------------------------------------------
+
+def test_twins_not_exchanged_fail():
+    sketch = Sketch()
+    sketch.nets["A_T"]["Metal1"] += sketch.nets.pop("A_F")["Metal1"]
+    assert sketch.check() == []
+    found = sketch.check(nets=True)
+    assert len(found) == 1 and found[0].startswith("A_T: Metal1 not mirrored onto A_F at")
+
+
+def test_plain_nets_turn_onto_each_other():
+    half = t.M1_WIDTH // 2
+    low, high = t.M1_TRACKS[1], t.M1_TRACKS[3]
+    sketch = Sketch()
+    sketch.draw("Metal1", (0, low - half, WIDTH, low + half), "SEL")
+    sketch.draw("Metal1", (0, high - half, WIDTH, high + half), "RACK")
+    assert sketch.check(nets=True) == []
+
+
+def test_twin_net_turned_onto_itself_fails():
+    sketch = Sketch()
+    sketch.nets["Q_T"]["Metal2"] += sketch.nets["Q_F"].pop("Metal2")
+    found = sketch.check(nets=True)
+    assert len(found) == 1
+    assert found[0].startswith("Q_T: Metal2 not turned onto Q_F in the window at")
+
+
+# ------------------------------------------------------------------------
+# Motif, labels and boundary
+# ------------------------------------------------------------------------
+
+def test_missing_motif_box_fails():
+    sketch = Sketch()
+    vias = sketch.crossover.vias()
+    cuts = {net: motif.box(*vias[net][1], motif.CUT, motif.CUT) for net in vias}
+    for box in cuts.values():
+        sketch.erase("Via1", box)
+    found = sketch.check()
+    assert found == [f"{net}: crossover box {mirror.um(db.Box(*cuts[net]))} not drawn on Via1"
+                     for net in ("Q_F", "Q_T")]
+
+
+def test_motif_off_axis_fails():
+    sketch = Sketch()
+    found = sketch.check(crossover=motif.Motif(WIDTH - 10, P, "Q_T", "Q_F"))
+    assert any(line.startswith("crossover window") and "is not centred on the axis" in line
+               for line in found)
 
 
 def test_label_without_partner_fails():
-    layout, cell, crossover = twin_cell()
-    cell.shapes(layout.layer(*t.LAYERS["Metal1.text"])).insert(db.Text("B_T", db.Trans(480, 2520)))
-    found = problems(layout, cell, crossover)
-    assert found == ["Metal1.text: label B_T at (0.480, 2.520) um has no mirrored partner"]
+    sketch = Sketch()
+    sketch.label("B_T", 480, 2520)
+    assert sketch.check() == ["Metal1.text: label B_T at (0.480, 2.520) um has no mirrored partner"]
 
 
 def test_missing_boundary_fails():
-    assert problems(*twin_cell(boundary=False)) == ["no prBoundary"]
+    assert Sketch(boundary=False).check() == ["no prBoundary"]
 
 
 def test_axis_off_grid_fails():
-    found = problems(*twin_cell(width=WIDTH + 5))
+    found = Sketch(width=WIDTH + 5).check()
     assert len(found) == 1 and "off the 5 nm grid" in found[0]
 
 
-def test_crossing_net_without_partner_fails():
-    layout, cell, crossover = twin_cell()
-    del crossover["Q_F"]
-    found = problems(layout, cell, crossover)
-    assert "Q_T: crosses the axis without its partner" in found
-
-
-def test_unknown_crossover_layer_fails():
-    layout, cell, crossover = twin_cell()
-    crossover["Q_T"].append(("Metal3", (1200, 1160, 2900, 1360)))
-    found = problems(layout, cell, crossover)
-    assert found == ["Q_T: crossover box on unknown layer 'Metal3'"]
-
-
-def test_crossover_box_must_be_drawn():
-    layout, cell, crossover = twin_cell()
-    crossover["Q_T"].append(("Metal2", (1200, 1500, 2900, 1700)))
-    found = problems(layout, cell, crossover)
-    assert any(line.startswith("Q_T: crossover box") for line in found)
-
-
-
-def test_metal1_crossover_pin_passes():
-    assert problems(*twin_cell(metal1=True)) == []
-
-
-def test_metal1_pin_outside_crossover_fails():
-    layout, cell, crossover = twin_cell(metal1=True)
-    cell.shapes(layout.layer(*t.LAYERS["Metal1.pin"])).insert(db.Box(1700, 2440, 1860, 2600))
-    found = problems(layout, cell, crossover)
-    assert len(found) == 1 and found[0].startswith("Metal1.pin: not mirrored")
+def test_motif_below_least_p_is_refused():
+    motif.Motif(WIDTH, motif.LEAST_P, "Q_T", "Q_F")
+    with pytest.raises(motif.MotifError):
+        motif.Motif(WIDTH, motif.LEAST_P - t.GRID, "Q_T", "Q_F")

@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from ogbal import build
@@ -11,7 +12,9 @@ from ogbal import cells
 from ogbal import cpsat
 from ogbal import frame as frames
 from ogbal import geometry
+from ogbal import lef
 from ogbal import mirror
+from ogbal import motif
 from ogbal import netlist
 from ogbal import template as t
 from ogbal import tracks
@@ -89,11 +92,17 @@ def test_axis_junction_rail_or_break(storage_bit):
             assert right["x"] - left["x"] >= geometry.GAP_BREAK + left["length"]
 
 
-@pytest.mark.parametrize("net", ["state_T", "Q_T", "LACK"])
+def storage_bit_motif(placed):
+    last = placed.columns[len(placed.columns) // 2 - 1]
+    return motif.Motif(placed.width, placed.width // 2 - last["pad"], "Q_T", "Q_F")
+
+
+@pytest.mark.parametrize("net", ["state_T", "Q_T"])
 def test_storage_bit_riser_column(storage_bit, net):
-    """Both rows' contacts at one x, with every pad a Metal1 pitch away."""
+    """Both rows' contacts at one x left of the window, pads a Metal1 pitch away."""
     _, _, internal, placed = storage_bit
     frame = frames.build_frame(placed, internal)
+    window = storage_bit_motif(placed).window
     rows = {}
     for strap in frame.straps:
         if strap.net == net and strap.x < frame.width // 2:
@@ -101,17 +110,23 @@ def test_storage_bit_riser_column(storage_bit, net):
     pads = [column["pad"] for column in placed.columns]
     clear = t.M1_WIDTH + t.M1_SPACE
     risers = [x for x, found in rows.items() if found == {"P", "N"}
-              and all(abs(pad - x) >= clear for pad in pads)]
+              and all(abs(pad - x) >= clear for pad in pads)
+              and x + t.M1_WIDTH // 2 <= window[0]]
     assert risers
 
 
-def test_storage_bit_crossing_gates_at_axis(storage_bit):
+def test_storage_bit_motif_pads(storage_bit):
+    """Q_F gates alone in the last column, Q_T gates one motif step out."""
     _, _, _, placed = storage_bit
     half = len(placed.columns) // 2
-    for k, column in enumerate(placed.columns[:half]):
+    last, before = placed.columns[half - 1], placed.columns[half - 2]
+    for column, gate in ((last, "Q_F"), (before, "Q_T")):
+        assert {column[row]["gate"] for row in "PN" if column[row]} == {gate}
+    assert last["pad"] - before["pad"] == motif.STEP
+    assert storage_bit_motif(placed).window[0] >= 0
+    for column in placed.columns[:half - 1]:
         for row in "PN":
-            if column[row] and column[row]["gate"] == "Q_F":
-                assert k >= half - 2
+            assert not column[row] or column[row]["gate"] != "Q_F"
 
 
 def test_riser_needs_aligned_rows():
@@ -137,7 +152,30 @@ def test_latch_wired_with_crossover(latch):
     _, solution, report = latch
     assert report["mirrored"]
     assert report["sites"] == 6
-    assert set(solution["routes"]["crossover"]) == {"y_T", "y_F"}
+    stored = solution["routes"]["crossover"]
+    assert (stored["true"], stored["false"]) == ("y_T", "y_F")
+
+
+def test_mirror_refusal_cuts_placement(monkeypatch):
+    """A wiring refused by the drawn check is cut, and the next one is kept."""
+    circuit, _, _ = load(CASES / f"{LATCH}.cdl", LATCH)
+    real = mirror.problems
+    calls = []
+
+    def first_refused(layout, cell, crossover=None, nets=None):
+        calls.append(cell.name)
+        if len(calls) == 1:
+            return ["Metal1: not turned in the window at (1.000, 1.180; 1.160, 1.340) um"]
+        return real(layout, cell, crossover, nets)
+
+    monkeypatch.setattr(build.mirror, "problems", first_refused)
+    solution, report = build.solve_cell(LATCH, circuit)
+    refused = [item for item in report["refused"] if "mirror" in item["cause"]]
+    assert len(calls) == 2
+    assert refused == [{"sites": refused[0]["sites"], "cause": "drawn mirror check: Metal1: "
+                        "not turned in the window at (1.000, 1.180; 1.160, 1.340) um"}]
+    layout, cell, nets = cells.draw_solution(solution)
+    assert real(layout, cell, cells.crossover(solution), nets) == []
 
 
 def test_latch_refusal_has_cause(latch):
@@ -148,22 +186,59 @@ def test_latch_refusal_has_cause(latch):
 
 def test_latch_drawn_mirror(latch):
     _, solution, _ = latch
-    layout, cell, _ = cells.draw_solution(solution)
-    assert mirror.problems(layout, cell, cells.crossover(solution)) == []
+    layout, cell, nets = cells.draw_solution(solution)
+    assert mirror.problems(layout, cell, cells.crossover(solution), nets) == []
 
 
 def test_latch_crossing_runs_equal(latch):
+    """Equal runs on 1.26 and 2.10, each the half turn of the other."""
     _, solution, _ = latch
+    crossover = cells.crossover(solution)
     runs = {}
-    for net, shapes in solution["routes"]["crossover"].items():
-        widest = max((box for layer, box in shapes if layer == "Metal2"),
-                     key=lambda box: box[2] - box[0])
-        runs[net] = widest
+    for net, shapes in crossover.shapes().items():
+        runs[net] = max((box for layer, box in shapes if layer == "Metal2"),
+                        key=lambda box: box[2] - box[0])
     true_run, false_run = runs["y_T"], runs["y_F"]
-    assert true_run[2] - true_run[0] == false_run[2] - false_run[0]
-    assert true_run[1] != false_run[1]
-    width = solution["placement"]["width"]
-    assert true_run[0] + false_run[2] == width
+    assert true_run[2] - true_run[0] == false_run[2] - false_run[0] \
+        == crossover.p + crossover.q + t.M2_WIDTH
+    assert (true_run[1] + true_run[3]) // 2 == 1260
+    assert (false_run[1] + false_run[3]) // 2 == 2100
+    assert crossover.half_turn(true_run) == false_run
+
+
+def test_latch_runs_drawn(latch):
+    _, solution, _ = latch
+    _, _, nets = cells.draw_solution(solution)
+    for net, shapes in cells.crossover(solution).shapes().items():
+        for name, shape in shapes:
+            assert (db.Region(db.Box(*shape)) - nets[net][name]).is_empty()
+
+
+def test_latch_lef_blocks_window(latch):
+    """Metal2 over the window is one obstruction, in no pin."""
+    circuit, solution, _ = latch
+    _, _, nets = cells.draw_solution(solution)
+    window = cells.crossover(solution).window
+    directions = {port: "INOUT" for port in circuit.ports}
+    text = lef.macro("twin_latch", solution["placement"]["width"], nets, directions, window)
+    pins, obstruction = {}, []
+    section = layer = None
+    for line in text:
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            section = words[1]
+        elif words[:1] == ["OBS"]:
+            section = "OBS"
+        elif words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"] and layer == "Metal2":
+            rect = tuple(round(float(word) * 1000) for word in words[1:5])
+            (obstruction if section == "OBS" else pins.setdefault(section, [])).append(rect)
+    assert not pins
+    blocked = db.Region()
+    for rect in obstruction:
+        blocked.insert(db.Box(*rect))
+    assert (db.Region(db.Box(*window)) - blocked).is_empty()
 
 
 @pytest.fixture(scope="module")
@@ -172,6 +247,14 @@ def latch_model(latch):
     placed = cells.Stored(solution["placement"])
     frame = frames.build_frame(placed, set(solution["internal"]))
     return circuit, placed, frame
+
+
+def image_node(router, x, y):
+    """The node a twin must take: the half turn inside the window, else the mirror."""
+    width = router.frame.width
+    if router.in_window(router.node[x, y].box):
+        return width - x, 2 * t.PAD_CONTACT_Y - y
+    return width - x, y
 
 
 def pinned(latch_model, false_on_image):
@@ -191,7 +274,7 @@ def pinned(latch_model, false_on_image):
     for literal in router.enable.values():
         model.Add(literal == 1)
     model.Add(router.node[x, y].uses["y_T"] == 1)
-    image = router.node[frame.width - x, y]
+    image = router.node[image_node(router, x, y)]
     model.Add(image.uses["y_F"] == (1 if false_on_image else 0))
     _, status, _ = cpsat.run(model, 10.0, **tracks.SOLVER_PARAMETERS)
     return status

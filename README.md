@@ -58,7 +58,7 @@ The library holds the cells below at present. Every other cell of the architectu
 | ogbal_celem2_4 | the same, output inverter of four fingers | 10 | 10 | 0 | 18.1440 | 0.588 |
 | ogbal_tap_1 | ntap and ptap strips under the rails | - | 1 | - | 1.8144 | 0.059 |
 
-The storage bit ogbal_drbit (drives 1, 2 and 4) has its schematic, Verilog model and sizing run (doc/cells.rst), and its placement is proven optimal at 21, 24 and 28 sites with the True half alone placed and the False half drawn as its image. The placement gives each drain net of both rows one contact column with the pad band open beside it, and puts the gates of the crossing nets next to the axis (design review E17 to E19). In solves run by hand, the track model wired the first placement of each drive with a Metal1 crossover, but the drawn mirror check refused the crossing runs, which had different neighbours (E21). Under the track rule that asks for equal neighbours, no wiring has been found yet, so the storage bit is not drawn or signed off and stands in signoff/pending. A cross-coupled pair in tests/cases wires with one crossover at 6 sites and passes the mirror check.
+The storage bit ogbal_drbit (drives 1, 2 and 4) has its schematic, Verilog model and sizing run (doc/cells.rst), and its placement is proven optimal at 21, 23 and 27 sites with the True half alone placed and the False half drawn as its image. Q_T and Q_F cross the axis by the fixed Metal2 motif of the architecture document, section 4.3, which the engine draws from the placed pads (ogbal/motif.py). Inside the motif's window the track model holds Metal2 to the motif and Metal1 to its own half turn, and outside it the wiring is mirrored. The drawn mirror check runs in the cut loop, and the LEF marks Metal2 over the window as an obstruction. Under that window no wiring of the storage bit exists: the pull-down gated by Q_F stands at the axis, its LACK contact must rise through the window, and SEL and RACK are left with no track across the axis (design review E23). The storage bit is therefore not drawn or signed off and stands in signoff/pending. A cross-coupled pair in tests/cases wires with the motif at 6 sites and passes the mirror check.
 
 The placement of each C-element is proven optimal by CP-SAT, and an exhaustive enumeration of every column order and flip of ogbal_celem2_1 gives the same width. The track model wires the placement on the six inner Metal1 tracks, the Metal2 tracks at 1.26, 1.68 and 2.10 with jogs between them, and the contact and pad columns. It picks the gate pad positions and, in every contact column, the run of contacts that keeps the fewest tracks blocked. A placement that cannot be wired is cut, and the report names the first net that found no path or the rule that the drawn wiring broke. The solver writes each cell's placement and wiring to ogbal/solutions/NAME.json, which is committed, so that the PCells open in KLayout without OR-Tools. The build always solves afresh, and sign-off compares the fresh files with the committed ones.
 
