@@ -89,15 +89,13 @@ def macro(name, width, nets, directions, window=None):
         lines.append(f"  END {pin}")
     inner = {}
     for net, shapes in nets.items():
+        if net in directions:
+            continue
         for layer_name in ("Metal1", "Metal2"):
-            if layer_name not in shapes or net in directions and layer_name == "Metal1":
-                continue
-            piece = shapes[layer_name]
-            if net in directions:
-                piece = piece & blocked
-            if not piece.is_empty():
+            if layer_name in shapes:
                 inner.setdefault(layer_name, db.Region())
-                inner[layer_name] += piece
+                inner[layer_name] += shapes[layer_name]
+    # a pin's Metal2 in the window lies under this obstruction
     if window:
         inner.setdefault("Metal2", db.Region())
         inner["Metal2"] += blocked

@@ -147,13 +147,14 @@ class TrackModel:
         width = self.frame.width
         self.mirrored = self.frame.mirrored
         self.motif = self.crossover()
+        self.landed = self.motif.vias() if self.motif else {}
         held = set()
         if self.motif:
             # the motif's pads stay where the placement put them
             last = len(columns) // 2 - 1
             held = {last, last - 1} if last >= 1 and self.motif_pad(columns[last - 1]) \
                 else {last}
-            xs.update(x for points in self.motif.vias().values() for x, _ in points)
+            xs.update(x for points in self.landed.values() for x, _ in points)
             xs.add(self.motif.axis)
         for k, column in enumerate(columns):
             gate = (column["N"] or column["P"])["gate"]
@@ -632,8 +633,7 @@ class TrackModel:
 
         # first metal; the motif's own landings are large enough
         need = landing_reach("M1")
-        landed = {point for points in self.motif.vias().values() for point in points} \
-            if self.motif else set()
+        landed = {point for points in self.landed.values() for point in points}
         for (x, y), element in self.node.items():
             if (x, y) in landed:
                 continue
@@ -781,8 +781,8 @@ class TrackModel:
             for key, cut in self.cuts:
                 if net in cut.uses:
                     arc(("M1", key), ("M2", key), cut.uses[net])
-            if self.motif and net in self.motif.vias():
-                far, near = self.motif.vias()[net]
+            if net in self.landed:
+                far, near = self.landed[net]
                 arc(("M1", far), ("M1", near), 1)
             for index, terminal in enumerate(terminals):
                 for layer, key, literal in terminal:
@@ -966,8 +966,8 @@ class TrackModel:
             for key, cut in self.cuts:
                 if used(cut, net):
                     link(("M1", key), ("M2", key))
-            if self.motif and net in self.motif.vias():
-                far, near = self.motif.vias()[net]
+            if net in self.landed:
+                far, near = self.landed[net]
                 link(("M1", far), ("M1", near))
             starts = []
             for strap, choice in zip(self.frame.straps, straps):
