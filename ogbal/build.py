@@ -74,8 +74,7 @@ def solve_cell(name, circuit):
             if problems:
                 cause = "drawn wiring breaks " + "; ".join(problems)
             elif placed.mirrored:
-                crossover = router.motif
-                problems = mirror.problems(layout, cell, crossover, nets)
+                problems = mirror.problems(layout, cell, router.motif, nets)
                 cause = "drawn mirror check: " + "; ".join(problems[:3])
             if not problems:
                 break
@@ -204,13 +203,13 @@ def main(argv=None):
         solution, report = results[spec.name]
         (out / "solver" / f"{spec.name}.json").write_text(solution_text(solution))
         layout, cell, nets = cells.draw_solution(solution)
+        crossover = cells.crossover(solution)
         if solution["placement"].get("mirrored"):
-            found = mirror.problems(layout, cell, cells.crossover(solution), nets)
+            found = mirror.problems(layout, cell, crossover, nets)
             if found:
                 raise BuildError(f"{spec.name}: stored cell is not its own mirror image: "
                                  + "; ".join(found))
             report["mirror_check"] = "passed"
-        crossover = cells.crossover(solution)
         write_views(out, spec.name, layout, cell, nets, solution["placement"]["width"],
                     schematic, crossover.window if crossover else None)
         reports.append(report)

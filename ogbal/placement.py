@@ -74,6 +74,9 @@ class PlacementModel:
                  crossing=()):
         self.cell = cell
         self.crossing = list(crossing)
+        # gates of the crossing net's True side, and of its twin
+        self.own_gates = {net for net in self.crossing if netlist.rail(net) == "T"}
+        self.twin_gates = {netlist.twin(net) for net in self.own_gates}
         self.internal = internal
         self.cuts = []
         self.mirror = mirror
@@ -345,9 +348,7 @@ class PlacementModel:
         if self.crossing:
             # the twin's gates stand at the axis, inside the motif window, so
             # nets of theirs join outside it without a column of both rows
-            twins = {netlist.twin(net) for net in self.crossing
-                     if netlist.rail(net) == "T"}
-            beside = {net for finger in self.fingers if finger.gate in twins
+            beside = {net for finger in self.fingers if finger.gate in self.twin_gates
                       for net in finger.nets}
             needed = [net for net in needed if net not in beside]
             edge = self.window_reach(pad) - scaled(t.M1_WIDTH)
@@ -421,8 +422,7 @@ class PlacementModel:
         side.
         """
         last = self.slots - 1
-        own = {net for net in self.crossing if netlist.rail(net) == "T"}
-        twins = {netlist.twin(net) for net in own}
+        own, twins = self.own_gates, self.twin_gates
         gated = [f for f, finger in enumerate(self.fingers) if finger.gate in own]
         for f, finger in enumerate(self.fingers):
             if finger.gate in twins:
