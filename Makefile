@@ -8,11 +8,17 @@ JOBS    ?= $(shell nproc)
 BUILD    = build
 VENV     = .venv/installed
 
-.PHONY: all test clean
+.PHONY: all cells test clean
 
 all: $(VENV)
 	$(PYTHON) -m ogbal.build --out $(BUILD) --jobs $(JOBS)
 	signoff extract signoff/ogbal.toml
+
+# a few cells alone, as a planted fault rebuilds them in its copy; it uses
+# the environment already made and never installs
+cells:
+	$(PYTHON) -m ogbal.build --out $(BUILD) --jobs $(JOBS) $(CELLS)
+	signoff extract signoff/ogbal.toml $(CELLS)
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -265,5 +265,257 @@ given, they belong to drives 1, 2 and 4.
      - 1, 2, 4
 
 The PMOS stack width and the keeper length come from design review case E2.
-They were set by a schematic simulation run outside the repository, and the
-keeper testbench that will check them in sign-off does not exist yet.
+They were first set by a schematic simulation run outside the repository.
+The keeper testbench (section 4) now checks them on the extracted netlists
+in every sign-off run.
+
+3. ogbal_drread, dual-rail read buffer
+======================================
+
+3.1 Function
+------------
+
+RO_T = RI_T OR (Q_T AND RSEL) and RO_F = RI_F OR (Q_F AND RSEL). One read
+buffer per bit and word forms a static read chain through the words of a
+column. The chain returns to null as soon as RSEL falls, and it has no
+three-state node.
+
+3.2 Ports
+---------
+
+The ports of ogbal_drread_1, ogbal_drread_2 and ogbal_drread_4 are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - Q_T, Q_F
+     - input
+     - stored value of the word's storage bit
+   * - RSEL
+     - input
+     - read select, from the word line on Metal2 at y = 2.52
+   * - RI_T, RI_F
+     - input
+     - read chain from the word before
+   * - RO_T, RO_F
+     - output
+     - read chain to the word after
+   * - VDD, VSS
+     - supply
+     - rails
+
+3.3 Devices
+-----------
+
+The devices of rail T are sized as the table below gives. Rail F holds the
+same devices with T and F exchanged, and RSEL drives both rails. Where three
+values are given they belong to drives 1, 2 and 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Group
+     - Gate
+     - W
+     - L
+     - Fingers
+   * - MNQ_T, MNS_T
+     - NMOS series pair, VSS to aoi_T
+     - Q_T, RSEL
+     - 0.64
+     - 0.13
+     - 1
+   * - MNR_T
+     - NMOS, VSS to aoi_T
+     - RI_T
+     - 0.64
+     - 0.13
+     - 1
+   * - MPQ_T, MPS_T
+     - PMOS parallel pair, VDD to up_T
+     - Q_T, RSEL
+     - 1.00
+     - 0.13
+     - 1
+   * - MPR_T
+     - PMOS, up_T to aoi_T
+     - RI_T
+     - 1.00
+     - 0.13
+     - 1
+   * - MPO_T
+     - output inverter
+     - aoi_T
+     - 1.12, 2.24, 4.48
+     - 0.13
+     - 1, 2, 4
+   * - MNO_T
+     - output inverter
+     - aoi_T
+     - 0.74, 1.48, 2.96
+     - 0.13
+     - 1, 2, 4
+
+The AND-OR-invert and its output inverter take the device sizes of the kit's
+sg13g2_a21o_1. RSEL, which rises last in a read, sits next to the output
+node in the NMOS series pair, and RI_x, the chain input, next to it in the
+PMOS path, as in the kit's cell. No net crosses the axis but RSEL and the
+rails, so the cell needs no crossover.
+
+4. Keeper testbench
+===================
+
+4.1 Method
+----------
+
+The keeper testbench, benches/keeper.sp, is the [[bench]] named keeper in
+signoff/ogbal.toml. It instantiates every drawn C-element by name, so that
+`signoff` runs it on the extracted netlists at tt and ss and at tt with 30
+mismatch samples. It covers ogbal_celem2 at drives 1, 2 and 4. The storage
+bit joins it once it is drawn.
+
+Each run has three transient analyses, listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Analysis
+     - Stimulus
+     - Result
+   * - input capacitance
+     - A rises and falls on a copy of each cell with B low
+     - the charge of both edges over twice the supply, and a load of four
+       times that on the cell's output
+   * - edges
+     - A and B in turn, each edge a linear ramp of 4.179 ns (2.5074 ns from
+       20 to 80 %, the slowest transition of the kit's 7 by 7 delay
+       tables), 10 ns of disagreement between them, steps of 20 ps or less
+     - a rise and a fall of Q after B and after A
+   * - holds
+     - the same sequence with 20 us of disagreement, input edges of 50 ps
+       and steps of up to 20 ns
+     - the movement of Q while A and B disagree, with Q low and with Q high
+
+An edge fails when Q does not stand at its old level as its last input
+starts, has not crossed 50 % of the supply 5 ns after that input's 50 %,
+or has not reached 90 % of its final level 20 ns after that input starts. A
+hold fails when Q moves by more than 10 % of the supply. keeper.failures
+counts the failed edges and holds of every cell. The testbench also prints
+the input capacitance of A (CELL_cin_ff), the delay of each edge from the
+input's 50 % to the output's 50 % (CELL_EDGE_ns, where rise_b is the rise
+of Q after B), and the movement of Q in each hold (CELL_HOLD_mv, where
+hold0_a holds Q low with A high).
+
+The stated times are given once, in the deck. 5 ns is half the 10 ns
+period of a four-phase cycle. A hold of 20 us is long enough to show a
+missing keeper: without its keeper, ogbal_celem2_1 holds the state node low
+with A low and B high, but at ss and 125 C the node rises by 72 mV in the
+first 1 us and by 159 mV in 2 us, and Q moves by 10 % of the supply after
+7.6 us. That figure was made by hand with ngspice on the extracted netlist
+of ogbal_celem2_1 with its two keeper devices taken out.
+
+4.2 Checks of the method
+------------------------
+
+The input capacitance and the delay were each compared once with a second
+measurement at tt on the extracted netlist of ogbal_celem2_1, by hand with
+ngspice. The comparison is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Testbench
+     - Second measurement
+     - How
+   * - input capacitance of A
+     - 2.134 fF
+     - 2.067 fF with A low, 1.872 fF with A high
+     - the imaginary part of the input current in an AC analysis at 1 MHz
+   * - rise of Q after B
+     - 0.654 ns
+     - 0.654 ns
+     - a TRIG and TARG measure from B's 50 % to Q's 50 %
+   * - fall of Q after A
+     - 0.844 ns
+     - 0.844 ns
+     - the same, on the second falls of A and Q
+
+The transient charge includes the current that flows into the stack's
+middle node as it switches, which the small-signal figures leave out, so it
+stands 3 to 14 % above them.
+
+4.3 Results
+-----------
+
+The figures of ogbal_celem2 are given in the table below, at tt and ss and
+as the range over the 30 mismatch samples at tt. They were made by
+``signoff sim signoff/ogbal.toml keeper`` on the extracted netlists of the
+build in the commit that added this table, and every sign-off run repeats
+them with the same seeds. Delays are in ns, and holds give the largest of
+the four movements of Q in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Figure
+     - tt
+     - ss
+     - tt, 30 samples
+   * - ogbal_celem2_1
+     - rise after B, after A
+     - 0.654, 0.610
+     - 0.913, 0.875
+     - 0.562 to 0.781, 0.471 to 0.732
+   * - ogbal_celem2_1
+     - fall after B, after A
+     - 1.047, 0.844
+     - 1.132, 0.975
+     - 0.992 to 1.115, 0.794 to 0.904
+   * - ogbal_celem2_1
+     - largest hold movement
+     - 10.4
+     - 13.5
+     - 10.1 to 10.6
+   * - ogbal_celem2_2
+     - rise after B, after A
+     - 0.716, 0.669
+     - 0.989, 0.948
+     - 0.633 to 0.799, 0.505 to 0.785
+   * - ogbal_celem2_2
+     - fall after B, after A
+     - 1.066, 0.863
+     - 1.160, 1.003
+     - 1.007 to 1.111, 0.806 to 0.895
+   * - ogbal_celem2_2
+     - largest hold movement
+     - 10.7
+     - 12.7
+     - 10.3 to 10.8
+   * - ogbal_celem2_4
+     - rise after B, after A
+     - 0.822, 0.767
+     - 1.116, 1.066
+     - 0.730 to 0.961, 0.646 to 0.883
+   * - ogbal_celem2_4
+     - fall after B, after A
+     - 1.133, 0.924
+     - 1.247, 1.083
+     - 1.088 to 1.200, 0.858 to 1.011
+   * - ogbal_celem2_4
+     - largest hold movement
+     - 6.6
+     - 8.2
+     - 6.5 to 7.5
+
+Every edge and hold passed, so keeper.failures is 0 at both corners and in
+every sample. The largest movement, 13.5 mV at ss, is the coupling of the
+50 ps input edge into Q, an eighth of the 108 mV limit there. The input
+capacitance of A is 2.13 to 2.28 fF at tt and 2.04 to 2.18 fF at ss, so
+each load is 8.2 to 9.1 fF.

@@ -222,8 +222,11 @@ the engine or the cells as its fix says.
        both keeper devices, which share one gate line. Schematic simulation
        then switched all 30 mismatch samples at fs and held state within
        1 mV for 1 us at 125 C.
-     - Schematic simulation only, run outside the repository. The keeper
-       testbench (todo:bench:keeper) does not exist yet.
+     - Schematic simulation, run outside the repository, at first. The
+       keeper testbench (cell datasheet, section 4) now checks every
+       ogbal_celem2 drive on its extracted netlist at tt and ss and in 30
+       mismatch samples at tt. The fs corner is not signed off and was not
+       run.
    * - E3
      - A lone gate pad or via landing is under the Metal1 area rule
        (0.09 um2), and same-net wires closer than M1.b leave a notch.
@@ -629,3 +632,90 @@ solve found. The rows are listed below.
        SEL and RACK together wire (3.1 deterministic s), while LACK with
        SEL, LACK with RACK, and all three are each INFEASIBLE (2.8 to 2.9
        deterministic s). The storage bit stays on the pending list.
+
+6. Read buffer and keeper testbench
+===================================
+
+The cases below were found while the read buffer was drawn and the keeper
+testbench was written. Each changed the engine or the testbench as its fix
+says, and the rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - E24
+     - The crossover's slot rules were applied to every half placement,
+       also to a cell whose CDL names no crossing net. The read buffer,
+       whose halves meet only in RSEL and the rails, was then INFEASIBLE at
+       every drive, because the rules ask for a window that no slot of it
+       can give.
+     - serious
+     - The rules apply only where the CDL names crossing nets.
+     - tests/test_read_buffer.py (ogbal_drread_1 placed OPTIMAL at 12
+       sites with no crossing net).
+   * - E25
+     - A word-line landing only asked that some Metal1 under it carry the
+       net, not that this Metal1 be joined to the net's wiring. The solver
+       met the rule with a loose piece, which the drawing then left out.
+       The first solutions of ogbal_drread wired RSEL on Metal2 and had no
+       Metal1 on the track at 2.52, so the array's word line could not
+       reach it.
+     - serious
+     - Each way to hold a landing is a sink of the net's flow, at a node of
+       the Metal1 that holds it, so the landing is part of the drawn net.
+     - tests/test_read_buffer.py (a Via1 position on the 0.48 grid at
+       y = 2.52, covered by RSEL's Metal1 and clear of every other net, at
+       drives 1, 2 and 4). It failed on the first solutions.
+   * - E26
+     - The track limit of a mirrored cell, 60 deterministic s, put the
+       three read buffers at 3 times 60 deterministic s. Solved by hand,
+       three at a time on this machine, they took 800, 570 and 492 s of
+       wall time. The solver finds the first wiring of
+       ogbal_drread_2 between 5 and 10 deterministic s, and the rest of the
+       limit only shortens wires. Its wiring cost (wire length, vias and
+       Metal2) was 80540 after 10, 72080 after 20 and 68940 after 60
+       deterministic s.
+     - minor
+     - The limit is 20 deterministic s. The wiring is 4.6 % longer in cost
+       than after 60.
+     - Solver report of the build (README section 5). The build still
+       takes longer than the 5 min of the architecture document, section
+       10, in wall time.
+   * - E27
+     - The keeper testbench counted an edge as passed when the output stood
+       at its new level at the stated times. With a keeper as strong as its
+       stack, Q of ogbal_celem2_1 never rose, so the following fall edge
+       passed, and the delay measure then found no crossing and stopped the
+       run with an ngspice error.
+     - serious
+     - The output must also stand at its old level when its last input
+       starts to move.
+     - The planted fault keeper_strong in the sign-off run.
+   * - E28
+     - A hold of 1 us could not show a missing keeper. Without its keeper,
+       ogbal_celem2_1 holds its state node low with A low and B high, but
+       at ss and 125 C the node rises 72 mV in the first 1 us, and the
+       output moves by 10 % of the supply only after 7.6 us.
+     - serious
+     - The testbench holds in a second run of 20 us.
+     - Cell datasheet, section 4, run by hand on the extracted netlist.
+   * - E29
+     - In the hold run, whose steps grow to 20 ns, some mismatch samples
+       at tt stopped during a slow input edge with "Timestep too small" at
+       node xkeep1.mid_n, the NMOS stack's middle node of ogbal_celem2_1,
+       which floats while both its devices are off. Sample 26 stopped with
+       a first step of 1 ns after each breakpoint, and sample 29 with one of
+       10 ps. Gear's method (two or three samples), steps of at most 2 ns
+       with a hold of 10 us (sample 2), and both together (two samples)
+       each still left runs stopped.
+     - minor
+     - The hold run's input edges take 50 ps, so each output switches in
+       the short steps after the edge's breakpoint. The edge run, whose
+       steps are at most 20 ps, keeps the slow edges.
+     - keeper_mismatch in the sign-off run: all 30 samples give a value.

@@ -24,10 +24,13 @@ SIGNED_OFF = [
     CellSpec("ogbal_celem2_1", "celem2", 1),
     CellSpec("ogbal_celem2_2", "celem2", 2),
     CellSpec("ogbal_celem2_4", "celem2", 4),
+    CellSpec("ogbal_drread_1", "drread", 1),
+    CellSpec("ogbal_drread_2", "drread", 2),
+    CellSpec("ogbal_drread_4", "drread", 4),
     CellSpec("ogbal_tap_1", "tap", 1),
 ]
 
-DRIVES = {"celem2": (1, 2, 4), "tap": (1,)}
+DRIVES = {"celem2": (1, 2, 4), "drread": (1, 2, 4), "tap": (1,)}
 
 
 class Stored:

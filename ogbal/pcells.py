@@ -54,6 +54,10 @@ class Celem2(StoredCell):
     kind = "celem2"
 
 
+class Drread(StoredCell):
+    kind = "drread"
+
+
 class Tap(StoredCell):
     kind = "tap"
 
@@ -65,6 +69,7 @@ class OgbalLibrary(db.Library):
         self.description = "Ogbal dual-rail QDI cells for SG13G2"
         self.layout().dbu = t.DBU_UM
         self.layout().register_pcell("ogbal_celem2", Celem2())
+        self.layout().register_pcell("ogbal_drread", Drread())
         self.layout().register_pcell("ogbal_tap", Tap())
         self.register(LIBRARY)
 

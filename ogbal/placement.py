@@ -311,7 +311,8 @@ class PlacementModel:
         # a break of the half model is drawn twice
         if self.half:
             self.risers(model, right, left, x, pad, length)
-            self.crossing_slots(model, position, pad, place)
+            if self.crossing:
+                self.crossing_slots(model, position, pad, place)
             mirrored = sum(breaks[:half_breaks])
             aligned = self.aligned(model, right, left)
             spread = self.spread(model, position)

@@ -12,8 +12,10 @@ from ogbal import netlist
 from ogbal import template as t
 
 DETERMINISTIC_LIMIT = 5.0
-# A mirrored cell's model holds both halves and the image constraints
-MIRRORED_LIMIT = 60.0
+# A mirrored cell's model holds both halves and the image constraints.
+# The read buffer found its first wiring after 5 to 10 deterministic s,
+# and the rest of a longer limit only shortened wires.
+MIRRORED_LIMIT = 20.0
 DIAGNOSIS_LIMIT = 5.0
 PAD_CHOICES = 3
 VIA_COST = 600
@@ -324,19 +326,30 @@ class TrackModel:
                     model.Add(use == 0)
 
         # word-line landings on the routing grid
+        # Each way to hold a landing is a flow sink at a node of its Metal1,
+        # so the landing is joined to the net and not left floating.
         self.landings = {}
+        self.word_sinks = {}
         for net, y in sorted(WORD_LINE_PINS.items()):
             if net not in nets or net not in self.circuit.ports:
                 continue
             for x in range(ROUTING_PITCH, width, ROUTING_PITCH):
-                under = [hedge[a, b, y].uses.get(net) for a, b in zip(xs, xs[1:]) if a <= x <= b]
-                under += [node[column, y].uses.get(net) for column in self.holding(x)]
-                under = [literal for literal in under if literal is not None]
+                under = [((a, y), hedge[a, b, y].uses.get(net))
+                         for a, b in zip(xs, xs[1:]) if a <= x <= b]
+                under += [((column, y), node[column, y].uses.get(net))
+                          for column in self.holding(x)]
+                under = [(place, literal) for place, literal in under if literal is not None]
                 if not under or self.in_window(landing(x, y, "M1")):
                     continue
                 pin = add("M1", landing(x, y, "M1"), "wordpin", (x, y, net))
                 pin.uses[net] = model.NewBoolVar(f"wordpin{net}{x}")
-                model.AddBoolOr(under).OnlyEnforceIf(pin.uses[net])
+                ways = []
+                for place, literal in under:
+                    way = model.NewBoolVar(f"wordway{net}{x}_{place[0]}")
+                    model.AddImplication(way, literal)
+                    ways.append(way)
+                    self.word_sinks.setdefault(net, []).append((place, way))
+                model.Add(sum(ways) == pin.uses[net])
                 self.landings.setdefault(net, []).append(pin)
 
         # straps: one contact run per junction
@@ -752,7 +765,7 @@ class TrackModel:
                 if gate == net:
                     terminals.append([("M1", (x, t.PAD_CONTACT_Y), self.choice[k][x])
                                       for x in choices])
-            sinks = self.access.get(net, [])
+            sinks = self.access.get(net, []) + self.word_sinks.get(net, [])
             if not terminals or len(terminals) + len(sinks) < 2:
                 continue
             supply = len(terminals) - 1 + len(sinks)

@@ -27,6 +27,7 @@ The project needs the tools listed in the table below.
 | Magic | machine image |
 | Netgen | machine image |
 | `signoff` | machine image, the installed sign-off command |
+| Yosys | Debian package, which .ci/run installs when it is missing; the test of the read buffer's Verilog model evaluates it |
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in the pending list signoff/pending, with its reason. No release is cut while that list holds a row.
 
@@ -38,13 +39,13 @@ The repository is laid out as the table below shows.
 |---|---|
 | ogbal/ | the package: slice template, netlist reader, placement and track models, enumeration, drawing, PCells and LEF writer |
 | cells/NAME/ | hand-written CDL and Verilog of cell NAME |
-| benches/ | ngspice decks and their drivers, such as the sizing run of the storage bit |
+| benches/ | ngspice decks and their drivers: the keeper testbench and the sizing run of the storage bit |
 | lef/ | committed LEF views |
 | signoff/ | sign-off configuration, the locked limits file and the pending list |
 | tests/ | tests |
 | tests/cases/ | own test inputs |
 | tests/fixtures/ | outside files used by the tests |
-| tests/faults/ | planted faults, none yet |
+| tests/faults/ | planted faults, as patches that `signoff` applies to a copy of the project |
 | doc/ | documentation |
 
 ## 5. Cells
@@ -56,7 +57,12 @@ The library holds the cells below at present. Every other cell of the architectu
 | ogbal_celem2_1 | 2-input Muller C-element with a weak keeper | 7 | 7 | 0 | 12.7008 | 0.412 |
 | ogbal_celem2_2 | the same, output inverter of two fingers | 8 | 8 | 0 | 14.5152 | 0.471 |
 | ogbal_celem2_4 | the same, output inverter of four fingers | 10 | 10 | 0 | 18.1440 | 0.588 |
+| ogbal_drread_1 | dual-rail read buffer, RO_x = RI_x OR (Q_x AND RSEL) | 12 | 13 | 1 | 23.5872 | 0.765 |
+| ogbal_drread_2 | the same, output inverters of two fingers | 15 | 15 | 0 | 27.2160 | 0.882 |
+| ogbal_drread_4 | the same, output inverters of four fingers | 19 | 19 | 0 | 34.4736 | 1.118 |
 | ogbal_tap_1 | ntap and ptap strips under the rails | - | 1 | - | 1.8144 | 0.059 |
+
+The read buffer is drawn as mirror images: the placement model holds the True half, and the track model wires both halves as images, with RSEL, which has gates in both, wired symmetrically. RSEL lands on the Metal1 track at y = 2.52 at two Via1 positions on the 0.48 grid, which the array's RSEL word line can reach. Each rail takes the device sizes of the kit's sg13g2_a21o_1 (12.7008 um2), so two of those, one per rail, take 25.4016 um2 beside 23.5872 um2 for ogbal_drread_1. Drive 1 found no wiring at 12 sites. Two placements were cut there, and it was wired at 13.
 
 The storage bit ogbal_drbit (drives 1, 2 and 4) has its schematic, Verilog model and sizing run (doc/cells.rst), and its placement is proven optimal at 21, 23 and 27 sites with the True half alone placed and the False half drawn as its image. Q_T and Q_F cross the axis by the fixed Metal2 motif of the architecture document, section 4.3, which the engine draws from the placed pads (ogbal/motif.py). Inside the motif's window the track model holds Metal2 to the motif and Metal1 to its own half turn, and outside it the wiring is mirrored. The drawn mirror check runs in the cut loop, and the LEF marks Metal2 over the window as an obstruction. Under that window no wiring of the storage bit exists: the pull-down gated by Q_F stands at the axis, its LACK contact must rise through the window, and SEL and RACK are left with no track across the axis (design review E23). The storage bit is therefore not drawn or signed off and stands in signoff/pending. A cross-coupled pair in tests/cases wires with the motif at 6 sites and passes the mirror check.
 
@@ -66,7 +72,7 @@ The solver report also gives the deterministic time of CP-SAT and the wall time 
 
 ## 6. KLayout use
 
-The PCell library is named Ogbal and holds the PCells ogbal_celem2 and ogbal_tap, each with a parameter `drive`. It is registered by the autorun macro ogbal/klayout/pymacros/ogbal_library.lym. KLayout finds the macro through KLAYOUT_PATH and the package through KLAYOUT_PYTHONPATH. KLAYOUT_PATH takes several folders separated by ':'. The kit's own KLayout folder is added in front of Ogbal's, so that the window opens with the sg13g2 technology and the kit libraries beside Ogbal:
+The PCell library is named Ogbal and holds the PCells ogbal_celem2, ogbal_drread and ogbal_tap, each with a parameter `drive`. It is registered by the autorun macro ogbal/klayout/pymacros/ogbal_library.lym. KLayout finds the macro through KLAYOUT_PATH and the package through KLAYOUT_PYTHONPATH. KLAYOUT_PATH takes several folders separated by ':'. The kit's own KLayout folder is added in front of Ogbal's, so that the window opens with the sg13g2 technology and the kit libraries beside Ogbal:
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/ogbal/klayout KLAYOUT_PYTHONPATH=$PWD klayout
 
