@@ -131,6 +131,7 @@ foreach drive 1 2 4
   foreach edge rise_b fall_b rise_a fall_a
     let at = edge_starts[index]
     let sense = 2 * edge_rising[index] - 1
+    let old = (1 - edge_rising[index]) * supply
     let index = index + 1
     let crossed = at + ramp_s / 2 + switch_s
     let settled = at + edge_s
@@ -138,9 +139,9 @@ foreach drive 1 2 4
     meas tran level_crossed find v(q{$drive}) at=$&crossed
     meas tran level_settled find v(q{$drive}) at=$&settled
 
-    * an output already at its new level has not switched
+    * an output away from its old level has not switched here
     let missed = 0
-    if sense * (level_before - half) > 0
+    if sense * (level_before - old) > 0.1 * supply
       let missed = 1
     end
     if sense * (level_crossed - half) < 0
@@ -178,18 +179,28 @@ let drift = 0.1 * supply
 
 * the disagreeing input's start, then the held level and the high input
 compose hold_starts values $&start_s $&t2_s $&t4_s $&t6_s
+compose hold_high values 0 1 0 1
 foreach drive 1 2 4
   let index = 0
   foreach hold hold0_a hold1_b hold0_b hold1_a
     let from = hold_starts[index]
     let to = from + hold_s
+    let held = hold_high[index] * supply
     let index = index + 1
+    meas tran level_held find v(q{$drive}) at=$&from
     meas tran most max v(q{$drive}) from=$&from to=$&to
     meas tran least min v(q{$drive}) from=$&from to=$&to
+
+    * Q must start at the held level and stay there
     let moved = most - least
-    if moved > drift
-      let failures = failures + 1
+    let missed = 0
+    if abs(level_held - held) > drift
+      let missed = 1
     end
+    if moved > drift
+      let missed = 1
+    end
+    let failures = failures + missed
     let moved_mv = 1e3 * moved
     echo "celem2_{$drive}_{$hold}_mv = $&moved_mv"
   end

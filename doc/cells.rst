@@ -401,11 +401,14 @@ Each run has three transient analyses, listed below.
        and steps of up to 20 ns
      - the movement of Q while A and B disagree, with Q low and with Q high
 
-An edge fails when Q does not stand at its old level as its last input
-starts, has not crossed 50 % of the supply 5 ns after that input's 50 %,
-or has not reached 90 % of its final level 20 ns after that input starts. A
-hold fails when Q moves by more than 10 % of the supply. keeper.failures
-counts the failed edges and holds of every cell. The testbench also prints
+An edge fails when Q stands more than 10 % of the supply away from its old
+level as its last input starts, has not crossed 50 % of the supply 5 ns
+after that input's 50 %, or has not reached 90 % of its final level 20 ns
+after that input starts. A hold fails when Q starts more than 10 % of the
+supply away from the held level, or moves by more than 10 % of the supply
+from the disagreeing input's start to the end of the hold, that input's
+own edge included. keeper.failures counts the failed edges and holds of
+every cell. The testbench also prints
 the input capacitance of A (CELL_cin_ff), the delay of each edge from the
 input's 50 % to the output's 50 % (CELL_EDGE_ns, where rise_b is the rise
 of Q after B), and the movement of Q in each hold (CELL_HOLD_mv, where
@@ -449,6 +452,26 @@ ngspice. The comparison is given in the table below.
 The transient charge includes the current that flows into the stack's
 middle node as it switches, which the small-signal figures leave out, so it
 stands 3 to 14 % above them.
+
+Two planted faults, listed as [[fault]] entries in signoff/ogbal.toml,
+show that the testbench fails a cell whose keeper is wrong. Each patches
+the schematic of ogbal_celem2_1 in a copy of the project, which then
+draws and extracts that cell again. The results of the fault run are given
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - keeper.failures
+   * - keeper_strong
+     - keeper devices of 1.24/0.13 and 0.50/0.13, as one device of each
+       stack
+     - 6 at tt and at ss
+   * - keeper_removed
+     - both keeper devices taken out
+     - 2 at ss, 0 at tt, where leakage is too low to move Q within 20 us
 
 4.3 Results
 -----------

@@ -694,8 +694,8 @@ says, and the rows are listed below.
        passed, and the delay measure then found no crossing and stopped the
        run with an ngspice error.
      - serious
-     - The output must also stand at its old level when its last input
-       starts to move.
+     - The output must also stand within 10 % of the supply of its old
+       level when its last input starts to move.
      - The planted fault keeper_strong in the sign-off run.
    * - E28
      - A hold of 1 us could not show a missing keeper. Without its keeper,
@@ -719,3 +719,15 @@ says, and the rows are listed below.
        the short steps after the edge's breakpoint. The edge run, whose
        steps are at most 20 ps, keeps the slow edges.
      - keeper_mismatch in the sign-off run: all 30 samples give a value.
+   * - E30
+     - A review of the testbench found that a hold was judged by the
+       movement of Q alone, so Q standing still at the wrong level passed,
+       and that an edge accepted Q up to 50 % of the supply away from its
+       old level before it switched. No planted fault showed that the hold
+       check can fail.
+     - serious
+     - A hold also fails when Q starts more than 10 % of the supply away
+       from the held level, and an edge when Q stands more than 10 % away
+       from its old level. A second planted fault takes the keeper out.
+     - The planted faults keeper_strong (6 failures at tt and ss) and
+       keeper_removed (2 failures at ss) in the sign-off run.

@@ -66,6 +66,8 @@ The read buffer is drawn as mirror images: the placement model holds the True ha
 
 The storage bit ogbal_drbit (drives 1, 2 and 4) has its schematic, Verilog model and sizing run (doc/cells.rst), and its placement is proven optimal at 21, 23 and 27 sites with the True half alone placed and the False half drawn as its image. Q_T and Q_F cross the axis by the fixed Metal2 motif of the architecture document, section 4.3, which the engine draws from the placed pads (ogbal/motif.py). Inside the motif's window the track model holds Metal2 to the motif and Metal1 to its own half turn, and outside it the wiring is mirrored. The drawn mirror check runs in the cut loop, and the LEF marks Metal2 over the window as an obstruction. Under that window no wiring of the storage bit exists: the pull-down gated by Q_F stands at the axis, its LACK contact must rise through the window, and SEL and RACK are left with no track across the axis (design review E23). The storage bit is therefore not drawn or signed off and stands in signoff/pending. A cross-coupled pair in tests/cases wires with the motif at 6 sites and passes the mirror check.
 
+The keeper testbench benches/keeper.sp runs under `signoff` on the extracted netlists of every drawn C-element, at tt, at ss and in 30 mismatch samples at tt. It drives the inputs with the slowest transition of the kit's delay tables into four times the input capacitance, and holds them in disagreement for 20 us. Every edge and hold of ogbal_celem2 passes, and two planted faults in tests/faults, a keeper as strong as the stack and no keeper, are caught (cell datasheet, section 4). The twins testbench finds every twin net of the read buffer equal to its partner in extracted capacitance.
+
 The placement of each C-element is proven optimal by CP-SAT, and an exhaustive enumeration of every column order and flip of ogbal_celem2_1 gives the same width. The track model wires the placement on the six inner Metal1 tracks, the Metal2 tracks at 1.26, 1.68 and 2.10 with jogs between them, and the contact and pad columns. It picks the gate pad positions and, in every contact column, the run of contacts that keeps the fewest tracks blocked. A placement that cannot be wired is cut, and the report names the first net that found no path or the rule that the drawn wiring broke. The solver writes each cell's placement and wiring to ogbal/solutions/NAME.json, which is committed, so that the PCells open in KLayout without OR-Tools. The build always solves afresh, and sign-off compares the fresh files with the committed ones.
 
 The solver report also gives the deterministic time of CP-SAT and the wall time of every cell and of the whole build. In the clean-clone CI run of commit 70055e7, pinned to 2 cores (`taskset -c 0,1`, so 2 processes), the build took 72.1 s of wall time and 16.3 deterministic s for the three C-elements, by its solver report, against the budget of 5 minutes for the solver over all cells (architecture document, section 10). That CI run took 8 min 46 s in all. The wall time ran 5 to 9 times the deterministic time on this machine. A refused wiring costs about one feasibility solve per net, which finds the cause that the report gives.
