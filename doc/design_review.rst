@@ -684,9 +684,10 @@ says, and the rows are listed below.
      - minor
      - The limit is 20 deterministic s. The wiring is 4.6 % longer in cost
        than after 60.
-     - Solver report of the build (README section 5). The build still
-       takes longer than the 5 min of the architecture document, section
-       10, in wall time.
+     - Solver report of the build (README section 5). In the CI run of
+       commit 36f6827 the build took 132.2 deterministic s and 515.6 s of
+       wall time on 2 processes, over the 5 min of the architecture
+       document, section 10, in wall time.
    * - E27
      - The keeper testbench counted an edge as passed when the output stood
        at its new level at the stated times. With a keeper as strong as its

@@ -70,7 +70,7 @@ The keeper testbench benches/keeper.sp runs under `signoff` on the extracted net
 
 The placement of each C-element is proven optimal by CP-SAT, and an exhaustive enumeration of every column order and flip of ogbal_celem2_1 gives the same width. The track model wires the placement on the six inner Metal1 tracks, the Metal2 tracks at 1.26, 1.68 and 2.10 with jogs between them, and the contact and pad columns. It picks the gate pad positions and, in every contact column, the run of contacts that keeps the fewest tracks blocked. A placement that cannot be wired is cut, and the report names the first net that found no path or the rule that the drawn wiring broke. The solver writes each cell's placement and wiring to ogbal/solutions/NAME.json, which is committed, so that the PCells open in KLayout without OR-Tools. The build always solves afresh, and sign-off compares the fresh files with the committed ones.
 
-The solver report also gives the deterministic time of CP-SAT and the wall time of every cell and of the whole build. In the clean-clone CI run of commit 70055e7, pinned to 2 cores (`taskset -c 0,1`, so 2 processes), the build took 72.1 s of wall time and 16.3 deterministic s for the three C-elements, by its solver report, against the budget of 5 minutes for the solver over all cells (architecture document, section 10). That CI run took 8 min 46 s in all. The wall time ran 5 to 9 times the deterministic time on this machine. A refused wiring costs about one feasibility solve per net, which finds the cause that the report gives.
+The solver report also gives the deterministic time of CP-SAT and the wall time of every cell and of the whole build. In the clean-clone CI run of commit 36f6827, pinned to 2 cores (`taskset -c 0,1`, so 2 processes), the build took 515.6 s of wall time and 132.2 deterministic s, by its solver report. The budget of the architecture document, section 10, is 5 minutes for the solver over all cells, so the build is within it in deterministic time and over it in wall time. The three C-elements took 16.3 deterministic s. Each read buffer's track solve runs to its limit of 20 deterministic s, and the two refused placements of ogbal_drread_1 added about 55, so that cell alone took 482.9 s of wall time (design review E26). That CI run took 23 min 56 s in all. The wall time ran 5 to 9 times the deterministic time on this machine. A refused wiring costs about one feasibility solve per net, which finds the cause that the report gives.
 
 ## 6. KLayout use
 
