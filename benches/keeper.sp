@@ -60,7 +60,9 @@ VB b 0 PWL(0 0 {t1} 0 {t1 + ramp} {vdd} {t3} {vdd} {t3 + ramp} 0
 * ------------------------------------------------------------------------
 
 * Each output carries four times the input capacitance of A, which the
-* first run measures on a copy of the cell with B low.
+* first run measures on a copy of the cell with B low, from a rise and a
+* fall of A cin_time apart.
+.param cin_time = 20n
 XKEEP1 a b q1 vdd 0 ogbal_celem2_1
 XKEEP2 a b q2 vdd 0 ogbal_celem2_2
 XKEEP4 a b q4 vdd 0 ogbal_celem2_4
@@ -69,9 +71,9 @@ CLOAD2 q2 0 1f
 CLOAD4 q4 0 1f
 
 * input capacitance of A
-VCIN1 cin1 0 PWL(0 0 {start} 0 {start + ramp} {vdd} {start + 20n} {vdd} {start + 20n + ramp} 0)
-VCIN2 cin2 0 PWL(0 0 {start} 0 {start + ramp} {vdd} {start + 20n} {vdd} {start + 20n + ramp} 0)
-VCIN4 cin4 0 PWL(0 0 {start} 0 {start + ramp} {vdd} {start + 20n} {vdd} {start + 20n + ramp} 0)
+VCIN1 cin1 0 PWL(0 0 {start} 0 {start + ramp} {vdd} {start + cin_time} {vdd} {start + cin_time + ramp} 0)
+VCIN2 cin2 0 PWL(0 0 {start} 0 {start + ramp} {vdd} {start + cin_time} {vdd} {start + cin_time + ramp} 0)
+VCIN4 cin4 0 PWL(0 0 {start} 0 {start + ramp} {vdd} {start + cin_time} {vdd} {start + cin_time + ramp} 0)
 XCIN1 cin1 0 qcin1 vdd 0 ogbal_celem2_1
 XCIN2 cin2 0 qcin2 vdd 0 ogbal_celem2_2
 XCIN4 cin4 0 qcin4 vdd 0 ogbal_celem2_4
@@ -84,6 +86,7 @@ XCIN4 cin4 0 qcin4 vdd 0 ogbal_celem2_4
 .csparam hold_long_s = {hold_long}
 .csparam hold_ramp_s = {hold_ramp}
 .csparam start_s = {start}
+.csparam cin_time_s = {cin_time}
 .csparam t1_s = {t1}
 .csparam t2_s = {t2}
 .csparam t3_s = {t3}
@@ -102,8 +105,8 @@ set num_threads=1
 
 * charge of one rise and one fall of A, over twice the supply
 let up_from = start_s
-let up_to = start_s + 20e-9
-let down_to = start_s + 40e-9
+let up_to = start_s + cin_time_s
+let down_to = start_s + 2 * cin_time_s
 tran 10p 60n 0 100p
 foreach drive 1 2 4
   meas tran charge_up integ i(vcin{$drive}) from=$&up_from to=$&up_to

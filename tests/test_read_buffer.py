@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_read_buffer.py   Read buffer Verilog model against its truth table
+# test_read_buffer.py   Read buffer model, placement and word-line pin
 # ------------------------------------------------------------------------
 
 import itertools
