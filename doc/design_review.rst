@@ -95,9 +95,10 @@ check that will cover it.
        fresh solve.
      - tests/test_placement.py solves a two-device netlist that needs a
        break, finds its islands exactly 0.21 apart, and gets INFEASIBLE when
-       a finger is pinned 0.005 closer. The drc fault entry stays an open row
-       (todo:fault:diffusion_break_drc) while no signed-off cell's optimum
-       needs a break, because the patch would then change no drawing.
+       a finger is pinned 0.005 closer. The drc fault entry is still an open
+       row (todo:fault:diffusion_break_drc). The optima of ogbal_drread now
+       hold breaks, so the patch would change a drawing, but the fault is
+       not written yet.
    * - R8
      - A_T swapped with A_F in the CDL of ogbal_wand2_1 passes lvs, because
        the engine draws the layout from that same CDL.
