@@ -8,11 +8,20 @@ JOBS    ?= $(shell nproc)
 BUILD    = build
 VENV     = .venv/installed
 
-.PHONY: all cells test clean
+TYPICAL  = lib/ogbal_tt_1p20V_25C.lib
+
+.PHONY: all cells views test clean
 
 all: $(VENV)
 	$(PYTHON) -m ogbal.build --out $(BUILD) --jobs $(JOBS)
 	signoff extract signoff/ogbal.toml
+	$(PYTHON) -m ogbal.characterise --build $(BUILD) --jobs $(JOBS)
+
+# committed Liberty and specify delays, from the last build
+views:
+	mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
+	$(PYTHON) -m ogbal.characterise.specify $(TYPICAL)
 
 # a few cells alone, as a planted fault rebuilds them in its copy; it uses
 # the environment already made and never installs

@@ -542,3 +542,128 @@ every sample. The largest movement, 13.5 mV at ss, is the coupling of the
 50 ps input edge into Q, an eighth of the 108 mV limit there. The input
 capacitance of A is 2.13 to 2.28 fF at tt and 2.04 to 2.18 fF at ss, so
 each load is 8.2 to 9.1 fF.
+
+5. Characterisation
+===================
+
+5.1 Method
+----------
+
+The Liberty files lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib
+are written by the characteriser ``python -m ogbal.characterise``, which
+``make`` runs after ``signoff extract``. It simulates build/extracted/NAME.spice,
+the netlist that `signoff` judges, never the schematic, with the kit's model
+sections of the corner: mos_tt and dio_tt at 1.20 V and 25 C, mos_ss and
+dio_ss at 1.08 V and 125 C. ``make views`` copies the built files to lib/ and
+writes the specify blocks of the Verilog models from the typical file.
+
+Every timing table is 7 by 7 over the index values of the kit's
+TIMING_DELAY_7x7ds1 template, input transition 0.0186 to 2.5074 ns and
+output load 0.001 to 0.3 pF, so that each table compares with the kit's own
+cells point for point. Thresholds are those of the kit's Liberty: delays
+from 50 % of the input to 50 % of the output, transitions from 20 to 80 %
+with a derate of 1. An input edge is a straight ramp whose 20 to 80 % time
+is the index value, so it runs from rail to rail in the index value over 0.6.
+
+One ngspice run covers a whole table for one arc, one side state and one
+output edge. It steps the transition and the load with alterparam and
+reset, with a time step of at most 10 ps. Every point starts from an
+operating point with the side inputs at their levels, and the related
+input moves 50 ps later. A C-element's held output is steered to its old
+level by .nodeset on Q and on its inner node. Each run has its own folder
+under build/characterise and one thread, and the runs share a pool of as
+many workers as ``make`` has jobs.
+
+The window of an edge lasts the input ramp, plus 0.6 ns, plus the load
+times 18 kohm at tt or 24 kohm at ss divided by the drive. The output must
+stand within 1 % of the supply of its old rail when the window opens and
+of its new rail when it closes, or the characteriser stops and names the
+cell, corner, arc and table point. A failed or missing measurement, an
+ngspice error or warning, and a missing netlist stop it in the same way.
+
+The other figures are taken as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Taken as
+   * - delay, transition
+     - at every table point, the greatest over the side states that the
+       arc's `when` and the cell's legal inputs allow
+   * - internal energy
+     - energy drawn from VDD over the edge's window, less the load's CV2
+       for an output rise, averaged over the side states; rise_power and
+       fall_power of the arc's related pin. Leakage over a window comes to
+       at most about 0.04 fJ, at ss, and is not taken off
+   * - pin capacitance
+     - charge drawn from the input's source over the window divided by the
+       supply, the median over every point and side state of the pin's arcs,
+       for each input edge
+   * - leakage
+     - an operating point in every legal static state, counting the power
+       of every source (VDD and the input drivers); a state held by a
+       C-element is steered by .nodeset on Q, and every output is checked
+       against its expected level
+
+5.2 Arcs
+--------
+
+The arcs of each family are listed below. Every arc is positive unate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - Arc
+     - When
+     - Side states
+   * - ogbal_celem2
+     - A to Q, B to Q
+     - none
+     - one for each edge: the other input already at the new level, Q held
+       at the old one
+   * - ogbal_drread
+     - RI_T to RO_T
+     - !(Q_T*RSEL)
+     - five
+   * - ogbal_drread
+     - Q_T to RO_T
+     - RSEL*!RI_T
+     - two (RI_F low or high)
+   * - ogbal_drread
+     - RSEL to RO_T
+     - Q_T*!RI_T
+     - two (RI_F low or high)
+
+Rail F has the same arcs with T and F exchanged. A dual-rail pair is never
+high on both rails, and signoff/ogbal.toml states that with `legal` for
+each read buffer, so no side state or leakage state sets both. The
+C-element is described by a statetable with the internal node IQ, and the
+read buffer by plain functions. ogbal_tap_1 is in both files with its area
+alone, marked dont_use.
+
+An input edge that moves no output, such as A of a C-element while B
+disagrees, carries no internal power group, so the Liberty holds no energy
+for it (design review E34).
+
+5.3 Results
+-----------
+
+The characterisation run that wrote the committed files took 684 s at ss
+and 693 s at tt, 1377 s in all with 2 workers, each a single ngspice
+thread. It made 129 runs at each corner: 36 tables for each read buffer,
+four for each C-element, and one leakage run for each read buffer and two
+for each C-element. The budget is 25 minutes for both corners.
+
+A sign-off run limited to liberty, arcs, logic and rebuilt on those files
+passed every item: 80 of liberty, 296 of arcs, 37 of logic and 15 of
+rebuilt. In the arcs items, table delays and transitions that differ from
+the fresh ngspice run by more than 2 ps differ by at most 1.0 %, and the
+rest by at most 0.9 ps. Energies came within 4.3 % and leakage within
+0.1 %. The delay, transition and energy of each cell at tt beside the
+nearest kit cell are given in the README, section 5. Each rail of
+ogbal_drread_1 has the device sizes of sg13g2_a21o_1, and its arcs come
+within 5 % of the kit's own tables in delay and transition and within 7 %
+in energy, which serves as a second check of the method against a
+characterisation made elsewhere.

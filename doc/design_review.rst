@@ -733,3 +733,71 @@ says, and the rows are listed below.
        from its old level. A second planted fault takes the keeper out.
      - The planted faults keeper_strong (6 failures at tt and ss) and
        keeper_removed (2 failures at ss) in the sign-off run.
+
+7. Characterisation
+===================
+
+The cases below were found while the characteriser was written. Each
+changed it as its fix says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - E31
+     - Leakage was first read as the mean supply current over the last
+       1 ns of a 5 ns transient hold in each state. At ss that gave 1.1 to
+       17 nA for ogbal_drread_1, against 1.0 to 1.6 nA from an operating
+       point in the same states (both run by hand with ngspice), because the middle nodes of the series
+       stacks settle through leakage far more slowly than the hold.
+     - serious
+     - An operating point in each state. A C-element's held state is
+       steered by .nodeset on Q, and every output is checked against its
+       expected level.
+     - The leakage items of arcs in the sign-off run.
+   * - E32
+     - The operating point counted the supply alone, while `signoff` counts
+       every source. The input drivers' gate current took the difference
+       to a factor of 1.30 (198.6 against 258.2 pW for ogbal_drread_1 at tt
+       with Q_F, RSEL and RI_F high), against the bound of 1.35.
+     - minor
+     - Leakage is the power of every source, input drivers included.
+     - The leakage items of arcs in the sign-off run.
+   * - E33
+     - With a fixed wait of 1 ns plus 30 kohm times the load after each
+       measured edge, a run of ogbal_drread_1 took about 30 s at tt, which
+       puts both corners at about 30 minutes on 2 cores, against the budget
+       of 25. A first cut to 0.3 ns plus 24 kohm over the drive left
+       the output of ogbal_celem2_4 at 0.994 V of 1.08 V at ss after the
+       fastest edge into the smallest load, because the C-element's inner
+       stage, not its output, sets the time there.
+     - serious
+     - The wait is 0.6 ns plus 18 kohm at tt or 24 kohm at ss over the
+       drive, times the load. The output must stand within 1 % of the
+       supply of its rail at the end of every window, or the characteriser
+       stops.
+     - The end check on every table point of every run in ``make``; the
+       time that the characteriser prints.
+   * - E34
+     - An input edge that moves no output, such as A of a C-element while B
+       disagrees, draws energy that the Liberty does not hold.
+     - minor
+     - None yet. The power-balance study measures whole cycles from the
+       supplies, so it does not depend on this energy.
+     - None.
+   * - E35
+     - Both edges of an arc were first measured in one run, the fall 0.9 ns
+       after the rise. RSEL to RO_T of ogbal_drread_2 at tt then fell in
+       152.2 ps at 0.174 ns and 1 fF, while the arcs check of `signoff`
+       found 156.3 ps from an operating point, so the table was fast by
+       2.6 %. An inner node had not settled from the rise.
+     - serious
+     - Every output edge has its own run, and every point starts from an
+       operating point with the output checked on its old rail.
+     - The same point gives 156.3 ps in the characteriser's run; the delay
+       items of arcs in the sign-off run.

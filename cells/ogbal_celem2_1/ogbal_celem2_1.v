@@ -2,7 +2,7 @@
 // ogbal_celem2_1.v   Muller C-element, weak keeper, drive 1
 // ------------------------------------------------------------------------
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module ogbal_celem2_1 (A, B, Q);
 
@@ -18,6 +18,12 @@ module ogbal_celem2_1 (A, B, Q);
 			state = A;
 
 	buf (Q, state);
+
+	// delays at 0.0966 ns and 0.0234 pF in ogbal_tt_1p20V_25C.lib, written by ogbal.characterise.specify
+	specify
+		(A => Q) = (0.20864, 0.220005);
+		(B => Q) = (0.214776, 0.222071);
+	endspecify
 
 endmodule
 `endcelldefine

@@ -2,7 +2,7 @@
 // ogbal_drbit_1.v   WCHB dual-rail storage bit, drive 1
 // ------------------------------------------------------------------------
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module ogbal_drbit_1 (D_T, D_F, SEL, RACK, Q_T, Q_F, LACK);
 

@@ -2,7 +2,7 @@
 // ogbal_drbit_4.v   WCHB dual-rail storage bit, drive 4
 // ------------------------------------------------------------------------
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module ogbal_drbit_4 (D_T, D_F, SEL, RACK, Q_T, Q_F, LACK);
 

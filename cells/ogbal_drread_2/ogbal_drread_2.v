@@ -2,7 +2,7 @@
 // ogbal_drread_2.v   Dual-rail read buffer, drive 2
 // ------------------------------------------------------------------------
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module ogbal_drread_2 (Q_T, Q_F, RSEL, RI_T, RI_F, RO_T, RO_F);
 
@@ -16,6 +16,16 @@ module ogbal_drread_2 (Q_T, Q_F, RSEL, RI_T, RI_F, RO_T, RO_F);
 	and (selected_F, Q_F, RSEL);
 	or  (RO_T, RI_T, selected_T);
 	or  (RO_F, RI_F, selected_F);
+
+	// delays at 0.0966 ns and 0.0234 pF in ogbal_tt_1p20V_25C.lib, written by ogbal.characterise.specify
+	specify
+		(RI_T => RO_T) = (0.127391, 0.17418);
+		(Q_T => RO_T) = (0.163509, 0.184133);
+		(RSEL => RO_T) = (0.160366, 0.175122);
+		(RI_F => RO_F) = (0.127391, 0.17418);
+		(Q_F => RO_F) = (0.163509, 0.184133);
+		(RSEL => RO_F) = (0.160366, 0.175122);
+	endspecify
 
 endmodule
 `endcelldefine

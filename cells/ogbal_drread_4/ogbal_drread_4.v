@@ -2,7 +2,7 @@
 // ogbal_drread_4.v   Dual-rail read buffer, drive 4
 // ------------------------------------------------------------------------
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module ogbal_drread_4 (Q_T, Q_F, RSEL, RI_T, RI_F, RO_T, RO_F);
 
@@ -16,6 +16,16 @@ module ogbal_drread_4 (Q_T, Q_F, RSEL, RI_T, RI_F, RO_T, RO_F);
 	and (selected_F, Q_F, RSEL);
 	or  (RO_T, RI_T, selected_T);
 	or  (RO_F, RI_F, selected_F);
+
+	// delays at 0.0966 ns and 0.0234 pF in ogbal_tt_1p20V_25C.lib, written by ogbal.characterise.specify
+	specify
+		(RI_T => RO_T) = (0.133169, 0.20776);
+		(Q_T => RO_T) = (0.186797, 0.220919);
+		(RSEL => RO_T) = (0.187146, 0.216573);
+		(RI_F => RO_F) = (0.133169, 0.20776);
+		(Q_F => RO_F) = (0.186797, 0.220919);
+		(RSEL => RO_F) = (0.187146, 0.216573);
+	endspecify
 
 endmodule
 `endcelldefine

@@ -1,0 +1,270 @@
+# ------------------------------------------------------------------------
+# simulate.py   ngspice decks and runs for characterisation
+# ------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+MODELS     = "libs.tech/ngspice/models"
+OSDI       = "libs.tech/ngspice/osdi"
+OSDI_FILES = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+# Kit table index (ns, pF)
+TRANSITIONS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS       = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# Kit thresholds
+DELAY_SHARE = 0.5
+SLEW_LOW    = 0.2
+SLEW_HIGH   = 0.8
+
+# Timeline, in ns
+TIME_STEP   = "10p"
+FIRST_EDGE  = 0.05     # from the operating point
+TAIL        = 0.02     # past the last window, so its end can be measured
+SETTLE      = 0.6      # after a measured edge, plus the load term
+
+# The load term is about five time constants of a drive-1 output over the
+# drive, and SETTLE covers the inner stage of a drive-4 C-element at ss.
+# An output more than SETTLED_SHARE of the supply off its rail at the start
+# or the end of the window stops the characteriser.
+SETTLE_OHMS   = {"tt": 18e3, "ss": 24e3}
+SETTLED_SHARE = 0.01
+OUTPUT_SHARE  = 0.1      # outputs of a leakage state, from their rails
+
+# A hung ngspice stops the characteriser; a table run takes under a minute
+RUN_SECONDS = 1800
+
+MEASURED = ("delay", "transition", "charge", "supply", "begin", "end")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    library: str
+
+    def sections(self):
+        mos = f"mos_{self.process}"
+        return (("cornerMOSlv.lib", mos), ("cornerMOShv.lib", mos),
+                ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
+                ("cornerDIO.lib", f"dio_{self.process}"))
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.20, 25, "ogbal_tt_1p20V_25C"),
+    "ss": Corner("ss", "ss", 1.08, 125, "ogbal_ss_1p08V_125C"),
+}
+
+
+# ------------------------------------------------------------------------
+# Extracted netlist
+# ------------------------------------------------------------------------
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+def subckt_ports(path, cell):
+    if not path.exists():
+        raise CharacteriseError(f"no extracted netlist {path}")
+    for match in SUBCKT.finditer(path.read_text()):
+        if match.group(1).lower() == cell.lower():
+            return match.group(2).split()
+    raise CharacteriseError(f"{path} holds no subcircuit {cell}")
+
+
+def node(pin):
+    return f"n_{pin.lower()}"
+
+
+def instance(cell, ports):
+    names = {"VDD": "supply", "VSS": "0"}
+    known = set(cell.inputs) | set(cell.outputs) | set(names)
+    strange = [port for port in ports if port not in known]
+    if strange:
+        raise CharacteriseError(f"extracted ports {' '.join(strange)} are not in the arcs")
+    nodes = [names.get(port, node(port)) for port in ports]
+    return f"XDUT {' '.join(nodes)} {cell.name}"
+
+
+def header(title, corner, pdk_root, netlist):
+    lines = [f"* {title}"]
+    for library, section in corner.sections():
+        lines.append(f".lib {pdk_root}/{MODELS}/{library} {section}")
+    lines += [f".temp {corner.temp}",
+              f".include {netlist}",
+              f"VSUPPLY supply 0 {corner.vdd}"]
+    return lines
+
+
+def spiceinit(pdk_root):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {pdk_root}/{OSDI}/{name}" for name in OSDI_FILES]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------
+# Arc decks
+# ------------------------------------------------------------------------
+
+def timeline(transition, load, drive, corner):
+    """Ramp, start and end of the measured window, in ns."""
+    ramp = transition / (SLEW_HIGH - SLEW_LOW)
+    settle = SETTLE + SETTLE_OHMS[corner] / drive * load * 1e-3
+    return ramp, FIRST_EDGE, FIRST_EDGE + ramp + settle
+
+
+def nodeset_line(cell, held, vdd):
+    # Q alone did not hold ogbal_celem2_4 at ss, so its inner node is set too
+    levels = dict(held)
+    nodesets = [f"v({node(pin)})={level * vdd:g}" for pin, level in held]
+    nodesets += [f"v(xdut.{net})={(1 - levels[pin] if inverted else levels[pin]) * vdd:g}"
+                 for net, pin, inverted in cell.inner if pin in levels]
+    return [f".nodeset {' '.join(nodesets)}"] if nodesets else []
+
+
+def source_lines(cell, stimulus, vdd):
+    lines = []
+    for pin in cell.inputs:
+        level = stimulus.start_level(pin)
+        if pin == stimulus.pin:
+            wave = (f"PWL(0 {level * vdd:g} {FIRST_EDGE}n {level * vdd:g} "
+                    f"{{{FIRST_EDGE}n + ramp}} {(1 - level) * vdd:g})")
+        else:
+            wave = f"{level * vdd:g}"
+        lines.append(f"V_{pin} {node(pin)} 0 {wave}")
+    return lines
+
+
+def measure_lines(stimulus, start, end, vdd, label, output):
+    half, low, high = DELAY_SHARE * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    related, target = node(stimulus.pin), node(output)
+    input_edge = "rise" if stimulus.rising else "fall"
+    edge = stimulus.edge
+    first, second = (low, high) if edge == "rise" else (high, low)
+    lines = [
+        f"meas tran delay trig v({related}) val={half:.6g} td={start:.6g}n {input_edge}=1"
+        f" targ v({target}) val={half:.6g} td={start:.6g}n {edge}=1",
+        f"meas tran transition trig v({target}) val={first:.6g} td={start:.6g}n {edge}=1"
+        f" targ v({target}) val={second:.6g} td={start:.6g}n {edge}=1",
+        f"meas tran charge integ i(V_{stimulus.pin}) from={start:.6g}n to={end:.6g}n",
+        f"meas tran supply integ i(VSUPPLY) from={start:.6g}n to={end:.6g}n",
+        f"meas tran begin find v({target}) at={start:.6g}n",
+        f"meas tran end find v({target}) at={end:.6g}n",
+    ]
+    lines += [f"echo {label} {quantity} $&{quantity}" for quantity in MEASURED]
+    return lines
+
+
+def arc_deck(cell, arc, stimulus, corner, pdk_root, netlist):
+    """One run over the whole 7 by 7 table, reset between points."""
+    ports = subckt_ports(netlist, cell.name)
+    title = f"{cell.name} {arc.name} {stimulus.edge} from {stimulus.label()} at {corner.name}"
+    lines = header(title, corner, pdk_root, netlist)
+    lines += [f".param transition = {TRANSITIONS[0]}n", f".param load = {LOADS[0]}p",
+              f".param ramp = {{transition / {SLEW_HIGH - SLEW_LOW:g}}}"]
+    lines += source_lines(cell, stimulus, corner.vdd)
+    lines += [instance(cell, ports), f"CLOAD {node(arc.output)} 0 {{load}}"]
+    lines += nodeset_line(cell, stimulus.held, corner.vdd)
+    lines += [".control", "set noaskquit"]
+    for row, transition in enumerate(TRANSITIONS):
+        for column, load in enumerate(LOADS):
+            _, start, end = timeline(transition, load, cell.drive, corner.name)
+            lines += [f"alterparam transition = {transition}n", f"alterparam load = {load}p",
+                      "reset", f"tran {TIME_STEP} {end + TAIL:.6g}n"]
+            lines += measure_lines(stimulus, start, end, corner.vdd, f"value {row} {column}",
+                                   arc.output)
+            lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------
+# Leakage decks
+# ------------------------------------------------------------------------
+
+def leakage_groups(cell):
+    groups = {}
+    for index, state in enumerate(cell.leakage):
+        outputs = dict(state.outputs)
+        key = tuple((pin, outputs[pin]) for pin in cell.held)
+        groups.setdefault(key, []).append(index)
+    return groups
+
+
+def leakage_deck(cell, corner, pdk_root, netlist, held, indices):
+    """Operating points of some states; a held output is steered by .nodeset."""
+    ports = subckt_ports(netlist, cell.name)
+    lines = header(f"{cell.name} leakage at {corner.name}", corner, pdk_root, netlist)
+    lines += [f"V_{pin} {node(pin)} 0 0" for pin in cell.inputs]
+    lines.append(instance(cell, ports))
+    lines += nodeset_line(cell, held, corner.vdd)
+    lines += [".control", "set noaskquit"]
+    for index in indices:
+        state = cell.leakage[index]
+        lines += [f"alter V_{pin} dc = {level * corner.vdd:g}" for pin, level in state.inputs]
+        lines += ["op", f"echo value {index} leakage $&i(VSUPPLY)"]
+        lines += [f"echo value {index} current_{pin} $&i(V_{pin})" for pin in cell.inputs]
+        lines += [f"echo value {index} {pin} $&v({node(pin)})" for pin, _ in state.outputs]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE  = re.compile(rf"^value((?:\s+\S+)+?)\s+({NUMBER})\s*$")
+
+
+def run_deck(deck, folder, pdk_root, what):
+    """Run one deck in its own folder; return its printed values."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, errors="replace",
+                                timeout=RUN_SECONDS)
+    except FileNotFoundError:
+        raise CharacteriseError(f"{what}: ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"{what}: ngspice ran over {RUN_SECONDS} s")
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+
+    # A warning counts as an error: the decks give ngspice nothing to warn of
+    errors = [line for line in log.splitlines()
+              if line.lstrip().lower().startswith(("error", "warning"))]
+    if result.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit status {result.returncode}"
+        failed = "a measurement failed" if "measure" in first.lower() else "ngspice failed"
+        raise CharacteriseError(f"{what}: {failed} ({first}); see {folder / 'run.log'}")
+    return parse_values(log, what)
+
+
+def parse_values(log, what):
+    values = {}
+    for line in log.splitlines():
+        if not line.startswith("value"):
+            continue
+        match = VALUE.match(line)
+        if not match:
+            raise CharacteriseError(f"{what}: unreadable value line '{line.strip()}'")
+        key = tuple(match.group(1).split())
+        if key in values:
+            raise CharacteriseError(f"{what}: value {' '.join(key)} printed twice")
+        values[key] = float(match.group(2))
+    return values

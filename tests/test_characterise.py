@@ -1,0 +1,309 @@
+# ------------------------------------------------------------------------
+# test_characterise.py   Characteriser, Liberty writer and specify delays
+# ------------------------------------------------------------------------
+
+import itertools
+import os
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ogbal.cells import SIGNED_OFF
+from ogbal.characterise import arcs, liberty, simulate, specify
+from ogbal.characterise.library import characterise, leakage_view, stimulus_tables
+from ogbal.characterise.simulate import CORNERS, LOADS, TRANSITIONS, CharacteriseError
+
+ROOT    = Path(__file__).resolve().parent.parent
+CASES   = Path(__file__).resolve().parent / "cases"
+PDK     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+TYPICAL = ROOT / "lib" / "ogbal_tt_1p20V_25C.lib"
+
+
+def table(base, step=0.01):
+    return [[base + step * (row * len(LOADS) + column) for column in range(len(LOADS))]
+            for row in range(len(TRANSITIONS))]
+
+
+# ------------------------------------------------------------------------
+# Side states
+# ------------------------------------------------------------------------
+
+def test_slowest_either_order():
+    fast, slow = table(0.1), table(0.2)
+    slow[3][4] = 0.05
+    expected = [row[:] for row in slow]
+    expected[3][4] = fast[3][4]
+    assert liberty.slowest([slow, fast]) == expected
+    assert liberty.slowest([fast, slow]) == expected
+
+
+def test_slowest_refuses_nothing_and_unequal_shapes():
+    with pytest.raises(ValueError):
+        liberty.slowest([])
+    with pytest.raises(ValueError):
+        liberty.slowest([table(0.1), table(0.1)[:-1]])
+
+
+def evaluate(expression, levels):
+    text = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return eval(text, {}, dict(levels))
+
+
+@pytest.mark.parametrize("arc_index, count", [(0, 5), (1, 2), (2, 2), (3, 5), (4, 2), (5, 2)])
+def test_read_side_states_meet_when_and_legal(arc_index, count):
+    cell = arcs.describe("ogbal_drread_1", "drread", 1)
+    arc = cell.arcs[arc_index]
+    assert len(arc.stimuli) == 2 * count
+    assert [stimulus.edge for stimulus in arc.stimuli].count("rise") == count
+    for stimulus in arc.stimuli:
+        levels = dict(stimulus.start)
+        assert evaluate(arc.when, levels)
+        assert stimulus.rising == (stimulus.edge == "rise")
+        for level in (0, 1):
+            assert arcs.read_legal(dict(levels, **{arc.related: level}))
+
+
+def test_celement_leakage_states_all_six():
+    cell = arcs.describe("ogbal_celem2_1", "celem2", 1)
+    assert {state.when for state in cell.leakage} == {
+        "!A & !B & !Q", "!A & B & !Q", "A & B & Q", "!A & B & Q", "A & !B & !Q", "A & !B & Q"}
+
+
+# ------------------------------------------------------------------------
+# Liberty writer
+# ------------------------------------------------------------------------
+
+def small_library():
+    tables = {"cell_rise": table(0.1), "rise_transition": table(0.2),
+              "cell_fall": table(0.3), "fall_transition": table(0.4)}
+    output = liberty.Pin("Q", "output", state_function="IQ",
+                         timing=[liberty.Timing("A", None, "positive_unate", tables)],
+                         power=[liberty.Power("A", table(0.5), table(0.6))])
+    data = liberty.Pin("A", "input", capacitance=(0.002, 0.004))
+    rows = (("L L", "-", "L"), ("H H", "-", "H"), ("L H", "-", "N"), ("H L", "-", "N"))
+    cell = liberty.CellView("case_c2", 12.5, [("!A*!B*!Q", 10.0), ("A*B*Q", 20.0)],
+                            [output, data], ("A B", rows), "IQ")
+    return liberty.LibraryView("case_tt", 1.2, 25, "the test", [cell])
+
+
+def test_writer_units_and_index_order():
+    text = liberty.write_liberty(small_library())
+    for line in ('time_unit : "1ns";', "capacitive_load_unit (1,pf);",
+                 'leakage_power_unit : "1pW";', "slew_lower_threshold_pct_rise : 20;",
+                 "input_threshold_pct_rise : 50;", "nom_voltage : 1.2;"):
+        assert line in text
+    parsed = specify.parse_liberty(text)
+    pins = {pin.arguments[0]: pin for pin in parsed.children("cell")[0].children("pin")}
+    rise = pins["Q"].children("timing")[0].children("cell_rise")[0]
+    assert rise.complex["index_1"][0] == "0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074"
+    assert rise.complex["index_2"][0] == "0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3"
+    values = [specify.split_values(row) for row in rise.complex["values"]]
+    assert values[0][1] == "0.11" and values[1][0] == "0.17"
+
+
+def test_writer_statetable_as_given():
+    text = liberty.write_liberty(small_library())
+    assert ('    statetable ("A B", "IQ") {\n'
+            '      table : "L L : - : L ,\\\n'
+            '               H H : - : H ,\\\n'
+            '               L H : - : N ,\\\n'
+            '               H L : - : N ";\n') in text
+    assert 'internal_node : "IQ";' in text
+    assert 'state_function : "IQ";' in text
+    assert "cell_leakage_power : 15;" in text
+    assert "capacitance : 0.003;" in text
+
+
+# ------------------------------------------------------------------------
+# Failures name cell, corner and arc
+# ------------------------------------------------------------------------
+
+def build_with(tmp_path, netlist):
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    if netlist:
+        shutil.copy(CASES / netlist, build / "extracted" / "ogbal_celem2_1.spice")
+    return build
+
+
+def run_case(build):
+    return characterise([("ogbal_celem2_1", "celem2", 1)], "tt", build, ROOT / "lef", str(PDK), 1)
+
+
+def test_missing_netlist_stops(tmp_path):
+    with pytest.raises(CharacteriseError, match=r"ogbal_celem2_1 at tt, arc A_Q rise .*no extracted netlist"):
+        run_case(build_with(tmp_path, None))
+
+
+def test_failed_ngspice_stops(tmp_path):
+    with pytest.raises(CharacteriseError, match=r"ogbal_celem2_1 at tt, arc A_Q rise .*ngspice failed"):
+        run_case(build_with(tmp_path, "celem_broken.spice"))
+
+
+def test_failed_measurement_stops(tmp_path):
+    with pytest.raises(CharacteriseError, match=r"ogbal_celem2_1 at tt, arc A_Q rise .*measurement failed"):
+        run_case(build_with(tmp_path, "celem_stuck.spice"))
+
+
+def run_values(vdd, edge):
+    """Printed values of one run, with the output on its rails."""
+    before, after = (0, vdd) if edge == "rise" else (vdd, 0)
+    values = {}
+    for row in range(len(TRANSITIONS)):
+        for column in range(len(LOADS)):
+            point = (str(row), str(column))
+            values.update({point + ("begin",): before, point + ("end",): after})
+            for quantity in ("delay", "transition", "charge", "supply"):
+                values[point + (quantity,)] = 0.0
+    return values
+
+
+def celement_stimuli():
+    return arcs.describe("ogbal_celem2_1", "celem2", 1).arcs[0].stimuli
+
+
+def test_missing_measurement_stops():
+    rise, _ = celement_stimuli()
+    values = run_values(1.2, "rise")
+    del values[("2", "5", "transition")]
+    with pytest.raises(CharacteriseError, match=r"ogbal_celem2_1 at tt, arc A_Q: measurement 2 5 transition"):
+        stimulus_tables(rise, values, CORNERS["tt"], "ogbal_celem2_1 at tt, arc A_Q")
+
+
+@pytest.mark.parametrize("quantity", ["begin", "end"])
+def test_output_off_its_rail_stops(quantity):
+    _, fall = celement_stimuli()
+    values = run_values(1.2, "fall")
+    rail = values[("0", "6", quantity)]
+    values[("0", "6", quantity)] = abs(rail - 0.015 * 1.2)
+    with pytest.raises(CharacteriseError, match=rf"at the {quantity} of the window at 0.0186 ns and 0.3 pF"):
+        stimulus_tables(fall, values, CORNERS["tt"], "case")
+    values[("0", "6", quantity)] = abs(rail - 0.005 * 1.2)
+    stimulus_tables(fall, values, CORNERS["tt"], "case")
+
+
+def test_units_of_energy_and_capacitance():
+    # Hand figures at 1.2 V: 24 fC from VDD for an output rise into 1 fF is
+    # 28.8 fJ, less CV2 of 1.44 fJ; 12 fC for a fall is 14.4 fJ. An input
+    # that takes 3.6 fC rising and returns 2.4 fC falling is 3 and 2 fF.
+    rise, fall = celement_stimuli()
+    rising, falling = run_values(1.2, "rise"), run_values(1.2, "fall")
+    for row in range(len(TRANSITIONS)):
+        for column in range(len(LOADS)):
+            point = (str(row), str(column))
+            rising[point + ("supply",)] = -24e-15
+            falling[point + ("supply",)] = -12e-15
+            rising[point + ("charge",)] = -3.6e-15
+            falling[point + ("charge",)] = 2.4e-15
+            rising[point + ("delay",)] = 100e-12
+    up = stimulus_tables(rise, rising, CORNERS["tt"], "case")
+    down = stimulus_tables(fall, falling, CORNERS["tt"], "case")
+    assert up["energy"][0][0] == pytest.approx(0.0288 - 0.00144)
+    assert down["energy"][3][2] == pytest.approx(0.0144)
+    assert up["capacitance"][0] == pytest.approx(0.003)
+    assert down["capacitance"][0] == pytest.approx(0.002)
+    assert up["delay"][6][6] == pytest.approx(0.1)
+
+
+def leakage_values(cell, vdd):
+    values = {}
+    for index, state in enumerate(cell.leakage):
+        values[(str(index), "leakage")] = -100e-12
+        for pin in cell.inputs:
+            values[(str(index), f"current_{pin}")] = -10e-12
+        for pin, level in state.outputs:
+            values[(str(index), pin)] = level * vdd
+    return values
+
+
+def test_leakage_counts_every_source():
+    # Hand figure: 100 pA from VDD at 1.2 V is 120 pW, and each input held
+    # high adds 10 pA times 1.2 V, so A and B high give 144 pW
+    cell = arcs.describe("ogbal_celem2_1", "celem2", 1)
+    found = dict(leakage_view(cell, CORNERS["tt"], leakage_values(cell, 1.2)))
+    assert found["!A*!B*!Q"] == pytest.approx(120)
+    assert found["A*!B*Q"] == pytest.approx(132)
+    assert found["A*B*Q"] == pytest.approx(144)
+
+
+def test_leakage_output_off_its_level_stops():
+    cell = arcs.describe("ogbal_celem2_1", "celem2", 1)
+    values = leakage_values(cell, 1.2)
+    values[("1", "Q")] = 0.13
+    with pytest.raises(CharacteriseError, match=r"ogbal_celem2_1 at tt, leakage: Q is 0.13 V"):
+        leakage_view(cell, CORNERS["tt"], values)
+    values[("1", "Q")] = 0.11
+    leakage_view(cell, CORNERS["tt"], values)
+
+
+def test_deck_edge_senses():
+    cell = arcs.describe("ogbal_celem2_1", "celem2", 1)
+    netlist = ROOT / "tests" / "cases" / "celem_stuck.spice"
+    rise, fall = cell.arcs[0].stimuli
+    text = simulate.arc_deck(cell, cell.arcs[0], fall, CORNERS["tt"], str(PDK), netlist)
+    lines = text.splitlines()
+    delay = next(line for line in lines if line.startswith("meas tran delay "))
+    assert "trig v(n_a) val=0.6" in delay and delay.count("fall=1") == 2
+    slope = next(line for line in lines if line.startswith("meas tran transition "))
+    assert "val=0.96" in slope.split("targ")[0] and "val=0.24" in slope.split("targ")[1]
+    assert "V_B n_b 0 0" in lines
+    assert ".nodeset v(n_q)=1.2 v(xdut.state)=0" in lines
+    assert lines.count("reset") == len(TRANSITIONS) * len(LOADS)
+    text = simulate.arc_deck(cell, cell.arcs[0], rise, CORNERS["tt"], str(PDK), netlist)
+    slope = next(line for line in text.splitlines() if line.startswith("meas tran transition "))
+    assert "val=0.24" in slope.split("targ")[0] and "val=0.96" in slope.split("targ")[1]
+    assert "V_B n_b 0 1.2" in text.splitlines()
+
+
+def test_legal_inputs_agree_with_configuration():
+    configuration = tomllib.loads((ROOT / "signoff" / "ogbal.toml").read_text())
+    stated = {entry["name"]: entry["legal"] for entry in configuration.get("cell", [])}
+    for drive in (1, 2, 4):
+        cell = arcs.describe(f"ogbal_drread_{drive}", "drread", drive)
+        assert stated[cell.name] == cell.legal
+        for values in itertools.product((0, 1), repeat=5):
+            levels = dict(zip(arcs.READ_INPUTS, values))
+            assert evaluate(cell.legal, levels) == arcs.read_legal(levels)
+
+
+# ------------------------------------------------------------------------
+# Specify delays
+# ------------------------------------------------------------------------
+
+def test_specify_against_hand_written_liberty(tmp_path):
+    model = tmp_path / "case_and2.v"
+    shutil.copy(CASES / "specify_case.v", model)
+    specify.write_models(CASES / "specify.lib", str(tmp_path / "{cell}.v"))
+    text = model.read_text()
+    assert "\t\t(A => Y) = (0.022, 0.122);\n" in text
+    assert "\t\t(B => Y) = (0.222, 0.322);\n" in text
+    specify.write_models(CASES / "specify.lib", str(tmp_path / "{cell}.v"))
+    assert model.read_text() == text
+
+
+def test_specify_refuses_a_missing_point(tmp_path):
+    text = (CASES / "specify.lib").read_text().replace("0.0234", "0.0235")
+    (tmp_path / "moved.lib").write_text(text)
+    shutil.copy(CASES / "specify_case.v", tmp_path / "case_and2.v")
+    with pytest.raises(specify.LibertyError, match="no table point"):
+        specify.write_models(tmp_path / "moved.lib", str(tmp_path / "{cell}.v"))
+
+
+def test_specify_refuses_garbled_liberty():
+    with pytest.raises(specify.LibertyError):
+        specify.parse_liberty("library (x) { cell (y) { area : 1; }")
+
+
+def test_committed_models_follow_typical_liberty():
+    library = specify.parse_liberty(TYPICAL.read_text())
+    cells = {cell.arguments[0]: cell for cell in library.children("cell")}
+    for spec in SIGNED_OFF:
+        if spec.kind == "tap":
+            continue
+        paths = specify.cell_paths(cells[spec.name])
+        assert paths, spec.name
+        committed = (ROOT / "cells" / spec.name / f"{spec.name}.v").read_text()
+        assert specify.specify_block(paths, TYPICAL) in committed, spec.name

@@ -10,8 +10,9 @@ The two commands below, run from the repository root, are the whole set-up on a 
 
 | Command | Action |
 |---|---|
-| `make` | creates the virtual environment .venv when it is missing (Python 3.11 or later, the package with its test extra), then builds the library into build/ (GDS in build/gds, LEF in build/lef, solver reports in build/solver) and writes the extracted netlists to build/extracted with `signoff extract` |
+| `make` | creates the virtual environment .venv when it is missing (Python 3.11 or later, the package with its test extra), then builds the library into build/ (GDS in build/gds, LEF in build/lef, solver reports in build/solver), writes the extracted netlists to build/extracted with `signoff extract` and characterises every cell at tt and ss into build/lib |
 | `make test` | builds, runs the tests and then `signoff run signoff/ogbal.toml` |
+| `make views` | copies the Liberty of the last build to lib/ and writes the specify delays of the Verilog models from the typical file, for a commit |
 
 The build solves each cell in a process of its own, as many at a time as `nproc` gives, or JOBS=N. Every solve runs on one CP-SAT worker with a fixed seed and a limit in deterministic time, so the solutions do not depend on the number of processes. CI runs .ci/run, which installs what is missing, prints the open items and then runs `make test`.
 
@@ -38,7 +39,9 @@ The repository is laid out as the table below shows.
 | Path | Contents |
 |---|---|
 | ogbal/ | the package: slice template, netlist reader, placement and track models, enumeration, drawing, PCells and LEF writer |
-| cells/NAME/ | hand-written CDL and Verilog of cell NAME |
+| ogbal/characterise/ | the characteriser, the Liberty writer and the specify generator |
+| cells/NAME/ | hand-written CDL and Verilog of cell NAME; the specify block is generated |
+| lib/ | committed Liberty at tt and ss, written by ogbal.characterise |
 | benches/ | ngspice decks and their drivers: the keeper testbench and the sizing run of the storage bit |
 | lef/ | committed LEF views |
 | signoff/ | sign-off configuration, the locked limits file and the pending list |
@@ -67,6 +70,28 @@ The read buffer is drawn as mirror images: the placement model holds the True ha
 The storage bit ogbal_drbit (drives 1, 2 and 4) has its schematic, Verilog model and sizing run (doc/cells.rst), and its placement is proven optimal at 21, 23 and 27 sites with the True half alone placed and the False half drawn as its image. Q_T and Q_F cross the axis by the fixed Metal2 motif of the architecture document, section 4.3, which the engine draws from the placed pads (ogbal/motif.py). Inside the motif's window the track model holds Metal2 to the motif and Metal1 to its own half turn, and outside it the wiring is mirrored. The drawn mirror check runs in the cut loop, and the LEF marks Metal2 over the window as an obstruction. Under that window no wiring of the storage bit exists: the pull-down gated by Q_F stands at the axis, its LACK contact must rise through the window, and SEL and RACK are left with no track across the axis (design review E23). The storage bit is therefore not drawn or signed off and stands in signoff/pending. A cross-coupled pair in tests/cases wires with the motif at 6 sites and passes the mirror check.
 
 The keeper testbench benches/keeper.sp runs under `signoff` on the extracted netlists of every drawn C-element, at tt, at ss and in 30 mismatch samples at tt. It drives the inputs with the slowest transition of the kit's delay tables into four times the input capacitance, and holds them in disagreement for 20 us. Every edge and hold of ogbal_celem2 passes, and two planted faults in tests/faults, a keeper as strong as the stack and no keeper, are caught (cell datasheet, section 4). The twins testbench finds every twin net of the read buffer equal to its partner in extracted capacitance.
+
+Every signed-off cell is characterised at tt and ss on its extracted netlist by the project's own characteriser, ogbal.characterise, which `make` runs after `signoff extract` (cell datasheet, section 5). It writes lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib on the kit's 7 by 7 table index and thresholds, with a statetable for the C-element and plain functions for the read buffer, and `signoff` simulates their tables, capacitances, leakage and energies again. The Verilog models carry specify delays read from the typical file at an input transition of 0.0966 ns and a load of 0.0234 pF. The characterisation run that wrote the committed files took 693 s at tt and 684 s at ss, 1377 s in all with 2 workers, against the budget of 25 minutes in the architecture document, section 10.
+
+The table below compares each cell at tt with the nearest kit cell, at that same table point. Figures are read from lib/ogbal_tt_1p20V_25C.lib as committed and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, taking the kit's arc without a `when`. Energy is rise_power plus fall_power of the arc. The storage bit, whose nearest kit cell is sg13g2_dlhq_1, is not drawn yet, so the latch stands in the table alone.
+
+| Cell | Arc | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) | Energy (fJ) | Area (um2) |
+|---|---|---|---|---|---|---|---|
+| ogbal_celem2_1 | A to Q | 208.6 | 220.0 | 137.5 | 119.0 | 33.31 | 12.7008 |
+| ogbal_celem2_2 | A to Q | 199.3 | 210.8 | 86.2 | 81.4 | 39.24 | 14.5152 |
+| ogbal_celem2_4 | A to Q | 217.2 | 229.0 | 76.3 | 76.2 | 53.61 | 18.1440 |
+| sg13g2_nand2_1 | A to Y | 129.5 | 165.6 | 111.8 | 146.4 | 4.41 | 7.2576 |
+| ogbal_drread_1 | RI_T to RO_T | 150.0 | 180.5 | 103.6 | 86.4 | 14.06 | 23.5872 |
+| ogbal_drread_2 | RI_T to RO_T | 127.4 | 174.2 | 57.9 | 60.7 | 20.40 | 27.2160 |
+| ogbal_drread_4 | RI_T to RO_T | 133.2 | 207.8 | 43.1 | 62.4 | 35.96 | 34.4736 |
+| ogbal_drread_1 | RSEL to RO_T | 179.7 | 183.1 | 106.9 | 85.9 | 16.70 | 23.5872 |
+| ogbal_drread_2 | RSEL to RO_T | 160.4 | 175.1 | 64.2 | 59.8 | 22.42 | 27.2160 |
+| ogbal_drread_4 | RSEL to RO_T | 187.1 | 216.6 | 56.3 | 61.6 | 39.44 | 34.4736 |
+| sg13g2_a21o_1 | B1 to X | 154.8 | 187.5 | 103.4 | 86.8 | 14.17 | 12.7008 |
+| sg13g2_a21o_1 | A1 to X | 187.5 | 186.2 | 106.7 | 85.7 | 15.70 | 12.7008 |
+| sg13g2_dlhq_1 | D to Q | 276.8 | 246.2 | 102.8 | 78.5 | 30.53 | 30.8448 |
+
+Each rail of ogbal_drread_1 has the device sizes of sg13g2_a21o_1. Its RI_T arc comes within 4 % of the kit's B1 arc in delay, transition and energy, and its RSEL arc within 5 % of A1's in delay and transition and 7 % in energy. The area of a read buffer holds two rails. The C-element is two stages with a keeper, so it is slower than sg13g2_nand2_1 and takes several times its energy. Its drives 2 and 4 shorten the output transition from 138 ps to 86 and 76 ps but hardly change the delay at this load, because the same inner stage drives a larger output inverter.
 
 The placement of each C-element is proven optimal by CP-SAT, and an exhaustive enumeration of every column order and flip of ogbal_celem2_1 gives the same width. The track model wires the placement on the six inner Metal1 tracks, the Metal2 tracks at 1.26, 1.68 and 2.10 with jogs between them, and the contact and pad columns. It picks the gate pad positions and, in every contact column, the run of contacts that keeps the fewest tracks blocked. A placement that cannot be wired is cut, and the report names the first net that found no path or the rule that the drawn wiring broke. The solver writes each cell's placement and wiring to ogbal/solutions/NAME.json, which is committed, so that the PCells open in KLayout without OR-Tools. The build always solves afresh, and sign-off compares the fresh files with the committed ones.
 
