@@ -654,7 +654,9 @@ The characterisation run that wrote the committed files took 684 s at ss
 and 693 s at tt, 1377 s in all with 2 workers, each a single ngspice
 thread. It made 129 runs at each corner: 36 tables for each read buffer,
 four for each C-element, and one leakage run for each read buffer and two
-for each C-element. The budget is 25 minutes for both corners.
+for each C-element. The budget is 25 minutes for both corners. In the
+clean-clone CI run of commit 8b288b1, pinned to 2 cores, the same
+characterisation took 732 s at ss and 653 s at tt, 1385 s in all.
 
 A sign-off run limited to liberty, arcs, logic and rebuilt on those files
 passed every item: 80 of liberty, 296 of arcs, 37 of logic and 15 of

@@ -782,7 +782,8 @@ changed it as its fix says.
        supply of its rail at the end of every window, or the characteriser
        stops.
      - The end check on every table point of every run in ``make``; the
-       time that the characteriser prints.
+       time that the characteriser prints, 1385 s for both corners in the
+       clean-clone CI run of commit 8b288b1.
    * - E34
      - An input edge that moves no output, such as A of a C-element while B
        disagrees, draws energy that the Liberty does not hold.

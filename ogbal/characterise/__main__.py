@@ -48,8 +48,9 @@ def main():
             return 1
         (output / f"{name}.lib").write_text(text)
         print(f"characterise: {name}.lib, {len(chosen)} cells, {runs} ngspice runs, "
-              f"{time.monotonic() - started:.0f} s on {options.jobs} workers")
-    print(f"characterise: all corners in {time.monotonic() - began:.0f} s on {options.jobs} workers")
+              f"{time.monotonic() - started:.0f} s on {options.jobs} workers", flush=True)
+    print(f"characterise: all corners in {time.monotonic() - began:.0f} s on {options.jobs} workers",
+          flush=True)
     return 0
 
 

@@ -71,7 +71,7 @@ The storage bit ogbal_drbit (drives 1, 2 and 4) has its schematic, Verilog model
 
 The keeper testbench benches/keeper.sp runs under `signoff` on the extracted netlists of every drawn C-element, at tt, at ss and in 30 mismatch samples at tt. It drives the inputs with the slowest transition of the kit's delay tables into four times the input capacitance, and holds them in disagreement for 20 us. Every edge and hold of ogbal_celem2 passes, and two planted faults in tests/faults, a keeper as strong as the stack and no keeper, are caught (cell datasheet, section 4). The twins testbench finds every twin net of the read buffer equal to its partner in extracted capacitance.
 
-Every signed-off cell is characterised at tt and ss on its extracted netlist by the project's own characteriser, ogbal.characterise, which `make` runs after `signoff extract` (cell datasheet, section 5). It writes lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib on the kit's 7 by 7 table index and thresholds, with a statetable for the C-element and plain functions for the read buffer, and `signoff` simulates their tables, capacitances, leakage and energies again. The Verilog models carry specify delays read from the typical file at an input transition of 0.0966 ns and a load of 0.0234 pF. The characterisation run that wrote the committed files took 693 s at tt and 684 s at ss, 1377 s in all with 2 workers, against the budget of 25 minutes in the architecture document, section 10.
+Every signed-off cell is characterised at tt and ss on its extracted netlist by the project's own characteriser, ogbal.characterise, which `make` runs after `signoff extract` (cell datasheet, section 5). It writes lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib on the kit's 7 by 7 table index and thresholds, with a statetable for the C-element and plain functions for the read buffer, and `signoff` simulates their tables, capacitances, leakage and energies again. The Verilog models carry specify delays read from the typical file at an input transition of 0.0966 ns and a load of 0.0234 pF. The characterisation run that wrote the committed files took 693 s at tt and 684 s at ss, 1377 s in all with 2 workers, against the budget of 25 minutes in the architecture document, section 10. In the clean-clone CI run of commit 8b288b1, pinned to 2 cores, it took 732 s at ss and 653 s at tt, 1385 s in all, and that whole CI run took 44 min 16 s against the budget of 60.
 
 The table below compares each cell at tt with the nearest kit cell, at that same table point. Figures are read from lib/ogbal_tt_1p20V_25C.lib as committed and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, taking the kit's arc without a `when`. Energy is rise_power plus fall_power of the arc. The storage bit, whose nearest kit cell is sg13g2_dlhq_1, is not drawn yet, so the latch stands in the table alone.
 
