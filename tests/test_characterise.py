@@ -18,7 +18,7 @@ from ogbal.characterise.simulate import CORNERS, LOADS, TRANSITIONS, Characteris
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = Path(__file__).resolve().parent / "cases"
-PDK     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+PDK     = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 TYPICAL = ROOT / "lib" / "ogbal_tt_1p20V_25C.lib"
 
 

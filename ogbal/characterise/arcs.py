@@ -48,7 +48,6 @@ class Leakage:
 @dataclass(frozen=True)
 class Cell:
     name: str
-    family: str
     drive: int
     inputs: tuple
     outputs: tuple
@@ -89,7 +88,7 @@ def celement(name, drive):
             continue
         levels = (("A", a), ("B", b))
         leakage.append(Leakage(levels, (("Q", state),), when_text(levels + (("Q", state),))))
-    return Cell(name, "celem2", drive, ("A", "B"), ("Q",),
+    return Cell(name, drive, ("A", "B"), ("Q",),
                 (celement_arc("A", "B"), celement_arc("B", "A")),
                 tuple(leakage), statetable=CELEMENT_TABLE, state="IQ", held=("Q",),
                 inner=(("state", "Q", True),))
@@ -145,7 +144,7 @@ def read_buffer(name, drive):
             outputs = tuple((f"RO_{rail}", read_output(levels, rail)) for rail in ("T", "F"))
             leakage.append(Leakage(pairs, outputs, when_text(pairs)))
     functions = {f"RO_{rail}": read_function(rail) for rail in ("T", "F")}
-    return Cell(name, "drread", drive, READ_INPUTS, ("RO_T", "RO_F"), tuple(arcs),
+    return Cell(name, drive, READ_INPUTS, ("RO_T", "RO_F"), tuple(arcs),
                 tuple(leakage), functions=functions,
                 legal="!(Q_T & Q_F) & !(RI_T & RI_F)")
 

@@ -116,11 +116,10 @@ def spiceinit(pdk_root):
 # Arc decks
 # ------------------------------------------------------------------------
 
-def timeline(transition, load, drive, corner):
-    """Ramp, start and end of the measured window, in ns."""
+def window_end(transition, load, drive, corner):
+    """End of the measured window, which opens at FIRST_EDGE, in ns."""
     ramp = transition / (SLEW_HIGH - SLEW_LOW)
-    settle = SETTLE + SETTLE_OHMS[corner] / drive * load * 1e-3
-    return ramp, FIRST_EDGE, FIRST_EDGE + ramp + settle
+    return FIRST_EDGE + ramp + SETTLE + SETTLE_OHMS[corner] / drive * load * 1e-3
 
 
 def nodeset_line(cell, held, vdd):
@@ -178,10 +177,10 @@ def arc_deck(cell, arc, stimulus, corner, pdk_root, netlist):
     lines += [".control", "set noaskquit"]
     for row, transition in enumerate(TRANSITIONS):
         for column, load in enumerate(LOADS):
-            _, start, end = timeline(transition, load, cell.drive, corner.name)
+            end = window_end(transition, load, cell.drive, corner.name)
             lines += [f"alterparam transition = {transition}n", f"alterparam load = {load}p",
                       "reset", f"tran {TIME_STEP} {end + TAIL:.6g}n"]
-            lines += measure_lines(stimulus, start, end, corner.vdd, f"value {row} {column}",
+            lines += measure_lines(stimulus, FIRST_EDGE, end, corner.vdd, f"value {row} {column}",
                                    arc.output)
             lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
