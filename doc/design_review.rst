@@ -347,8 +347,8 @@ cross-coupled pair. The rows are listed below.
        drc,lvs,abutment,lef` on the pair with ogbal_tap_1, run by hand with
        a configuration outside the repository, passed on commit 70055e7
        (5 sites) and on this commit's code (6 sites, Metal2 crossover,
-       mirror check passing). The storage bit is not signed off yet (E16,
-       E21).
+       mirror check passing). The storage bit is drawn and signed off in
+       layout under R21 (section 8).
    * - R14
      - One placement solve over all 26 fingers of ogbal_drbit_1 took 420 s,
        and drive 4 ended FEASIBLE.
@@ -359,9 +359,9 @@ cross-coupled pair. The rows are listed below.
        axis.
      - tests/test_mirrored.py: placement OPTIMAL at drives 1, 2 and 4
        (21, 24 and 28 sites with the rules of E17 and E19, 0.6, 2.2 and 3.7
-       deterministic s on one worker, run by hand on this commit's code;
-       18, 20 and 24 sites before them). The solver bench does not cover
-       the storage bit until it is built.
+       deterministic s on one worker, run by hand on that commit's code;
+       18, 20 and 24 sites before them; 21, 23 and 27 since E18). The
+       solver bench covers the storage bit at every drive (section 8).
    * - R15
      - Junction midpoints and pad candidates rounded on each side on their
        own leave grid columns 5 nm apart that have no image.
@@ -430,13 +430,11 @@ cross-coupled pair. The rows are listed below.
        (INFEASIBLE), and on the first placement of ogbal_drbit_1 the same
        plain track model wired every net but Q_T and Q_F.
      - serious
-     - Partly fixed by E17 to E20, and the Metal1 crossover that they
-       wired was replaced by the fixed motif of R16. Under the motif's
-       window the storage bit has no wiring (E23), so it is still not drawn
-       or signed off.
-     - Feasibility solves of the track model run by hand outside the
-       repository; on the pending list as todo:cell:ogbal_drbit_1, _2 and
-       _4.
+     - Fixed by E17 to E20, the fixed motif of R16 in place of their Metal1
+       crossover, and the word-line runs of R21, under which every drive
+       is wired at its least width.
+     - Solver report of ``make``: ogbal_drbit_1, _2 and _4 wired with no
+       cut (section 8).
    * - E17
      - The drain nets of both rows (state_x, Q_x and LACK) had no column
        where the contacts of both rows meet with the pad band open beside
@@ -558,8 +556,8 @@ solve found. The rows are listed below.
      - tests/test_motif.py (run lengths, landings at p and q, M2.b between
        landings, M1.d, half turn, stored motif read back);
        tests/test_mirrored.py (the cross-coupled pair wires at 6 sites with
-       the motif and passes the drawn check). The storage bit is not wired
-       (E23).
+       the motif and passes the drawn check). The storage bit is wired
+       under R21 (section 8).
    * - R17
      - The mirrored track solves of the storage bit took 446 to 590 s each,
        over the 5 min solver budget of the whole build.
@@ -569,9 +567,8 @@ solve found. The rows are listed below.
        are gone. The C-elements build unchanged.
      - `make` on this commit: ogbal_celem2 solutions and LEF byte-equal to
        the committed ones, 16.3 deterministic s, 67.6 s wall on 3
-       processes. The storage bit is not in the build, so its time is not
-       in the solver report; its first placement's refused track solve
-       took 20.2 deterministic s and 258 s of wall time by hand (E23).
+       processes. The storage bit joined the build under R21, and its
+       times are in the solver report (R24).
    * - R18
      - A failed mirror check stopped the build after the cell was solved, so
        the next placement was never tried.
@@ -593,8 +590,8 @@ solve found. The rows are listed below.
        twin onto such nets.
      - tests/test_mirror.py (a neighbour of unequal length in the window, a
        window shape moved by 5 nm and an outside shape moved by 5 nm all
-       fail; twins drawn mirrored but not exchanged fail). The drawn storage
-       bit does not exist yet (E23).
+       fail; twins drawn mirrored but not exchanged fail). The drawn
+       storage bit passes it at every drive (section 8).
    * - R20
      - A port's Metal1 copied to its pin put a Metal1 crossover of Q_T over
        the False half, where a router could join it.
@@ -602,8 +599,9 @@ solve found. The rows are listed below.
      - The crossover is on Metal2, and the LEF writes Metal2 over the window
        as one obstruction and leaves it out of every pin.
      - tests/test_mirrored.py (the LEF of the cross-coupled pair has no
-       Metal2 in a pin and an obstruction over the whole window). The lef
-       and abutment checks of ogbal_drbit wait for the cell.
+       Metal2 in a pin and an obstruction over the whole window). Since
+       R21 the obstruction keeps M2.b from the word-line runs, and lef and
+       abutment of ogbal_drbit pass in the sign-off run.
    * - E23
      - Under the window, ogbal_drbit has no wiring. The pull-down MNN_T,
        gated by Q_F since E18, must stand in the last slot, inside the
@@ -617,13 +615,11 @@ solve found. The rows are listed below.
        with MPN1_T one slot out, still inside the window, and its LACK
        contact is boxed the same way.
      - serious
-     - None found. The window rule of the architecture document, section
-       4.3, cannot be met by the storage bit's netlist as drawn on this
-       template. A narrower window does not help, because the LACK contact
-       lies within q of the axis. Ways out need a change to the plan, such
-       as SEL and RACK as pins in two pieces that the array's Metal2 word
-       lines join, or the completion NOR moved out of the storage bit, so
-       that Q_T and Q_F need not cross at all.
+     - Fixed by the plan's change R21 (section 8). SEL and RACK cross the
+       axis on Metal2 runs of their own on the word-line tracks, which the
+       window admits, and the LACK rise stays in the window as its own half
+       turn. Before that change no fix was found: a narrower window does
+       not help, because the LACK contact lies within q of the axis.
      - Solves by hand on this commit's code, with scripts outside the
        repository. Placement OPTIMAL at 21, 23 and 27 sites for drives 1,
        2 and 4 (0.2, 0.4 and 0.9 deterministic s). On drive 1's first
@@ -632,7 +628,8 @@ solve found. The rows are listed below.
        Feasibility trials on that placement with only some nets joined:
        SEL and RACK together wire (3.1 deterministic s), while LACK with
        SEL, LACK with RACK, and all three are each INFEASIBLE (2.8 to 2.9
-       deterministic s). The storage bit stays on the pending list.
+       deterministic s). Since R21 every drive is wired with no cut (solver
+       report, section 8).
 
 6. Read buffer and keeper testbench
 ===================================
@@ -802,3 +799,150 @@ changed it as its fix says.
        operating point with the output checked on its old rail.
      - The same point gives 156.3 ps in the characteriser's run; the delay
        items of arcs in the sign-off run.
+
+8. Fourth round: word lines across the axis
+===========================================
+
+The fourth round of the plan review (R21 to R24) moved SEL and RACK onto
+Metal2 runs that the cell draws, so that the storage bit could be wired
+under the crossover window of R16. The runs were then built into the engine,
+the storage bit was drawn and the read buffer solved again. The cases E36 to
+E40 were found on the way. The rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R21
+     - The window rule of the third round left ogbal_drbit with no wiring
+       (E23). SEL and RACK, which have gates in both halves, found no way
+       across the axis, because the LACK rise and the last slots' contact
+       runs took every Metal1 track in the window and Metal2 there was the
+       motif's.
+     - serious
+     - The word lines are SEL on 0.84 and RACK on 2.52, a pair about the pad
+       track, RSEL on 2.94 and the SEL echo on 0.42. A word line that the
+       cell uses is one straight Metal2 run on its track, drawn as fixed
+       geometry from 0.11 inside one cell edge to 0.11 inside the other
+       (ogbal/tracks.py, word_runs). Each half lands on it by Via1 at
+       mirrored places outside the window, at any x, and the run is a
+       terminal of the net's flow, so it is always joined. Metal1 may
+       still join the halves where a track is free.
+     - Solver report of ``make``: ogbal_drbit_1, _2 and _4 at 21, 23 and 27
+       sites, each its least width, 3 breaks and no cut, the drawn mirror
+       check passed; ogbal_drread_1, _2 and _4 at 13, 15 and 19 sites as
+       before. drc, lvs, pex, lef, original, abutment and logic pass for
+       all six in the sign-off run. tests/test_word_lines.py (track,
+       extent, inset, mirrored landings, the half-turn pair in the window,
+       each run joined to both halves).
+   * - R22
+     - A cell with a crossover that uses only one of SEL and RACK has a run
+       on 0.84 or 2.52 with no half-turn image in the window.
+     - serious
+     - The track model stops such a cell with a message before it solves.
+       The drawn check refuses a cell where one run is missing in the
+       window. Drawing the one net on both tracks comes with ogbal_wand2_1,
+       the only cell of the plan that needs it.
+     - tests/test_word_lines.py: the cross-coupled pair with a SEL foot and
+       no RACK (tests/cases/twin_latch_sel.cdl) is stopped; ogbal_drbit_1
+       drawn with RACK's run taken out fails the drawn check on Metal2 in
+       the window, for the layer and for the nets without twins.
+   * - R23
+     - The runs cover most of 0.84 and 2.52, so a pin's Via1 there would
+       short to them, and one on 1.26, 2.10 or 2.94 with a vertical Metal2
+       landing comes 0.175 from a run.
+     - minor
+     - A pin's access place counts only where a Via1 with a horizontal
+       Metal2 landing keeps M2.b from every run of the cell. The word
+       lines' own pins are their runs.
+     - tests/test_word_lines.py: a landing at exactly M2.b counts and one
+       5 nm closer does not; a near and a far run in both orders; every
+       place of RI_T on RSEL's track is refused by the model of
+       ogbal_drread_1 (INFEASIBLE when one is forced); every committed
+       place keeps M2.b. The routed block is not built yet.
+   * - R24
+     - Each storage-bit track solve runs to its 20 deterministic s, 111 to
+       146 s of wall time on this machine, which adds to a build already
+       over the solver budget of 5 min in wall time.
+     - minor
+     - The build time stands on the pending list as todo:engine:build_time
+       with the figure of the clean-clone CI run. The track model keeps
+       both halves, as the plan leaves its reduction to the step that adds
+       the core cells.
+     - Solver report of the clean-clone CI run on 2 cores (README,
+       section 5).
+   * - E36
+     - The LEF writer took each word line's run out of every layer of the
+       net's obstruction, so Metal1 of SEL under the run was in no PIN or
+       OBS. The lef check of `signoff` failed on ogbal_drbit_2 with two
+       such pieces.
+     - serious
+     - Only Metal2 of the run is taken out of the obstruction, and it is
+       the pin.
+     - tests/test_word_lines.py (the LEF covers every drawn Metal1 and
+       Metal2 shape of every cell); lef in the sign-off run.
+   * - E37
+     - A small single-rail cell with a word-line input needs many cuts to
+       land on the run on 2.94. tests/cases/word_pin.cdl, a NAND2 with RSEL
+       and an inverter, was refused 15 times and wired at 6 sites instead
+       of 5, in 503 s on one core; the same cell with RSEL as an NMOS foot
+       was refused 12 times at 5 sites (410 s). Both were run by hand.
+     - minor
+     - None yet. Its test solved the cell afresh and took 581 s, so the
+       landing tests now build the track model of the committed
+       ogbal_drread_1 without solving it. The word-line driver, the next
+       single-rail cell with word lines, will meet the same cost.
+     - tests/test_word_lines.py (the model offers landings off the 0.48
+       grid). Every landing of the committed cells lies off that grid, and
+       they pass drc and lvs in the sign-off run.
+   * - E38
+     - With both latches of every storage bit in the keeper testbench, a
+       run took 272 s at ss on one core, against 20 s with the C-elements
+       alone, which at 36 runs a sign-off (tt, ss, 30 samples and two
+       planted faults at two corners) would take about 80 min of CI's 60.
+     - serious
+     - Two inputs move together into each hold, so that a hold state has
+       one input against the other two, the leakiest holds; six holds and
+       six edges instead of twelve and six (178 s). Steps of at most 100 ps
+       in the edge run and 100 ns in the hold run instead of 20 ps and
+       20 ns (54 s); every delay moved by 1.1 % or less and every hold
+       figure by under 0.1 mV, while 200 ps moved delays by up to 4.7 %.
+       Each latch carries the load of the C-element of its drive, since
+       D_T has the stack devices of A (2.09 against 2.04 fF at ss), so the
+       copies that measured D_T are gone (37 s at ss, 42 s at tt).
+     - Runs by hand at ss and at tt sample 19 with each version of the
+       deck; keeper_failures and keeper_mismatch in the sign-off run.
+   * - E39
+     - The first operating point of mismatch sample 19 at tt did not
+       converge with the storage bits in, and the run stopped, so
+       keeper_mismatch had no value. Samples 18 and 27 converged only by
+       ngspice's transient fallback.
+     - serious
+     - Every output and every NMOS stack middle node, all of which start
+       low, are given a nodeset of 0 V.
+     - Samples 18, 19 and 27 run by hand converge at once; keeper_mismatch
+       in the sign-off run.
+   * - E40
+     - The planted fault of the architecture document, section 7, drops the
+       diffusion-break constraint and draws the cell from a fresh solve,
+       for drc to catch. Without the constraint the islands of neighbours
+       on different nets overlap, and the contact columns of two nets
+       coincide or stand 0.03 apart (ogbal_drread_2: 12 sites against 15,
+       VSS and aoi_T both at x = 1.755). The engine then draws nothing: the
+       mirrored frame stops with "strap ... has no image" on ogbal_drread_1,
+       _2 and ogbal_drbit_1, and the track model's spacing between contact
+       columns refuses the rest. With the frame's stop turned into a cut in
+       a copy, ogbal_drread_2 was cut 45 times at 12 sites in 40 min with
+       no drawable placement. No layout reaches drc, and `signoff` counts a
+       failed build as no catch.
+     - minor
+     - None. The engine refuses such a placement before drawing, which is
+       safe, but the fault as the plan states it cannot be caught by drc.
+       It stays on the pending list as todo:fault:diffusion_break_drc.
+     - Solves by hand in a copy of the project with the constraint
+       dropped.

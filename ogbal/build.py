@@ -95,6 +95,8 @@ def solve_cell(name, circuit):
     }
     if routes.crossover:
         solution["routes"]["crossover"] = routes.crossover
+    if routes.runs:
+        solution["routes"]["runs"] = routes.runs
     report = {
         "cell": name, "least_sites": least, "sites": placed.sites,
         "penalty": placed.sites - least, "width_um": placed.width / 1000,
@@ -130,12 +132,12 @@ def solution_text(solution):
     return json.dumps(solution, indent=1, sort_keys=True) + "\n"
 
 
-def write_views(out, name, layout, cell, nets, width, schematic, window=None):
+def write_views(out, name, layout, cell, nets, width, schematic, window=None, runs=None):
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "lef").mkdir(parents=True, exist_ok=True)
     layout.write(str(out / "gds" / f"{name}.gds"))
     directions = lef.pin_directions(schematic, name)
-    lef.write_lef(out / "lef" / f"{name}.lef", name, width, nets, directions, window)
+    lef.write_lef(out / "lef" / f"{name}.lef", name, width, nets, directions, window, runs)
 
 
 def report_text(reports, wall, jobs):
@@ -211,7 +213,8 @@ def main(argv=None):
                                  + "; ".join(found))
             report["mirror_check"] = "passed"
         write_views(out, spec.name, layout, cell, nets, solution["placement"]["width"],
-                    schematic, crossover.window if crossover else None)
+                    schematic, crossover.window if crossover else None,
+                    solution["routes"].get("runs"))
         reports.append(report)
         print(f"{spec.name}: {report['sites']} sites (least {report['least_sites']}), "
               f"{report['breaks']} breaks, placement {report['status']}, "

@@ -27,10 +27,13 @@ SIGNED_OFF = [
     CellSpec("ogbal_drread_1", "drread", 1),
     CellSpec("ogbal_drread_2", "drread", 2),
     CellSpec("ogbal_drread_4", "drread", 4),
+    CellSpec("ogbal_drbit_1", "drbit", 1),
+    CellSpec("ogbal_drbit_2", "drbit", 2),
+    CellSpec("ogbal_drbit_4", "drbit", 4),
     CellSpec("ogbal_tap_1", "tap", 1),
 ]
 
-DRIVES = {"celem2": (1, 2, 4), "drread": (1, 2, 4), "tap": (1,)}
+DRIVES = {"celem2": (1, 2, 4), "drread": (1, 2, 4), "drbit": (1, 2, 4), "tap": (1,)}
 
 
 class Stored:

@@ -42,13 +42,13 @@ def rails(width):
             "VDD": (0, t.VDD_Y - half, width, t.VDD_Y + half)}
 
 
-def label(layout, cell, net, shapes, anchor=None, image=None):
-    cell.shapes(layer(layout, "Metal1.pin")).insert(shapes)
+def label(layout, cell, net, shapes, anchor=None, image=None, metal="Metal1"):
+    cell.shapes(layer(layout, f"{metal}.pin")).insert(shapes)
     if anchor is None:
         anchor = next(shapes.each()).bbox().center()
     for point in (anchor, image):
         if point is not None:
-            cell.shapes(layer(layout, "Metal1.text")).insert(db.Text(net, db.Trans(point)))
+            cell.shapes(layer(layout, f"{metal}.text")).insert(db.Text(net, db.Trans(point)))
 
 
 def mirrored_anchor(net, access, width):
@@ -108,12 +108,17 @@ def draw_cell(name, placement, frame, routes, ports):
         for name_, shape in shapes.items():
             cell.shapes(layer(layout, name_)).insert(shape)
 
-    # pins and labels
-    half = t.RAIL_WIDTH // 2
+    # pins and labels; a word line's pin is its Metal2 run
+    runs = getattr(routes, "runs", None) or {}
     for net in ports:
         if net in ("VDD", "VSS"):
             centre = db.Point(width // 2, db.Box(*rails(width)[net]).center().y)
             label(layout, cell, net, nets[net]["Metal1"], centre)
+            continue
+        if net in runs:
+            run = db.Box(*runs[net])
+            label(layout, cell, net, db.Region(run), db.Point(width // 2, run.center().y),
+                  metal="Metal2")
             continue
         if net not in nets:
             raise ValueError(f"{name}: port {net} has no metal")

@@ -58,6 +58,10 @@ class Drread(StoredCell):
     kind = "drread"
 
 
+class Drbit(StoredCell):
+    kind = "drbit"
+
+
 class Tap(StoredCell):
     kind = "tap"
 
@@ -70,6 +74,7 @@ class OgbalLibrary(db.Library):
         self.layout().dbu = t.DBU_UM
         self.layout().register_pcell("ogbal_celem2", Celem2())
         self.layout().register_pcell("ogbal_drread", Drread())
+        self.layout().register_pcell("ogbal_drbit", Drbit())
         self.layout().register_pcell("ogbal_tap", Tap())
         self.register(LIBRARY)
 

@@ -52,7 +52,11 @@ M1_TRACKS       = (840, 1260, 1680, 2100, 2520, 2940)
 M1_WIDTH        = 160
 M2_WIDTH        = 200
 M2_CELL_TRACKS  = (1260, 1680, 2100)
-WORD_LINES      = {"SEL": 840, "RSEL": 2520, "RACK": 2940, "SEL_ECHO": 420}
+WORD_LINES      = {"SEL": 840, "RACK": 2520, "RSEL": 2940, "SEL_ECHO": 420}
+# word lines that a cell using them draws as its own Metal2 run
+CELL_RUNS       = ("SEL", "RACK", "RSEL")
+# run ends inside the cell edge, half of M2.b and 5 nm
+RUN_INSET       = 110
 
 NTAP_Y          = (3630, 3930)
 PTAP_Y          = (-150, 150)

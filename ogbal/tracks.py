@@ -24,10 +24,7 @@ CONTACT_COST = 150
 SPAN_MARGIN = 700
 
 RESERVED = "~reserved"
-
-# word-line pins: Metal1 track under the array's Metal2 word line
-WORD_LINE_PINS = {"SEL": 840, "RACK": 2940, "RSEL": 2520}
-ROUTING_PITCH = 480
+RUN = "RUN"
 
 # Probing and repeated presolve took most of the wall time on the track
 # models and found no first wiring sooner, so both are cut back.
@@ -49,6 +46,7 @@ class Routes:
     access: dict = field(default_factory=dict)
     counts: dict = field(default_factory=dict)
     crossover: dict = field(default_factory=dict)
+    runs: dict = field(default_factory=dict)
 
 
 def gap(a, b):
@@ -255,9 +253,13 @@ class TrackModel:
             "rail", "VSS", fixed="VSS")
         add("M1", (0, t.VDD_Y - t.RAIL_WIDTH // 2, width, t.VDD_Y + t.RAIL_WIDTH // 2),
             "rail", "VDD", fixed="VDD")
+        self.runs = self.word_runs(nets)
         for name, y in t.WORD_LINES.items():
-            add("M2", (-t.M2_SPACE, y - t.M2_WIDTH // 2, width + t.M2_SPACE,
-                       y + t.M2_WIDTH // 2), "reserved", name, fixed=RESERVED)
+            if name in self.runs:
+                add("M2", self.runs[name], "run", name, fixed=name)
+            else:
+                add("M2", (-t.M2_SPACE, y - t.M2_WIDTH // 2, width + t.M2_SPACE,
+                           y + t.M2_WIDTH // 2), "reserved", name, fixed=RESERVED)
         for index, (layer, shape) in enumerate(self.keepout):
             add(layer, shape, "keepout", index, fixed=RESERVED)
         layer_of = {"Metal1": "M1", "Via1": "V1", "Metal2": "M2"}
@@ -325,32 +327,29 @@ class TrackModel:
                 for use in element.uses.values():
                     model.Add(use == 0)
 
-        # word-line landings on the routing grid
-        # Each way to hold a landing is a flow sink at a node of its Metal1,
-        # so the landing is joined to the net and not left floating.
-        self.landings = {}
-        self.word_sinks = {}
-        for net, y in sorted(WORD_LINE_PINS.items()):
-            if net not in nets or net not in self.circuit.ports:
-                continue
-            for x in range(ROUTING_PITCH, width, ROUTING_PITCH):
-                under = [((a, y), hedge[a, b, y].uses.get(net))
-                         for a, b in zip(xs, xs[1:]) if a <= x <= b]
-                under += [((column, y), node[column, y].uses.get(net))
-                          for column in self.holding(x)]
-                under = [(place, literal) for place, literal in under if literal is not None]
-                if not under or self.in_window(landing(x, y, "M1")):
+        # Via1 landings on the word-line runs, outside the window
+        self.word_vias = {}
+        for net, run in sorted(self.runs.items()):
+            y = (run[1] + run[3]) // 2
+            for x in xs:
+                top = landing(x, y, "M2")
+                if top[0] < run[0] or top[2] > run[2] or net not in node[x, y].uses:
                     continue
-                pin = add("M1", landing(x, y, "M1"), "wordpin", (x, y, net))
-                pin.uses[net] = model.NewBoolVar(f"wordpin{net}{x}")
-                ways = []
-                for place, literal in under:
-                    way = model.NewBoolVar(f"wordway{net}{x}_{place[0]}")
-                    model.AddImplication(way, literal)
-                    ways.append(way)
-                    self.word_sinks.setdefault(net, []).append((place, way))
-                model.Add(sum(ways) == pin.uses[net])
-                self.landings.setdefault(net, []).append(pin)
+                lower = (landing(x, y, "M1"), landing(x, y, "M1", False))
+                if any(self.in_window(shape) for shape in lower):
+                    continue
+                parts = (add("M1", lower[0], "wordland", (x, y)),
+                         add("M1", lower[1], "wordlandu", (x, y)),
+                         add("V1", box(x, y, t.V1_SIZE // 2, t.V1_SIZE // 2), "wordvia",
+                             (x, y)))
+                for part in parts:
+                    part.uses[net] = model.NewBoolVar(f"{part.kind}{net}{x}")
+                land, across, cut = parts
+                model.Add(land.uses[net] + across.uses[net] == cut.uses[net])
+                model.AddImplication(cut.uses[net], node[x, y].uses[net])
+                self.word_vias.setdefault(net, []).append(((x, y), cut))
+            if not self.word_vias.get(net):
+                raise TrackError(f"{self.cell}: word line {net} has no Via1 place on its run")
 
         # straps: one contact run per junction
         self.option = []
@@ -432,6 +431,9 @@ class TrackModel:
         for key, cut in self.cuts:
             anchors.setdefault(("M1", key), []).append(cut)
             anchors.setdefault(("M2", key), []).append(cut)
+        for places in self.word_vias.values():
+            for key, cut in places:
+                anchors.setdefault(("M1", key), []).append(cut)
         for (a, b, y), element in m2edge.items():
             for end in ((a, y), (b, y)):
                 anchors.setdefault(("M2", end), []).append(element)
@@ -463,12 +465,13 @@ class TrackModel:
         # pins offer two via positions
         self.enable = {net: model.NewBoolVar(f"joined{net}") for net in nets}
         self.pins(model, nets, elements)
-        for net, landings in self.landings.items():
-            model.AddBoolOr([landing.uses[net] for landing in landings]).OnlyEnforceIf(
+        # each half lands on its run; the mirror gives the other half's landing
+        axis = self.frame.width // 2
+        for net, places in self.word_vias.items():
+            if self.mirrored:
+                places = [(key, cut) for key, cut in places if key[0] < axis]
+            model.AddBoolOr([cut.uses[net] for _, cut in places]).OnlyEnforceIf(
                 self.enable[net])
-        for net in WORD_LINE_PINS:
-            if net in nets and net in self.circuit.ports and net not in self.landings:
-                raise TrackError(f"{self.cell}: word line {net} has no landing on its track")
 
         # True and False halves are images, and the window its own half turn
         self.mirror(model)
@@ -494,10 +497,26 @@ class TrackModel:
         self.model = model
         return model
 
-    def holding(self, x):
-        """Columns whose node lies inside a word-line landing at x."""
-        reach = t.V1_SIZE // 2 + t.V1_M1_ENDCAP
-        return [column for column in self.xs if abs(column - x) <= reach]
+    def word_runs(self, nets):
+        """Metal2 run of each word line that the cell uses, by net.
+
+        A run spans the cell less RUN_INSET at each end, so two cells of
+        different words keep M2.b between their runs.
+        """
+        width = self.frame.width
+        runs = {}
+        for name in t.CELL_RUNS:
+            if name in nets and name in self.circuit.ports:
+                y = t.WORD_LINES[name]
+                runs[name] = (t.RUN_INSET, y - t.M2_WIDTH // 2, width - t.RUN_INSET,
+                              y + t.M2_WIDTH // 2)
+        if self.motif:
+            # the half turn maps SEL's track onto RACK's (design review R22)
+            pair = [name for name in ("SEL", "RACK") if name in runs]
+            if len(pair) == 1:
+                raise TrackError(f"{self.cell}: a cell with a crossover draws {pair[0]} "
+                                 "without its partner run across the window")
+        return runs
 
     def mirror(self, model):
         """Each element's use by a net equals its image's use by the twin.
@@ -654,6 +673,8 @@ class TrackModel:
                 triggers = []
                 if (x, y) in self.via and net in self.via[x, y][1].uses:
                     triggers.append(self.via[x, y][1].uses[net])
+                triggers += [cut.uses[net] for key, cut in self.word_vias.get(net, [])
+                             if key == (x, y)]
                 if y == t.PAD_CONTACT_Y:
                     triggers += self.pad_picks.get((x, net), [])
                 if not triggers:
@@ -765,7 +786,10 @@ class TrackModel:
                 if gate == net:
                     terminals.append([("M1", (x, t.PAD_CONTACT_Y), self.choice[k][x])
                                       for x in choices])
-            sinks = self.access.get(net, []) + self.word_sinks.get(net, [])
+            # the run is a terminal, reached through its Via1 landings
+            if net in self.runs:
+                terminals.append([(RUN, net, 1)])
+            sinks = self.access.get(net, [])
             if not terminals or len(terminals) + len(sinks) < 2:
                 continue
             supply = len(terminals) - 1 + len(sinks)
@@ -794,6 +818,8 @@ class TrackModel:
             for key, cut in self.cuts:
                 if net in cut.uses:
                     arc(("M1", key), ("M2", key), cut.uses[net])
+            for key, cut in self.word_vias.get(net, []):
+                arc(("M1", key), (RUN, net), cut.uses[net])
             if net in self.landed:
                 far, near = self.landed[net]
                 arc(("M1", far), ("M1", near), 1)
@@ -827,7 +853,12 @@ class TrackModel:
             model.Add(source == 0).OnlyEnforceIf(enable.Not())
 
     def pins(self, model, nets, elements):
-        ports = [net for net in nets if net in self.circuit.ports]
+        """Two Via1 places on every signal pin but the word lines' runs.
+
+        A place counts only where a Via1 with a horizontal Metal2 landing
+        keeps M2.b from every run (design review R23).
+        """
+        ports = [net for net in nets if net in self.circuit.ports and net not in self.runs]
         self.access = {}
         metal1 = [element for element in elements if element.layer == "M1"]
         for net in ports:
@@ -838,7 +869,7 @@ class TrackModel:
                 land1 = self.via[x, y][0] if (x, y) in self.via else None
                 option = model.NewBoolVar(f"pin{net}{x}_{y}")
                 model.AddImplication(option, element.uses[net])
-                if self.in_window(landing(x, y, "M1")):
+                if self.in_window(landing(x, y, "M1")) or not self.clear_of_runs(x, y):
                     model.Add(option == 0)
 
                 # the landing may run along the track or across it
@@ -866,6 +897,11 @@ class TrackModel:
                 if len(near) > 1:
                     model.AddAtMostOne(near)
             model.Add(sum(option for _, option in options) >= 2).OnlyEnforceIf(self.enable[net])
+
+    def clear_of_runs(self, x, y):
+        """Whether a horizontal Metal2 landing at (x, y) keeps M2.b from every run."""
+        top = landing(x, y, "M2")
+        return all(gap(top, run) >= t.M2_SPACE for run in self.runs.values())
 
     # --------------------------------------------------------------------
     # Solve
@@ -943,6 +979,9 @@ class TrackModel:
                     target.setdefault(net, []).append(element.box)
         routes.access = {net: [key for key, option in options if solver.Value(option)]
                          for net, options in self.access.items()}
+        for net, run in sorted(self.runs.items()):
+            routes.metal2.setdefault(net, []).append(run)
+            routes.runs[net] = list(run)
         if self.motif:
             targets = {"Metal1": routes.metal1, "Metal2": routes.metal2, "Via1": routes.vias}
             for net, shapes in sorted(self.motif.shapes().items()):
@@ -979,6 +1018,9 @@ class TrackModel:
             for key, cut in self.cuts:
                 if used(cut, net):
                     link(("M1", key), ("M2", key))
+            for key, cut in self.word_vias.get(net, []):
+                if used(cut, net):
+                    link(("M1", key), (RUN, net))
             if net in self.landed:
                 far, near = self.landed[net]
                 link(("M1", far), ("M1", near))
@@ -1000,6 +1042,8 @@ class TrackModel:
                         seen.add(other)
                         stack.append(other)
             for layer, key in seen:
+                if layer == RUN:
+                    continue
                 kind = "node" if layer == "M1" else "m2node"
                 kept.add((net, layer, kind, key))
                 if layer == "M1" and key in self.via:
@@ -1018,10 +1062,8 @@ class TrackModel:
             for (x, a, b) in self.m2vedge:
                 if ("M2", (x, a)) in seen and ("M2", (x, b)) in seen:
                     kept.add((net, "M2", "m2v", (x, a, b)))
-            for landing in self.landings.get(net, []):
-                x, y, _ = landing.key
-                if any(("M1", (a, y)) in seen and ("M1", (b, y)) in seen
-                       for a, b in zip(self.xs, self.xs[1:]) if a <= x <= b) \
-                        or any(("M1", (column, y)) in seen for column in self.holding(x)):
-                    kept.add((net, "M1", "wordpin", landing.key))
+            for key, cut in self.word_vias.get(net, []):
+                if ("M1", key) in seen:
+                    kept.update({(net, "M1", "wordland", key), (net, "M1", "wordlandu", key),
+                                 (net, "V1", "wordvia", key)})
         return kept

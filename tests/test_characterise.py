@@ -300,8 +300,9 @@ def test_specify_refuses_garbled_liberty():
 def test_committed_models_follow_typical_liberty():
     library = specify.parse_liberty(TYPICAL.read_text())
     cells = {cell.arguments[0]: cell for cell in library.children("cell")}
+    # a family with no arcs yet has no Liberty; the pending list holds it
     for spec in SIGNED_OFF:
-        if spec.kind == "tap":
+        if spec.kind not in arcs.FAMILIES:
             continue
         paths = specify.cell_paths(cells[spec.name])
         assert paths, spec.name

@@ -23,7 +23,7 @@ def run_klayout(script, **extra):
 def test_every_parameter_set():
     result = run_klayout(ROOT / "tests" / "cases" / "load_library.py")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "7 passed, 0 failed" in result.stdout
+    assert "10 passed, 0 failed" in result.stdout
 
 
 def test_macro_registers(tmp_path):
@@ -39,8 +39,9 @@ def test_macro_registers(tmp_path):
     ("celem2", 3, "1, 2, 4"),
     ("celem2", 0, "1, 2, 4"),
     ("drread", 3, "1, 2, 4"),
+    ("drbit",  8, "1, 2, 4"),
     ("tap",    2, "1"),
-], ids=["celem2-3", "celem2-0", "drread-3", "tap-2"])
+], ids=["celem2-3", "celem2-0", "drread-3", "drbit-8", "tap-2"])
 def test_drive_refused(kind, drive, signed_off):
     result = run_klayout(ROOT / "tests" / "cases" / "bad_drive.py",
                          OGBAL_KIND=kind, OGBAL_DRIVE=str(drive))

@@ -304,16 +304,3 @@ def test_crossing_read():
 def test_crossing_without_twin_fails():
     with pytest.raises(netlist.CdlError, match="CROSSING"):
         netlist.read_cdl(CASES / "crossing_garbled.cdl")
-
-
-def test_word_line_landing_on_grid():
-    name = "ogbal_drbit_1"
-    circuit, fingers, internal = load(ROOT / "cells" / name / f"{name}.cdl", name)
-    placed = PlacementModel(name, fingers, internal, crossing=circuit.crossing).solve()
-    router = tracks.TrackModel(name, placed, frames.build_frame(placed, internal), circuit)
-    router.build()
-    for net, y in (("SEL", 840), ("RACK", 2940)):
-        assert router.landings[net]
-        for landing in router.landings[net]:
-            x, track, _ = landing.key
-            assert track == y and x % t.SITE_WIDTH == 0

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_read_buffer.py   Read buffer model, placement and word-line pin
+# test_read_buffer.py   Read buffer model and placement
 # ------------------------------------------------------------------------
 
 import itertools
@@ -8,20 +8,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from ogbal import cells
 from ogbal import geometry
 from ogbal import netlist
-from ogbal import template as t
-from ogbal import tracks
 from ogbal.placement import PlacementModel
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 DRIVES = (1, 2, 4)
-RSEL_TRACK = 2520
 INPUTS = ("Q_T", "Q_F", "RSEL", "RI_T", "RI_F")
 OUTPUTS = ("RO_T", "RO_F")
 
@@ -84,7 +79,7 @@ def test_wrong_model_is_caught():
 
 
 # ------------------------------------------------------------------------
-# Placement and word-line pin
+# Placement
 # ------------------------------------------------------------------------
 
 def test_half_placement_without_crossing():
@@ -97,32 +92,3 @@ def test_half_placement_without_crossing():
     placed = model.solve()
     assert placed.status == "OPTIMAL" and placed.mirrored
     assert placed.sites == 12
-
-
-@pytest.mark.parametrize("drive", DRIVES)
-def test_rsel_word_line_reachable(drive):
-    name = f"ogbal_drread_{drive}"
-    solution = cells.load_solution(name)
-    _, _, nets = cells.draw_solution(solution)
-    width = solution["placement"]["width"]
-    others = db.Region()
-    for net, shapes in nets.items():
-        if net != "RSEL" and "Metal1" in shapes:
-            others += shapes["Metal1"]
-
-    # a Via1 landing on RSEL's Metal1, clear of every other net, on the grid
-    reachable = []
-    for x in range(t.SITE_WIDTH, width, t.SITE_WIDTH):
-        pad = db.Region(db.Box(*tracks.landing(x, RSEL_TRACK, "M1")))
-        covered = (pad - nets["RSEL"]["Metal1"]).is_empty()
-        clear = others.interacting(pad.sized(t.M1_SPACE - 1)).is_empty()
-        if covered and clear:
-            reachable.append(x)
-    assert reachable, "no Via1 position for the RSEL word line"
-
-    # the array's word line passes over the whole cell
-    word_line = db.Region(db.Box(0, RSEL_TRACK - t.M2_WIDTH // 2, width,
-                                 RSEL_TRACK + t.M2_WIDTH // 2))
-    for net, shapes in nets.items():
-        if "Metal2" in shapes:
-            assert shapes["Metal2"].interacting(word_line.sized(t.M2_SPACE - 1)).is_empty(), net

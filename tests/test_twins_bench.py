@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from ogbal import cells
 from ogbal import twins_bench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,22 +111,35 @@ def test_no_twin_pair_fails(monkeypatch, capsys):
 # Hand calculation on a built cell
 # ------------------------------------------------------------------------
 
+TECH = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+
+
+def nominal(tech, key, layers):
+    """Values of one capacitance line of the kit's nominal extraction style."""
+    # ihp-sg13g2-extract.tech, "Parasitic capacitance values", variants ().
+    # Magic extracts with this first, nominal style.
+    section = tech.read_text().split("\nvariants ()\n", 1)[1].split("\nvariants ", 1)[0]
+    pattern = r"\s+".join(re.escape(word) for word in layers.split())
+    match = re.search(rf"(?m)^\s*{key}\s+{pattern}((?:\s+-?[0-9.]+)+)\s*$", section)
+    assert match, f"{tech} has no {key} line for {layers}"
+    return [float(word) for word in match.group(1).split()]
+
+
 def nominal_metal1(tech):
     """Area (aF/um2) and perimeter (aF/um) capacitance of Metal1 to substrate."""
-    # ihp-sg13g2-extract.tech, "Parasitic capacitance values", variants (),
-    # under "# metal1". Magic extracts with this first, nominal style.
-    section = tech.read_text().split("\nvariants ()\n", 1)[1].split("\nvariants ", 1)[0]
-    values = []
-    for key in ("defaultareacap", "defaultperimeter"):
-        match = re.search(rf"(?m)^\s*{key}\s+allm1\s+metal1\s+(\S+)\s*$", section)
-        values.append(float(match.group(1)))
-    return values
+    return [nominal(tech, key, "allm1 metal1")[0]
+            for key in ("defaultareacap", "defaultperimeter")]
+
+
+def kit_tech():
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set, so the kit's extraction values are unknown"
+    return Path(pdk_root) / TECH
 
 
 def test_rail_capacitance_by_hand():
     cell = "ogbal_tap_1"
-    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
-    area_cap, perimeter_cap = nominal_metal1(tech)
+    area_cap, perimeter_cap = nominal_metal1(kit_tech())
 
     # VDD rail under its pin label, with no poly or Metal2 in the cell
     layout = db.Layout()
@@ -154,3 +168,80 @@ def test_rail_capacitance_by_hand():
     assert 0.6 < ratio < 1.2, (f"VDD {area:.4f} um2, {perimeter:.3f} um, "
                                f"computed {computed / 1e-15:.4f} fF, "
                                f"extracted {totals['vdd'] / 1e-15:.4f} fF")
+
+
+# ------------------------------------------------------------------------
+# Hand calculation of a storage-bit output
+# ------------------------------------------------------------------------
+
+SIDE_REACH = 1000
+
+
+def hand_capacitance(tech, nets, net):
+    """Wiring capacitance of one net from the kit's Metal1 and Metal2 values, in aF.
+
+    Each layer gives its area and fringe to the substrate, and a sidewall
+    term c * L / (s + offset) for every stretch L of another net's edge
+    that faces the net's edge s um away, out to 1 um. Metal2 over another
+    net's Metal1, and under it, takes the Metal2 to Metal1 overlap value in
+    place of the area value.
+    """
+    parts = {}
+    for layer, name in (("Metal1", "allm1 metal1"), ("Metal2", "allm2 metal2")):
+        area_cap = nominal(tech, "defaultareacap", name)[0]
+        perimeter_cap = nominal(tech, "defaultperimeter", name)[0]
+        side_cap, offset = nominal(tech, "defaultsidewall", name)
+        own = nets[net].get(layer, db.Region()).merged()
+        others = db.Region()
+        for other, shapes in nets.items():
+            if other != net:
+                others += shapes.get(layer, db.Region())
+        parts[f"{layer} area"] = own.area() / 1e6 * area_cap
+        parts[f"{layer} fringe"] = own.perimeter() / 1e3 * perimeter_cap
+        side = 0.0
+        for pair in own.separation_check(others.merged(), SIDE_REACH, False,
+                                         db.Metrics.Projection).each():
+            facing = min(pair.first.length(), pair.second.length()) / 1e3
+            side += side_cap * facing / (pair.distance() / 1e3 + offset)
+        parts[f"{layer} sidewall"] = side
+    lower = db.Region()
+    upper = db.Region()
+    for other, shapes in nets.items():
+        if other != net:
+            lower += shapes.get("Metal1", db.Region())
+            upper += shapes.get("Metal2", db.Region())
+    crossed = (nets[net].get("Metal2", db.Region()) & lower).area() \
+        + (nets[net].get("Metal1", db.Region()) & upper).area()
+    overlap_cap = nominal(tech, "defaultoverlap", "allm2 metal2 allm1 metal1")[0]
+    parts["Metal2 over Metal1"] = crossed / 1e6 * (overlap_cap
+                                                    - nominal(tech, "defaultareacap",
+                                                              "allm2 metal2")[0])
+    return parts
+
+
+def test_storage_bit_output_by_hand():
+    """Q_T of ogbal_drbit_1 by hand, beside the bench's sum of Magic's capacitors."""
+    cell = "ogbal_drbit_1"
+    _, _, nets = cells.draw_solution(cells.load_solution(cell))
+    parts = hand_capacitance(kit_tech(), nets, "Q_T")
+    computed = sum(parts.values()) * 1e-18
+
+    extracted_path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    _, totals = twins_bench.read_capacitance(extracted_path.read_text(), cell, extracted_path)
+    ratio = totals["q_t"] / computed
+
+    # The hand figure leaves out the fringe onto poly, diffusion and the
+    # other metal, and the sidewall coupling beyond 1 um, so it comes in
+    # low. A factor of 2 either way, in the bench's units or sums, falls
+    # outside.
+    detail = ", ".join(f"{name} {value / 1e3:.3f}" for name, value in parts.items())
+    assert 0.8 < ratio < 1.6, (f"Q_T computed {computed / 1e-15:.4f} fF ({detail}), "
+                               f"extracted {totals['q_t'] / 1e-15:.4f} fF")
+
+
+def test_kit_value_missing_fails(tmp_path):
+    tech = tmp_path / "extract.tech"
+    tech.write_text("style ngspice\nvariants ()\n defaultareacap allm1 metal1 35.015\nvariants (lvs)\n")
+    assert nominal(tech, "defaultareacap", "allm1 metal1") == [35.015]
+    with pytest.raises(AssertionError, match="no defaultsidewall line"):
+        nominal(tech, "defaultsidewall", "allm1 metal1")

@@ -195,22 +195,3 @@ def test_pin_positions_a_via_pitch_apart(gates, name):
         assert len(positions) >= 2, net
         for (x, y), (u, v) in itertools.combinations(positions, 2):
             assert y != v or abs(u - x) >= pitch, (net, positions)
-
-
-# ------------------------------------------------------------------------
-# Word-line pin
-# ------------------------------------------------------------------------
-
-def test_word_line_landing_joined():
-    # the landing on RSEL's track belongs to the same piece of Metal1 as the
-    # rest of RSEL, so a Via1 from the array's word line reaches the gates
-    circuit = netlist.read_cdl(CASES / "word_pin.cdl")["word_pin"]
-    solution, _ = build.solve_cell("word_pin", circuit)
-    _, _, nets = cells.draw_solution(solution)
-    pieces = list(nets["RSEL"]["Metal1"].merged().each())
-    assert len(pieces) == 1
-    track = tracks.WORD_LINE_PINS["RSEL"]
-    landed = [x for x in range(t.SITE_WIDTH, solution["placement"]["width"], t.SITE_WIDTH)
-              if (db.Region(db.Box(*tracks.landing(x, track, "M1")))
-                  - nets["RSEL"]["Metal1"]).is_empty()]
-    assert landed

@@ -19,12 +19,12 @@ module ogbal_drread_1 (Q_T, Q_F, RSEL, RI_T, RI_F, RO_T, RO_F);
 
 	// delays at 0.0966 ns and 0.0234 pF in ogbal_tt_1p20V_25C.lib, written by ogbal.characterise.specify
 	specify
-		(RI_T => RO_T) = (0.149972, 0.18047);
-		(Q_T => RO_T) = (0.18016, 0.189184);
-		(RSEL => RO_T) = (0.179692, 0.183082);
-		(RI_F => RO_F) = (0.149972, 0.18047);
-		(Q_F => RO_F) = (0.18016, 0.189184);
-		(RSEL => RO_F) = (0.179692, 0.183082);
+		(RI_T => RO_T) = (0.150727, 0.181897);
+		(Q_T => RO_T) = (0.180628, 0.190081);
+		(RSEL => RO_T) = (0.180844, 0.184859);
+		(RI_F => RO_F) = (0.150727, 0.181897);
+		(Q_F => RO_F) = (0.180628, 0.190081);
+		(RSEL => RO_F) = (0.180844, 0.184859);
 	endspecify
 
 endmodule

@@ -19,12 +19,12 @@ module ogbal_drread_4 (Q_T, Q_F, RSEL, RI_T, RI_F, RO_T, RO_F);
 
 	// delays at 0.0966 ns and 0.0234 pF in ogbal_tt_1p20V_25C.lib, written by ogbal.characterise.specify
 	specify
-		(RI_T => RO_T) = (0.133169, 0.20776);
-		(Q_T => RO_T) = (0.186797, 0.220919);
-		(RSEL => RO_T) = (0.187146, 0.216573);
-		(RI_F => RO_F) = (0.133169, 0.20776);
-		(Q_F => RO_F) = (0.186797, 0.220919);
-		(RSEL => RO_F) = (0.187146, 0.216573);
+		(RI_T => RO_T) = (0.130878, 0.203606);
+		(Q_T => RO_T) = (0.18037, 0.212471);
+		(RSEL => RO_T) = (0.182515, 0.210383);
+		(RI_F => RO_F) = (0.130878, 0.203606);
+		(Q_F => RO_F) = (0.18037, 0.212471);
+		(RSEL => RO_F) = (0.182515, 0.210383);
 	endspecify
 
 endmodule

@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from ogbal import cells as library_cells
+from ogbal.characterise.arcs import FAMILIES
 from ogbal.characterise.library import characterise
 from ogbal.characterise.simulate import CORNERS, CharacteriseError
 
@@ -34,6 +35,15 @@ def main():
     if unknown:
         print(f"error: not signed off: {' '.join(sorted(unknown))}", file=sys.stderr)
         return 1
+
+    # A family with no arcs yet is named and left out of a whole-library
+    # run; its Liberty items stay on the pending list. Named alone, it stops.
+    if not options.cells:
+        left_out = [name for name, kind, _ in chosen if kind != "tap" and kind not in FAMILIES]
+        if left_out:
+            print(f"characterise: no arcs described yet, left out: {' '.join(left_out)}",
+                  flush=True)
+        chosen = [cell for cell in chosen if cell[0] not in left_out]
 
     output = Path(options.build) / "lib"
     output.mkdir(parents=True, exist_ok=True)

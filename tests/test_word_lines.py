@@ -1,0 +1,318 @@
+# ------------------------------------------------------------------------
+# test_word_lines.py   Word-line runs, their landings and pin places
+# ------------------------------------------------------------------------
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ogbal import build
+from ogbal import cells
+from ogbal import cpsat
+from ogbal import frame as frames
+from ogbal import lef
+from ogbal import mirror
+from ogbal import netlist
+from ogbal import template as t
+from ogbal import tracks
+
+ROOT   = Path(__file__).resolve().parent.parent
+CASES  = ROOT / "tests" / "cases"
+DRIVES = (1, 2, 4)
+TURN   = 2 * t.PAD_CONTACT_Y
+
+
+def drawn(name):
+    solution = cells.load_solution(name)
+    layout, cell, nets = cells.draw_solution(solution)
+    return solution, layout, cell, nets
+
+
+def boxes(region):
+    return sorted((box.left, box.bottom, box.right, box.top)
+                  for box in (polygon.bbox() for polygon in region.each()))
+
+
+def lef_pins(name, solution, nets):
+    """Metal1 and Metal2 rectangles of every LEF pin, by pin and layer."""
+    schematic = ROOT / "cells" / name / f"{name}.cdl"
+    crossover = cells.crossover(solution)
+    lines = lef.macro(name, solution["placement"]["width"], nets,
+                      lef.pin_directions(schematic, name),
+                      crossover.window if crossover else None,
+                      solution["routes"].get("runs"))
+    pins, pin, layer = {}, None, None
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin = words[1]
+        elif words[:1] == ["OBS"]:
+            pin = "OBS"
+        elif words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            rect = tuple(round(float(word) * 1000) for word in words[1:5])
+            pins.setdefault(pin, {}).setdefault(layer, []).append(rect)
+    return pins
+
+
+def connected(nets, net):
+    """Whether a net's Metal1, Via1 and Metal2 form one piece."""
+    metal1 = nets[net].get("Metal1", db.Region()).merged()
+    via1 = nets[net].get("Via1", db.Region()).merged()
+    metal2 = nets[net].get("Metal2", db.Region()).merged()
+    lower = db.Region(next(metal1.each()))
+    upper = db.Region()
+    while True:
+        upper = metal2.interacting(via1.interacting(lower))
+        grown = metal1.interacting(via1.interacting(upper)) + lower
+        if grown.merged().area() == lower.merged().area():
+            break
+        lower = grown.merged()
+    return (metal1 - lower).is_empty() and (metal2 - upper).is_empty()
+
+
+# ------------------------------------------------------------------------
+# Storage bit: SEL and RACK runs
+# ------------------------------------------------------------------------
+
+@pytest.fixture(scope="module", params=DRIVES)
+def storage_bit(request):
+    name = f"ogbal_drbit_{request.param}"
+    return (name,) + drawn(name)
+
+
+@pytest.mark.parametrize("net", ["SEL", "RACK"])
+def test_run_on_its_track_inset_from_each_edge(storage_bit, net):
+    _, solution, _, _, nets = storage_bit
+    width = solution["placement"]["width"]
+    y = t.WORD_LINES[net]
+    run = tuple(solution["routes"]["runs"][net])
+    assert run == (t.RUN_INSET, y - t.M2_WIDTH // 2, width - t.RUN_INSET, y + t.M2_WIDTH // 2)
+    assert (db.Region(db.Box(*run)) - nets[net]["Metal2"]).is_empty()
+    # two cells of different words side by side keep M2.b between their runs
+    assert 2 * t.RUN_INSET >= t.M2_SPACE
+
+
+@pytest.mark.parametrize("net", ["SEL", "RACK"])
+def test_run_landings_mirrored_outside_window(storage_bit, net):
+    _, solution, _, _, nets = storage_bit
+    width = solution["placement"]["width"]
+    run = solution["routes"]["runs"][net]
+    window = db.Region(db.Box(*cells.crossover(solution).window))
+    cuts = boxes(nets[net]["Via1"].interacting(db.Region(db.Box(*run))))
+    assert cuts
+    centres = {((left + right) // 2, (bottom + top) // 2) for left, bottom, right, top in cuts}
+    assert {y for _, y in centres} == {t.WORD_LINES[net]}
+    assert {(width - x, y) for x, y in centres} == centres
+    assert any(x < width // 2 for x, _ in centres)
+    # the outermost landing and its image lie on the run
+    assert run[0] <= min(x for x, _ in centres) - t.V1_SIZE // 2 - t.V1_M2_ENDCAP
+    assert max(x for x, _ in centres) + t.V1_SIZE // 2 + t.V1_M2_ENDCAP <= run[2]
+    for cut in cuts:
+        assert window.interacting(db.Region(db.Box(*cut))).is_empty()
+
+
+def test_runs_half_turn_pair_in_window(storage_bit):
+    """SEL's run in the window is RACK's under the half turn about the pad track."""
+    _, solution, _, _, nets = storage_bit
+    width = solution["placement"]["width"]
+    window = db.Region(db.Box(*cells.crossover(solution).window))
+    turn = db.Trans(2, False, db.Vector(width, TURN))
+    sel = nets["SEL"]["Metal2"] & window
+    rack = nets["RACK"]["Metal2"] & window
+    assert not sel.is_empty()
+    assert (sel.transformed(turn) ^ rack).is_empty()
+
+
+@pytest.mark.parametrize("net", ["SEL", "RACK"])
+def test_run_joins_both_halves(storage_bit, net):
+    _, _, _, _, nets = storage_bit
+    assert connected(nets, net)
+
+
+def test_word_line_pins_are_their_runs(storage_bit):
+    name, solution, _, _, nets = storage_bit
+    pins = lef_pins(name, solution, nets)
+    for net in ("SEL", "RACK"):
+        assert pins[net] == {"Metal2": [tuple(solution["routes"]["runs"][net])]}
+    # the window obstruction keeps M2.b from both runs
+    blocked = db.Region([db.Box(*rect) for rect in pins["OBS"]["Metal2"]])
+    for net in ("SEL", "RACK"):
+        run = db.Region(db.Box(*solution["routes"]["runs"][net]))
+        assert blocked.interacting(run.sized(t.M2_SPACE - 1)).is_empty()
+
+
+def test_word_line_labels_on_metal2(storage_bit):
+    _, solution, layout, cell, _ = storage_bit
+    texts = {text.string: (text.x, text.y) for text in
+             db.Texts(cell.begin_shapes_rec(layout.layer(*t.LAYERS["Metal2.text"]))).each()}
+    width = solution["placement"]["width"]
+    assert texts == {"SEL": (width // 2, t.WORD_LINES["SEL"]),
+                     "RACK": (width // 2, t.WORD_LINES["RACK"])}
+
+
+# ------------------------------------------------------------------------
+# Drawn check: a crossover cell needs both runs (design review R22)
+# ------------------------------------------------------------------------
+
+def test_drawn_check_refuses_sel_without_rack():
+    solution, layout, cell, nets = drawn("ogbal_drbit_1")
+    crossover = cells.crossover(solution)
+    assert mirror.problems(layout, cell, crossover, nets) == []
+
+    # deliberate test fault: RACK's run taken out of the drawn copy
+    run = db.Region(db.Box(*solution["routes"]["runs"]["RACK"]))
+    for name in ("Metal2", "Metal2.pin"):
+        index = layout.layer(*t.LAYERS[name])
+        kept = db.Region(cell.shapes(index)) - run
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
+    nets = dict(nets)
+    nets["RACK"] = dict(nets["RACK"], Metal2=nets["RACK"]["Metal2"] - run)
+    found = mirror.problems(layout, cell, crossover, nets)
+    assert any("Metal2: not turned in the window" in problem for problem in found), found
+    assert any("nets without twins: Metal2 not turned" in problem for problem in found), found
+
+
+def test_track_model_refuses_crossover_with_one_run():
+    circuit = netlist.read_cdl(CASES / "twin_latch_sel.cdl")["twin_latch_sel"]
+    with pytest.raises(tracks.TrackError, match="draws SEL without its partner run"):
+        build.solve_cell("twin_latch_sel", circuit)
+
+
+# ------------------------------------------------------------------------
+# Pin places clear of the runs (design review R23)
+# ------------------------------------------------------------------------
+
+def model_with_runs(runs):
+    router = tracks.TrackModel.__new__(tracks.TrackModel)
+    router.runs = runs
+    return router
+
+
+RUN_LOW = (t.RUN_INSET, 740, 5000, 940)
+X       = 2000
+
+
+@pytest.mark.parametrize("top, clear", [(950, True), (955, False)],
+                         ids=["at-m2b", "5nm-under"])
+def test_place_clear_of_run_by_m2b(top, clear):
+    # a horizontal landing on 1.26 spans 1.16 to 1.36
+    router = model_with_runs({"SEL": (t.RUN_INSET, top - t.M2_WIDTH, 5000, top)})
+    assert router.clear_of_runs(X, 1260) is clear
+
+
+@pytest.mark.parametrize("order", ["near-first", "far-first"])
+def test_place_near_one_of_two_runs(order):
+    near = ("SEL", (t.RUN_INSET, 755, 5000, 955))
+    far = ("RSEL", (t.RUN_INSET, 2840, 5000, 3040))
+    runs = dict([near, far] if order == "near-first" else [far, near])
+    assert not model_with_runs(runs).clear_of_runs(X, 1260)
+    assert model_with_runs(dict([far])).clear_of_runs(X, 1260)
+
+
+def test_place_on_a_run_does_not_count():
+    router = model_with_runs({"SEL": RUN_LOW})
+    assert not router.clear_of_runs(X, 840)
+    assert router.clear_of_runs(X, 1260)
+    # beyond the run's end the track is free
+    assert router.clear_of_runs(5000 + t.M2_SPACE + t.V1_SIZE // 2 + t.V1_M2_ENDCAP, 840)
+
+
+@pytest.fixture(scope="module")
+def read_buffer_model():
+    """Track model of ogbal_drread_1 on its committed placement, not solved."""
+    name = "ogbal_drread_1"
+    solution = cells.load_solution(name)
+    circuit = netlist.read_cdl(ROOT / "cells" / name / f"{name}.cdl")[name]
+    placed = cells.Stored(solution["placement"])
+    frame = frames.build_frame(placed, set(solution["internal"]))
+    router = tracks.TrackModel(name, placed, frame, circuit)
+    model = router.build()
+    for literal in router.enable.values():
+        model.Add(literal == 1)
+    return router, model
+
+
+def test_pin_place_on_run_refused(read_buffer_model):
+    router, model = read_buffer_model
+    track = t.WORD_LINES["RSEL"]
+    places = [option for (x, y), option in router.access["RI_T"] if y == track]
+    assert places, "RI_T offers no node on RSEL's track"
+    trial = model.Clone()
+    trial.AddBoolOr(places)
+    _, status, _ = cpsat.run(trial, 10.0, **tracks.SOLVER_PARAMETERS)
+    assert status == "INFEASIBLE"
+
+
+def test_committed_pin_places_clear_of_runs():
+    for spec in cells.SIGNED_OFF:
+        if spec.kind == "tap":
+            continue
+        solution = cells.load_solution(spec.name)
+        router = model_with_runs({net: tuple(run) for net, run in
+                                  solution["routes"].get("runs", {}).items()})
+        for net, places in solution["routes"]["access"].items():
+            assert net not in router.runs, (spec.name, net)
+            for x, y in places:
+                assert router.clear_of_runs(x, y), (spec.name, net, x, y)
+
+
+# ------------------------------------------------------------------------
+# Landings off the 0.48 grid
+# ------------------------------------------------------------------------
+
+def test_landing_off_grid_offered(read_buffer_model):
+    # landings take any column of the model, on the 0.48 grid or not
+    router, _ = read_buffer_model
+    places = [x for (x, _), _ in router.word_vias["RSEL"]]
+    assert any(x % t.SITE_WIDTH for x in places)
+
+
+# ------------------------------------------------------------------------
+# Read buffer: RSEL on its run on 2.94
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("drive", DRIVES)
+def test_read_buffer_rsel_run(drive):
+    name = f"ogbal_drread_{drive}"
+    solution, _, _, nets = drawn(name)
+    width = solution["placement"]["width"]
+    y = t.WORD_LINES["RSEL"]
+    run = tuple(solution["routes"]["runs"]["RSEL"])
+    assert run == (t.RUN_INSET, y - t.M2_WIDTH // 2, width - t.RUN_INSET, y + t.M2_WIDTH // 2)
+    assert set(solution["routes"]["runs"]) == {"RSEL"}
+    cuts = boxes(nets["RSEL"]["Via1"].interacting(db.Region(db.Box(*run))))
+    centres = {((left + right) // 2, (bottom + top) // 2) for left, bottom, right, top in cuts}
+    assert centres and {(width - x, cy) for x, cy in centres} == centres
+    assert connected(nets, "RSEL")
+    assert lef_pins(name, solution, nets)["RSEL"] == {"Metal2": [run]}
+
+    # the array's other word lines pass over the cell clear of its Metal2
+    for line in ("SEL", "RACK", "SEL_ECHO"):
+        track = t.WORD_LINES[line]
+        over = db.Region(db.Box(0, track - t.M2_WIDTH // 2, width, track + t.M2_WIDTH // 2))
+        for net, shapes in nets.items():
+            if "Metal2" in shapes:
+                assert shapes["Metal2"].interacting(over.sized(t.M2_SPACE - 1)).is_empty(), \
+                    (line, net)
+
+
+# ------------------------------------------------------------------------
+# LEF holds every drawn shape
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", [spec.name for spec in cells.SIGNED_OFF if spec.kind != "tap"])
+def test_lef_covers_drawn_metal(name):
+    solution, _, _, nets = drawn(name)
+    written = {}
+    for layers in lef_pins(name, solution, nets).values():
+        for layer, rects in layers.items():
+            written.setdefault(layer, db.Region()).insert([db.Box(*rect) for rect in rects])
+    for layer in ("Metal1", "Metal2"):
+        shapes = db.Region()
+        for net_shapes in nets.values():
+            shapes += net_shapes.get(layer, db.Region())
+        assert (shapes - written.get(layer, db.Region())).is_empty(), layer
