@@ -16,7 +16,10 @@ to them.
 1. Word lines and bit lines
 ===========================
 
-The lines of one word and of one bit column are listed below.
+The lines of one word and of one bit column are listed below. Each cell
+that uses SEL, RACK or RSEL draws a Metal2 run of its own on the line's
+track, which is its pin, and the word line runs over these runs and bridges
+the 0.22 gaps between them at the cell edges.
 
 .. list-table::
    :header-rows: 1
@@ -30,10 +33,10 @@ The lines of one word and of one bit column are listed below.
    * - SEL echo
      - Metal2, y = 0.42
      - far end of SEL
-   * - RSEL
+   * - RACK
      - Metal2, y = 2.52
      - word-line driver
-   * - RACK
+   * - RSEL
      - Metal2, y = 2.94
      - word-line driver
    * - WD_T, WD_F

@@ -40,10 +40,11 @@ below.
      - write data, dual rail, from the write bit lines WD_T and WD_F
    * - SEL
      - input
-     - word select
+     - word select, the cell's Metal2 run on y = 0.84
    * - RACK
      - input
-     - acknowledge from the next stage, low to clear both rails
+     - acknowledge from the next stage, low to clear both rails, the cell's
+       Metal2 run on y = 2.52
    * - Q_T, Q_F
      - output
      - stored value, dual rail
@@ -181,6 +182,55 @@ Outside the signed-off corners, the second round of the design review found
 the falling margin down to 27 to 68 mV at fs (1.08 V, -40 C). The ff
 corner must check it again.
 
+1.5 Layout
+----------
+
+The cell is drawn by the layout engine from its CDL. The placement model
+holds the True half and proves it optimal, and the False half is its mirror
+image. The widths are given in the table below, from the solver report of
+``make``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Width (um)
+     - Area (um2)
+     - Ratio to sg13g2_dlhq_1
+     - Diffusion breaks
+   * - ogbal_drbit_1
+     - 21
+     - 10.08
+     - 38.1024
+     - 1.235
+     - 3
+   * - ogbal_drbit_2
+     - 23
+     - 11.04
+     - 41.7312
+     - 1.353
+     - 3
+   * - ogbal_drbit_4
+     - 27
+     - 12.96
+     - 48.9888
+     - 1.588
+     - 3
+
+Each width is the least that the placement model allows, and no placement
+was refused by the wiring. Q_T and Q_F cross the axis once, by the fixed
+Metal2 motif on the tracks 1.26 and 2.10 (architecture document, section
+4.3). SEL and RACK each cross the cell on a straight Metal2 run on their
+word-line tracks, 0.84 and 2.52, from 0.11 inside one cell edge to 0.11
+inside the other, and each half lands on the run by a Via1 at mirrored
+places outside the crossover window. The two runs map onto each other under
+the half turn about the pad track, so the window holds the motif, the runs
+and Metal1 that is its own half turn. In the LEF the runs are the pins of
+SEL and RACK, and Metal2 over the window is an obstruction that keeps M2.b
+from them. Every other pin offers at least two Via1 places whose horizontal
+Metal2 landing keeps M2.b from both runs.
+
 2. ogbal_celem2, Muller C-element
 =================================
 
@@ -297,7 +347,7 @@ below.
      - stored value of the word's storage bit
    * - RSEL
      - input
-     - read select, from the word line on Metal2 at y = 2.52
+     - read select, the cell's Metal2 run on y = 2.94
    * - RI_T, RI_F
      - input
      - read chain from the word before
@@ -376,8 +426,10 @@ rails, so the cell needs no crossover.
 The keeper testbench, benches/keeper.sp, is the [[bench]] named keeper in
 signoff/ogbal.toml. It instantiates every drawn C-element by name, so that
 `signoff` runs it on the extracted netlists at tt and ss and at tt with 30
-mismatch samples. It covers ogbal_celem2 at drives 1, 2 and 4. The storage
-bit joins it once it is drawn.
+mismatch samples. It covers ogbal_celem2 and both latches of ogbal_drbit, at
+drives 1, 2 and 4. Each storage bit is taken twice, once with the data on
+D_T and D_F low and once the other way round, so that each latch sees the
+same sequence and no dual-rail pair is ever high on both rails.
 
 Each run has three transient analyses, listed below.
 
@@ -388,31 +440,105 @@ Each run has three transient analyses, listed below.
      - Stimulus
      - Result
    * - input capacitance
-     - A rises and falls on a copy of each cell with B low
+     - A rises and falls on a copy of each C-element with B low
      - the charge of both edges over twice the supply, and a load of four
-       times that on the cell's output
+       times that on the output of the C-element and of both latches of
+       the storage bit of the same drive
    * - edges
-     - A and B in turn, each edge a linear ramp of 4.179 ns (2.5074 ns from
-       20 to 80 %, the slowest transition of the kit's 7 by 7 delay
-       tables), 10 ns of disagreement between them, steps of 20 ps or less
-     - a rise and a fall of Q after B and after A
+     - each edge a linear ramp of 4.179 ns (2.5074 ns from 20 to 80 %, the
+       slowest transition of the kit's 7 by 7 delay tables), 10 ns of
+       disagreement before each edge, steps of 100 ps or less
+     - a rise and a fall of each output after each of its inputs
    * - holds
-     - the same sequence with 20 us of disagreement, input edges of 50 ps
-       and steps of up to 20 ns
-     - the movement of Q while A and B disagree, with Q low and with Q high
+     - the same sequences with 20 us of disagreement, input edges of 50 ps
+       and steps of up to 100 ns
+     - the movement of each output while its inputs disagree, low and high
 
-An edge fails when Q stands more than 10 % of the supply away from its old
-level as its last input starts, has not crossed 50 % of the supply 5 ns
-after that input's 50 %, or has not reached 90 % of its final level 20 ns
-after that input starts. A hold fails when Q starts more than 10 % of the
-supply away from the held level, or moves by more than 10 % of the supply
-from the disagreeing input's start to the end of the hold, that input's
-own edge included. keeper.failures counts the failed edges and holds of
-every cell. The testbench also prints
-the input capacitance of A (CELL_cin_ff), the delay of each edge from the
-input's 50 % to the output's 50 % (CELL_EDGE_ns, where rise_b is the rise
-of Q after B), and the movement of Q in each hold (CELL_HOLD_mv, where
-hold0_a holds Q low with A high).
+The C-element sees A and B in turn. The storage bit sees the sequence below,
+in which two inputs move together into each hold, so that each hold has one
+input against the other two, the states in which the leaking stack has a
+single device off. Each input is then the last to rise and the last to fall
+once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Inputs that move
+     - D, SEL, RACK after
+     - Q
+   * - 1
+     - D and SEL rise
+     - 1 1 0
+     - held low
+   * - 2
+     - RACK rises
+     - 1 1 1
+     - rises
+   * - 3
+     - D and SEL fall
+     - 0 0 1
+     - held high
+   * - 4
+     - RACK falls
+     - 0 0 0
+     - falls
+   * - 5
+     - SEL and RACK rise
+     - 0 1 1
+     - held low
+   * - 6
+     - D rises
+     - 1 1 1
+     - rises
+   * - 7
+     - SEL and RACK fall
+     - 1 0 0
+     - held high
+   * - 8
+     - D falls
+     - 0 0 0
+     - falls
+   * - 9
+     - D and RACK rise
+     - 1 0 1
+     - held low
+   * - 10
+     - SEL rises
+     - 1 1 1
+     - rises
+   * - 11
+     - D and RACK fall
+     - 0 1 0
+     - held high
+   * - 12
+     - SEL falls
+     - 0 0 0
+     - falls
+
+D_T has the stack devices of A, so each latch carries the load of the
+C-element of its drive. Measured on the extracted netlists at ss, the input
+capacitance of D_T was 2.09 fF against 2.04 fF for A at drive 1.
+
+An edge fails when the output stands more than 10 % of the supply away from
+its old level as its last input starts, has not crossed 50 % of the supply
+5 ns after that input's 50 %, or has not reached 90 % of its final level
+20 ns after that input starts. A hold fails when the output starts more than
+10 % of the supply away from the held level, or moves by more than 10 % of
+the supply from the start of the hold's input edges to the end of the hold,
+those edges included. keeper.failures counts the failed edges and holds of
+every cell. The testbench also prints the input capacitance of A
+(celem2_N_cin_ff), the delay of each edge from the input's 50 % to the
+output's 50 % and the movement of the output in each hold. For the
+C-element these are celem2_N_EDGE_ns, where rise_b is the rise of Q after B,
+and celem2_N_HOLD_mv, where hold0_a holds Q low with A high. For the storage
+bit they are drbit_N_RAIL_EDGE_ns, where rise_rack is the rise of the
+latch's Q after RACK, and drbit_N_RAIL_HOLD_mv, where hold0_110 holds Q low
+with D and SEL high and RACK low.
+
+Every input starts low, so every output starts low and the middle node of
+every NMOS stack floats. Both are given a nodeset of 0 V for the first
+operating point (design review E39).
 
 The stated times are given once, in the deck. 5 ns is half the 10 ns
 period of a four-phase cycle. A hold of 20 us is long enough to show a
@@ -425,9 +551,12 @@ of ogbal_celem2_1 with its two keeper devices taken out.
 4.2 Checks of the method
 ------------------------
 
-The input capacitance and the delay were each compared once with a second
-measurement at tt on the extracted netlist of ogbal_celem2_1, by hand with
-ngspice. The comparison is given in the table below.
+The input capacitance and four delays were each compared once with a second
+measurement at tt on the extracted netlists, by hand with ngspice. The
+input capacitance was compared on ogbal_celem2_1 when the testbench was
+written, and its figure has not moved since. The delays were compared on a
+copy of the present deck with TRIG and TARG measures added to the edge run.
+The comparison is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -436,18 +565,26 @@ ngspice. The comparison is given in the table below.
      - Testbench
      - Second measurement
      - How
-   * - input capacitance of A
+   * - input capacitance of A, ogbal_celem2_1
      - 2.134 fF
      - 2.067 fF with A low, 1.872 fF with A high
      - the imaginary part of the input current in an AC analysis at 1 MHz
-   * - rise of Q after B
-     - 0.654 ns
-     - 0.654 ns
+   * - rise of Q after B, ogbal_celem2_1
+     - 0.640 ns
+     - 0.640 ns
      - a TRIG and TARG measure from B's 50 % to Q's 50 %
-   * - fall of Q after A
-     - 0.844 ns
-     - 0.844 ns
+   * - fall of Q after A, ogbal_celem2_1
+     - 0.823 ns
+     - 0.823 ns
      - the same, on the second falls of A and Q
+   * - rise of Q_T after RACK, ogbal_drbit_1
+     - 0.814 ns
+     - 0.814 ns
+     - the same, on the first rises of RACK and Q_T
+   * - fall of Q_T after SEL, ogbal_drbit_1
+     - 1.240 ns
+     - 1.240 ns
+     - the same, on the third falls of SEL and Q_T
 
 The transient charge includes the current that flows into the stack's
 middle node as it switches, which the small-signal figures leave out, so it
@@ -456,8 +593,9 @@ stands 3 to 14 % above them.
 Two planted faults, listed as [[fault]] entries in signoff/ogbal.toml,
 show that the testbench fails a cell whose keeper is wrong. Each patches
 the schematic of ogbal_celem2_1 in a copy of the project, which then
-draws and extracts that cell again. The results of the fault run are given
-in the table below.
+draws and extracts that cell again. The results of the fault run in the
+clean-clone CI run of commit 8d3d8ed are given in the table below, the same
+as before the storage bit joined the testbench.
 
 .. list-table::
    :header-rows: 1
@@ -476,12 +614,12 @@ in the table below.
 4.3 Results
 -----------
 
-The figures of ogbal_celem2 are given in the table below, at tt and ss and
-as the range over the 30 mismatch samples at tt. They were made by
-``signoff sim signoff/ogbal.toml keeper`` on the extracted netlists of the
-build in the commit that added this table, and every sign-off run repeats
-them with the same seeds. Delays are in ns, and holds give the largest of
-the four movements of Q in mV.
+The figures are given in the tables below, at tt and ss and as the range
+over the 30 mismatch samples at tt. They were made by the sign-off run of
+the clean-clone CI run of commit 8d3d8ed on the extracted netlists of its
+build, and every sign-off run repeats them with the same seeds. Delays are
+in ns, and a hold figure is the largest movement of the output over all
+holds, in mV. The C-elements are given below.
 
 .. list-table::
    :header-rows: 1
@@ -493,14 +631,14 @@ the four movements of Q in mV.
      - tt, 30 samples
    * - ogbal_celem2_1
      - rise after B, after A
-     - 0.654, 0.610
-     - 0.913, 0.875
-     - 0.562 to 0.781, 0.471 to 0.732
+     - 0.640, 0.602
+     - 0.907, 0.872
+     - 0.548 to 0.771, 0.462 to 0.721
    * - ogbal_celem2_1
      - fall after B, after A
-     - 1.047, 0.844
-     - 1.132, 0.975
-     - 0.992 to 1.115, 0.794 to 0.904
+     - 1.023, 0.823
+     - 1.120, 0.969
+     - 0.975 to 1.095, 0.781 to 0.889
    * - ogbal_celem2_1
      - largest hold movement
      - 10.4
@@ -508,40 +646,102 @@ the four movements of Q in mV.
      - 10.1 to 10.6
    * - ogbal_celem2_2
      - rise after B, after A
-     - 0.716, 0.669
-     - 0.989, 0.948
-     - 0.633 to 0.799, 0.505 to 0.785
+     - 0.703, 0.659
+     - 0.983, 0.941
+     - 0.617 to 0.789, 0.496 to 0.778
    * - ogbal_celem2_2
      - fall after B, after A
-     - 1.066, 0.863
-     - 1.160, 1.003
-     - 1.007 to 1.111, 0.806 to 0.895
+     - 1.042, 0.841
+     - 1.148, 0.992
+     - 0.988 to 1.091, 0.790 to 0.881
    * - ogbal_celem2_2
      - largest hold movement
-     - 10.7
-     - 12.7
-     - 10.3 to 10.8
+     - 10.3
+     - 12.6
+     - 10.0 to 10.7
    * - ogbal_celem2_4
      - rise after B, after A
-     - 0.822, 0.767
-     - 1.116, 1.066
-     - 0.730 to 0.961, 0.646 to 0.883
+     - 0.809, 0.761
+     - 1.108, 1.063
+     - 0.716 to 0.952, 0.633 to 0.877
    * - ogbal_celem2_4
      - fall after B, after A
-     - 1.133, 0.924
-     - 1.247, 1.083
-     - 1.088 to 1.200, 0.858 to 1.011
+     - 1.112, 0.905
+     - 1.237, 1.076
+     - 1.076 to 1.184, 0.841 to 0.994
    * - ogbal_celem2_4
      - largest hold movement
-     - 6.6
-     - 8.2
-     - 6.5 to 7.5
+     - 6.7
+     - 8.0
+     - 6.4 to 7.4
+
+The True latch of each storage bit is given below, with the hold figure
+taken over both latches. The False latch comes within 2 ps of the True one
+at tt and ss, and its sample ranges lie within 0.06 ns of these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Figure
+     - tt
+     - ss
+     - tt, 30 samples
+   * - ogbal_drbit_1
+     - rise after RACK, D, SEL
+     - 0.814, 0.697, 0.777
+     - 1.118, 1.003, 1.087
+     - 0.684 to 0.985, 0.573 to 0.811, 0.643 to 0.934
+   * - ogbal_drbit_1
+     - fall after RACK, D, SEL
+     - 1.440, 1.013, 1.240
+     - 1.499, 1.166, 1.351
+     - 1.365 to 1.557, 0.962 to 1.088, 1.159 to 1.296
+   * - ogbal_drbit_1
+     - largest hold movement
+     - 43.9
+     - 53.3
+     - 43.3 to 44.9
+   * - ogbal_drbit_2
+     - rise after RACK, D, SEL
+     - 0.865, 0.730, 0.821
+     - 1.179, 1.049, 1.145
+     - 0.752 to 0.952, 0.636 to 0.887, 0.721 to 0.928
+   * - ogbal_drbit_2
+     - fall after RACK, D, SEL
+     - 1.449, 1.017, 1.250
+     - 1.509, 1.175, 1.368
+     - 1.367 to 1.528, 0.940 to 1.080, 1.179 to 1.332
+   * - ogbal_drbit_2
+     - largest hold movement
+     - 36.9
+     - 44.1
+     - 36.4 to 38.0
+   * - ogbal_drbit_4
+     - rise after RACK, D, SEL
+     - 0.980, 0.825, 0.925
+     - 1.318, 1.169, 1.272
+     - 0.869 to 1.128, 0.755 to 0.888, 0.824 to 1.043
+   * - ogbal_drbit_4
+     - fall after RACK, D, SEL
+     - 1.514, 1.084, 1.313
+     - 1.602, 1.261, 1.450
+     - 1.467 to 1.638, 1.007 to 1.171, 1.240 to 1.427
+   * - ogbal_drbit_4
+     - largest hold movement
+     - 23.6
+     - 28.9
+     - 23.3 to 24.0
 
 Every edge and hold passed, so keeper.failures is 0 at both corners and in
-every sample. The largest movement, 13.5 mV at ss, is the coupling of the
-50 ps input edge into Q, an eighth of the 108 mV limit there. The input
-capacitance of A is 2.13 to 2.28 fF at tt and 2.04 to 2.18 fF at ss, so
-each load is 8.2 to 9.1 fF.
+every sample. The largest movement of a C-element, 13.5 mV at ss, is the
+coupling of the 50 ps input edge into Q, an eighth of the 108 mV limit
+there. The largest of a latch, 53.3 mV at ss in ogbal_drbit_1, comes in the
+hold where SEL and RACK fall together with D high, both edges coupling into
+the state node at once. It stands at half the limit. The input capacitance
+of A is 2.08 to 2.34 fF at tt and 2.04 to 2.18 fF at ss, so each load is
+8.2 to 9.4 fF. The slowest edge of every latch is the fall after RACK, the
+input next to the state node in both stacks.
 
 5. Characterisation
 ===================
@@ -650,22 +850,151 @@ for it (design review E34).
 5.3 Results
 -----------
 
-The characterisation run that wrote the committed files took 684 s at ss
-and 693 s at tt, 1377 s in all with 2 workers, each a single ngspice
-thread. It made 129 runs at each corner: 36 tables for each read buffer,
-four for each C-element, and one leakage run for each read buffer and two
-for each C-element. The budget is 25 minutes for both corners. In the
-clean-clone CI run of commit 8b288b1, pinned to 2 cores, the same
-characterisation took 732 s at ss and 653 s at tt, 1385 s in all.
+The characterisation that wrote the committed files, after the read buffer
+was solved again with RSEL on its run, ran on this machine with 6 workers,
+each a single ngspice thread, and took 268 s at ss and 245 s at tt. It made
+129 runs at each corner: 36 tables for each read buffer, four for each
+C-element, and one leakage run for each read buffer and two for each
+C-element. The storage bit is not characterised yet. The budget is 25
+minutes for both corners. In the clean-clone CI run of commit 8d3d8ed,
+pinned to 2 cores, the same characterisation took 713 s at ss and 598 s at
+tt, 1311 s in all.
 
-A sign-off run limited to liberty, arcs, logic and rebuilt on those files
-passed every item: 80 of liberty, 296 of arcs, 37 of logic and 15 of
-rebuilt. In the arcs items, table delays and transitions that differ from
-the fresh ngspice run by more than 2 ps differ by at most 1.0 %, and the
-rest by at most 0.9 ps. Energies came within 4.3 % and leakage within
-0.1 %. The delay, transition and energy of each cell at tt beside the
-nearest kit cell are given in the README, section 5. Each rail of
-ogbal_drread_1 has the device sizes of sg13g2_a21o_1, and its arcs come
-within 5 % of the kit's own tables in delay and transition and within 7 %
-in energy, which serves as a second check of the method against a
-characterisation made elsewhere.
+The sign-off run of that CI run passed 80 items of liberty, 296 of arcs,
+55 of logic, the storage bit's among them, and 21 of rebuilt. The six
+liberty and six arcs items of the storage bit stand in the pending list.
+In the arcs items, table delays and transitions that differ from the fresh
+ngspice run by more than 2 ps differ by at most 1.0 %, and the rest by at
+most 2.0 ps. Energies came within 4.3 % and leakage within 0.04 %. The
+delay, transition and energy of each cell at tt beside the nearest kit cell
+are given in the README, section 5. Each rail of ogbal_drread_1 has the
+device sizes of sg13g2_a21o_1, and its arcs come within 4 % of the kit's
+own tables in delay and transition and within 7 % in energy, which serves
+as a second check of the method against a characterisation made elsewhere.
+
+6. Twins testbench
+==================
+
+6.1 Method
+----------
+
+The twins testbench, ``python -m ogbal.twins_bench``, is the [[bench]] named
+twins in signoff/ogbal.toml. It reads the netlist that `signoff extract`
+writes for every signed-off cell with a twin pair, sums the capacitors on
+each net, and compares every net ending in _T with its _F twin. A pair is
+over target when the two differ by more than 2 % of the larger or 0.05 fF,
+whichever is more, and the bench prints twins.pairs_over_target, which the
+specification holds at 0.
+
+6.2 Results
+-----------
+
+Every pair of the read buffer and the storage bit is within its target. The
+output pairs and the storage bit's state nodes are given in the table below,
+from the extracted netlists of ``make``, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Net
+     - True
+     - False
+     - Difference
+     - Target
+   * - ogbal_drbit_1
+     - Q_x
+     - 3.8973
+     - 3.8928
+     - 0.0045
+     - 0.0779
+   * - ogbal_drbit_1
+     - state_x
+     - 1.9607
+     - 1.9606
+     - 0.0001
+     - 0.0500
+   * - ogbal_drbit_2
+     - Q_x
+     - 4.4316
+     - 4.4266
+     - 0.0050
+     - 0.0886
+   * - ogbal_drbit_2
+     - state_x
+     - 2.4585
+     - 2.4569
+     - 0.0015
+     - 0.0500
+   * - ogbal_drbit_4
+     - Q_x
+     - 5.1149
+     - 5.1301
+     - 0.0152
+     - 0.1026
+   * - ogbal_drbit_4
+     - state_x
+     - 2.8494
+     - 2.8509
+     - 0.0015
+     - 0.0570
+   * - ogbal_drread_1
+     - RO_x
+     - 0.5674
+     - 0.5674
+     - 0.0000
+     - 0.0500
+   * - ogbal_drread_2
+     - RO_x
+     - 0.8958
+     - 0.8958
+     - 0.0000
+     - 0.0500
+   * - ogbal_drread_4
+     - RO_x
+     - 1.2043
+     - 1.2043
+     - 0.0000
+     - 0.0500
+
+The read buffer's twins are equal to the last digit, because its wiring is
+an exact mirror image. Q_T and Q_F of the storage bit differ by 0.1 to
+0.3 %, the cost of the crossover. Their totals are equal, but not their
+neighbours: under the half turn Q_T's Metal2 run lies next to SEL's run and
+Q_F's next to RACK's, so in ogbal_drbit_1 Q_T couples 0.607 fF to SEL and
+0.342 fF to RACK, and Q_F the other way round.
+
+6.3 Hand figure
+---------------
+
+Q_T of ogbal_drbit_1 was calculated from its drawn shapes and the kit's
+Metal1 and Metal2 values of Magic's nominal extraction style
+(ihp-sg13g2-extract.tech): the area and fringe to the substrate, the
+sidewall coupling c L / (s + offset) to every edge of another net facing it
+within 1 um, and the Metal2 to Metal1 overlap. The parts are given in the
+table below, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Metal1
+     - Metal2
+   * - area
+     - 0.039
+     - 0.017
+   * - fringe
+     - 0.556
+     - 0.360
+   * - sidewall
+     - 1.054
+     - 0.991
+   * - Metal2 over Metal1
+     - 
+     - 0.020
+
+The hand figure is 3.036 fF against 3.897 fF in the extracted netlist. It
+is 22 % low, because it leaves out the fringe onto poly, diffusion and the
+other metal and the coupling beyond 1 um. tests/test_twins_bench.py repeats
+the calculation and fails when the ratio leaves 0.8 to 1.6, so a factor of
+2 in the bench's units or sums is caught.

@@ -937,9 +937,10 @@ E40 were found on the way. The rows are listed below.
        mirrored frame stops with "strap ... has no image" on ogbal_drread_1,
        _2 and ogbal_drbit_1, and the track model's spacing between contact
        columns refuses the rest. With the frame's stop turned into a cut in
-       a copy, ogbal_drread_2 was cut 45 times at 12 sites in 40 min with
-       no drawable placement. No layout reaches drc, and `signoff` counts a
-       failed build as no catch.
+       a copy, ogbal_drread_2 was refused 201 times at 12 sites in 41 min,
+       174 times by the frame and 27 times by the track model (INFEASIBLE),
+       and the build stopped with no wired placement after 200 cuts. No
+       layout reaches drc, and `signoff` counts a failed build as no catch.
      - minor
      - None. The engine refuses such a placement before drawing, which is
        safe, but the fault as the plan states it cannot be caught by drc.

@@ -13,6 +13,7 @@ import pytest
 
 from ogbal.cells import SIGNED_OFF
 from ogbal.characterise import arcs, liberty, simulate, specify
+from ogbal.characterise.__main__ import select
 from ogbal.characterise.library import characterise, leakage_view, stimulus_tables
 from ogbal.characterise.simulate import CORNERS, LOADS, TRANSITIONS, CharacteriseError
 
@@ -308,3 +309,25 @@ def test_committed_models_follow_typical_liberty():
         assert paths, spec.name
         committed = (ROOT / "cells" / spec.name / f"{spec.name}.v").read_text()
         assert specify.specify_block(paths, TYPICAL) in committed, spec.name
+
+
+# ------------------------------------------------------------------------
+# Families without arcs
+# ------------------------------------------------------------------------
+
+def test_family_without_arcs_named_and_left_out():
+    chosen, left_out = select([])
+    assert left_out == ["ogbal_drbit_1", "ogbal_drbit_2", "ogbal_drbit_4"]
+    assert {name for name, _, _ in chosen} == {spec.name for spec in SIGNED_OFF} - set(left_out)
+
+
+def test_family_without_arcs_named_alone_stops(tmp_path):
+    chosen, left_out = select(["ogbal_drbit_1"])
+    assert left_out == []
+    with pytest.raises(CharacteriseError, match="no arcs are described for the family drbit"):
+        characterise(chosen, "tt", str(tmp_path), str(ROOT / "lef"), str(PDK), 1)
+
+
+def test_unknown_cell_stops():
+    with pytest.raises(CharacteriseError, match="not signed off: nokit_cell"):
+        select(["nokit_cell"])

@@ -35,7 +35,7 @@ def boxes(region):
 
 
 def lef_pins(name, solution, nets):
-    """Metal1 and Metal2 rectangles of every LEF pin, by pin and layer."""
+    """Rectangles of every LEF pin and of the obstruction, by pin and layer."""
     schematic = ROOT / "cells" / name / f"{name}.cdl"
     crossover = cells.crossover(solution)
     lines = lef.macro(name, solution["placement"]["width"], nets,

@@ -14,6 +14,24 @@ from ogbal.characterise.library import characterise
 from ogbal.characterise.simulate import CORNERS, CharacteriseError
 
 
+def select(names):
+    """Cells to characterise, and the cells of families with no arcs left out.
+
+    A whole-library run leaves out a family that has no arcs yet, and its
+    Liberty items stay on the pending list. A cell named alone is kept, so
+    that the run stops on it.
+    """
+    chosen = [(spec.name, spec.kind, spec.drive) for spec in library_cells.SIGNED_OFF
+              if not names or spec.name in names]
+    unknown = set(names) - {name for name, _, _ in chosen}
+    if unknown:
+        raise CharacteriseError(f"not signed off: {' '.join(sorted(unknown))}")
+    if names:
+        return chosen, []
+    left_out = [name for name, kind, _ in chosen if kind != "tap" and kind not in FAMILIES]
+    return [cell for cell in chosen if cell[0] not in left_out], left_out
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python -m ogbal.characterise")
     parser.add_argument("--build", default="build")
@@ -29,21 +47,14 @@ def main():
         return 1
     pdk_root = str(Path(pdk_root) / "ihp-sg13g2")
 
-    chosen = [(spec.name, spec.kind, spec.drive) for spec in library_cells.SIGNED_OFF
-              if not options.cells or spec.name in options.cells]
-    unknown = set(options.cells) - {name for name, _, _ in chosen}
-    if unknown:
-        print(f"error: not signed off: {' '.join(sorted(unknown))}", file=sys.stderr)
+    try:
+        chosen, left_out = select(options.cells)
+    except CharacteriseError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
-
-    # A family with no arcs yet is named and left out of a whole-library
-    # run; its Liberty items stay on the pending list. Named alone, it stops.
-    if not options.cells:
-        left_out = [name for name, kind, _ in chosen if kind != "tap" and kind not in FAMILIES]
-        if left_out:
-            print(f"characterise: no arcs described yet, left out: {' '.join(left_out)}",
-                  flush=True)
-        chosen = [cell for cell in chosen if cell[0] not in left_out]
+    if left_out:
+        print(f"characterise: no arcs described yet, left out: {' '.join(left_out)}",
+              flush=True)
 
     output = Path(options.build) / "lib"
     output.mkdir(parents=True, exist_ok=True)

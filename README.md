@@ -63,17 +63,22 @@ The library holds the cells below at present. Every other cell of the architectu
 | ogbal_drread_1 | dual-rail read buffer, RO_x = RI_x OR (Q_x AND RSEL) | 12 | 13 | 1 | 23.5872 | 0.765 |
 | ogbal_drread_2 | the same, output inverters of two fingers | 15 | 15 | 0 | 27.2160 | 0.882 |
 | ogbal_drread_4 | the same, output inverters of four fingers | 19 | 19 | 0 | 34.4736 | 1.118 |
+| ogbal_drbit_1 | WCHB dual-rail storage bit, Q_x = C(D_x, SEL, RACK), LACK = NOR(Q_T, Q_F) | 21 | 21 | 0 | 38.1024 | 1.235 |
+| ogbal_drbit_2 | the same, output inverters of two fingers | 23 | 23 | 0 | 41.7312 | 1.353 |
+| ogbal_drbit_4 | the same, output inverters of four fingers | 27 | 27 | 0 | 48.9888 | 1.588 |
 | ogbal_tap_1 | ntap and ptap strips under the rails | - | 1 | - | 1.8144 | 0.059 |
 
-The read buffer is drawn as mirror images: the placement model holds the True half, and the track model wires both halves as images, with RSEL, which has gates in both, wired symmetrically. RSEL lands on the Metal1 track at y = 2.52 at two Via1 positions on the 0.48 grid, which the array's RSEL word line can reach. Each rail takes the device sizes of the kit's sg13g2_a21o_1 (12.7008 um2), so two of those, one per rail, take 25.4016 um2 beside 23.5872 um2 for ogbal_drread_1. Drive 1 found no wiring at 12 sites. Two placements were cut there, and it was wired at 13.
+A word line that a cell uses is a straight Metal2 run of its own on the word line's track, from 0.11 inside one cell edge to 0.11 inside the other: SEL on y = 0.84, RACK on 2.52 and RSEL on 2.94. Each half of the cell lands on the run by Via1 at mirrored places, at any x, and the run is the pin of the net in the LEF, so the array's word line runs over it and a router reaches it on Metal2. Any other pin offers its Via1 places only where a horizontal Metal2 landing keeps M2.b from every run.
 
-The storage bit ogbal_drbit (drives 1, 2 and 4) has its schematic, Verilog model and sizing run (doc/cells.rst), and its placement is proven optimal at 21, 23 and 27 sites with the True half alone placed and the False half drawn as its image. Q_T and Q_F cross the axis by the fixed Metal2 motif of the architecture document, section 4.3, which the engine draws from the placed pads (ogbal/motif.py). Inside the motif's window the track model holds Metal2 to the motif and Metal1 to its own half turn, and outside it the wiring is mirrored. The drawn mirror check runs in the cut loop, and the LEF marks Metal2 over the window as an obstruction. Under that window no wiring of the storage bit exists: the pull-down gated by Q_F stands at the axis, its LACK contact must rise through the window, and SEL and RACK are left with no track across the axis (design review E23). The storage bit is therefore not drawn or signed off and stands in signoff/pending. A cross-coupled pair in tests/cases wires with the motif at 6 sites and passes the mirror check.
+The read buffer is drawn as mirror images: the placement model holds the True half, and the track model wires both halves as images, with RSEL, which has gates in both, wired symmetrically and joined across the cell by its run on 2.94. Each rail takes the device sizes of the kit's sg13g2_a21o_1 (12.7008 um2), so two of those, one per rail, take 25.4016 um2 beside 23.5872 um2 for ogbal_drread_1. Drive 1 found no wiring at 12 sites, where two placements were cut because RSEL found no path to its run, and it was wired at 13. Drives 2 and 4 each had one such cut at their least width.
 
-The keeper testbench benches/keeper.sp runs under `signoff` on the extracted netlists of every drawn C-element, at tt, at ss and in 30 mismatch samples at tt. It drives the inputs with the slowest transition of the kit's delay tables into four times the input capacitance, and holds them in disagreement for 20 us. Every edge and hold of ogbal_celem2 passes, and two planted faults in tests/faults, a keeper as strong as the stack and no keeper, are caught (cell datasheet, section 4). The twins testbench finds every twin net of the read buffer equal to its partner in extracted capacitance.
+The storage bit ogbal_drbit is drawn at drives 1, 2 and 4, at 21, 23 and 27 sites, each its least width, with no cut. Its placement is proven optimal with the True half alone placed and the False half drawn as its image. Q_T and Q_F cross the axis by the fixed Metal2 motif of the architecture document, section 4.3, which the engine draws from the placed pads (ogbal/motif.py). Inside the motif's window the track model holds Metal2 to the motif and the word-line runs and Metal1 to its own half turn, and outside it the wiring is mirrored. SEL and RACK cross the window on their runs, which map onto each other under the half turn, and the drawn mirror check, run in the cut loop, passed at every drive. The LEF marks Metal2 over the window as an obstruction that keeps M2.b from the runs. ogbal_drbit_1 takes 1.235 times the area of sg13g2_dlhq_1, against the goal of 1.6. The characteriser does not describe the storage bit yet, so it has no Liberty, and its liberty and arcs items stand in signoff/pending.
 
-Every signed-off cell is characterised at tt and ss on its extracted netlist by the project's own characteriser, ogbal.characterise, which `make` runs after `signoff extract` (cell datasheet, section 5). It writes lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib on the kit's 7 by 7 table index and thresholds, with a statetable for the C-element and plain functions for the read buffer, and `signoff` simulates their tables, capacitances, leakage and energies again. The Verilog models carry specify delays read from the typical file at an input transition of 0.0966 ns and a load of 0.0234 pF. The characterisation run that wrote the committed files took 693 s at tt and 684 s at ss, 1377 s in all with 2 workers, against the budget of 25 minutes in the architecture document, section 10. In the clean-clone CI run of commit 8b288b1, pinned to 2 cores, it took 732 s at ss and 653 s at tt, 1385 s in all, and that whole CI run took 44 min 16 s against the budget of 60.
+The keeper testbench benches/keeper.sp runs under `signoff` on the extracted netlists of every drawn C-element and of both latches of every storage bit, at tt, at ss and in 30 mismatch samples at tt. It drives the inputs with the slowest transition of the kit's delay tables into four times the input capacitance of the C-element's A, and holds them in disagreement for 20 us. Each input of a latch is the last to rise and the last to fall once, and each hold has one input against the other two. Every edge and hold passes, and two planted faults in tests/faults, a keeper as strong as the stack and no keeper, are caught (cell datasheet, section 4). The twins testbench finds every twin net of the read buffer and the storage bit equal to its partner within 2 % or 0.05 fF. Q_T and Q_F of ogbal_drbit_1 carry 3.897 and 3.893 fF of wiring capacitance, and a hand figure from the kit's Metal1 and Metal2 values gives 3.04 fF for Q_T (cell datasheet, section 6).
 
-The table below compares each cell at tt with the nearest kit cell, at that same table point. Figures are read from lib/ogbal_tt_1p20V_25C.lib as committed and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, taking the kit's arc without a `when`. Energy is rise_power plus fall_power of the arc. The storage bit, whose nearest kit cell is sg13g2_dlhq_1, is not drawn yet, so the latch stands in the table alone.
+Every signed-off cell but the storage bit is characterised at tt and ss on its extracted netlist by the project's own characteriser, ogbal.characterise, which `make` runs after `signoff extract` (cell datasheet, section 5). It writes lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib on the kit's 7 by 7 table index and thresholds, with a statetable for the C-element and plain functions for the read buffer, and `signoff` simulates their tables, capacitances, leakage and energies again. The characteriser names the storage bit, which it does not describe yet, on its console and leaves it out. The Verilog models carry specify delays read from the typical file at an input transition of 0.0966 ns and a load of 0.0234 pF. The characterisation that wrote the committed files ran on this machine with 6 workers and took 268 s at ss and 245 s at tt. In the clean-clone CI run of commit 8d3d8ed, pinned to 2 cores, it took 713 s at ss and 598 s at tt, 1311 s in all, against the budget of 25 minutes in the architecture document, section 10, and that whole CI run took 57 min 38 s against the budget of 60 minutes.
+
+The table below compares each cell at tt with the nearest kit cell, at that same table point. Figures are read from lib/ogbal_tt_1p20V_25C.lib as committed and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, taking the kit's arc without a `when`. Energy is rise_power plus fall_power of the arc. The storage bit, whose nearest kit cell is sg13g2_dlhq_1, has no Liberty yet, so the latch stands in the table alone.
 
 | Cell | Arc | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) | Energy (fJ) | Area (um2) |
 |---|---|---|---|---|---|---|---|
@@ -81,12 +86,12 @@ The table below compares each cell at tt with the nearest kit cell, at that same
 | ogbal_celem2_2 | A to Q | 199.3 | 210.8 | 86.2 | 81.4 | 39.24 | 14.5152 |
 | ogbal_celem2_4 | A to Q | 217.2 | 229.0 | 76.3 | 76.2 | 53.61 | 18.1440 |
 | sg13g2_nand2_1 | A to Y | 129.5 | 165.6 | 111.8 | 146.4 | 4.41 | 7.2576 |
-| ogbal_drread_1 | RI_T to RO_T | 150.0 | 180.5 | 103.6 | 86.4 | 14.06 | 23.5872 |
-| ogbal_drread_2 | RI_T to RO_T | 127.4 | 174.2 | 57.9 | 60.7 | 20.40 | 27.2160 |
-| ogbal_drread_4 | RI_T to RO_T | 133.2 | 207.8 | 43.1 | 62.4 | 35.96 | 34.4736 |
-| ogbal_drread_1 | RSEL to RO_T | 179.7 | 183.1 | 106.9 | 85.9 | 16.70 | 23.5872 |
-| ogbal_drread_2 | RSEL to RO_T | 160.4 | 175.1 | 64.2 | 59.8 | 22.42 | 27.2160 |
-| ogbal_drread_4 | RSEL to RO_T | 187.1 | 216.6 | 56.3 | 61.6 | 39.44 | 34.4736 |
+| ogbal_drread_1 | RI_T to RO_T | 150.7 | 181.9 | 103.3 | 86.2 | 14.19 | 23.5872 |
+| ogbal_drread_2 | RI_T to RO_T | 127.0 | 174.7 | 58.1 | 60.7 | 20.36 | 27.2160 |
+| ogbal_drread_4 | RI_T to RO_T | 130.9 | 203.6 | 42.5 | 61.0 | 34.36 | 34.4736 |
+| ogbal_drread_1 | RSEL to RO_T | 180.8 | 184.9 | 106.4 | 85.6 | 16.70 | 23.5872 |
+| ogbal_drread_2 | RSEL to RO_T | 163.6 | 178.6 | 64.7 | 60.2 | 23.21 | 27.2160 |
+| ogbal_drread_4 | RSEL to RO_T | 182.5 | 210.4 | 54.9 | 60.2 | 37.19 | 34.4736 |
 | sg13g2_a21o_1 | B1 to X | 154.8 | 187.5 | 103.4 | 86.8 | 14.17 | 12.7008 |
 | sg13g2_a21o_1 | A1 to X | 187.5 | 186.2 | 106.7 | 85.7 | 15.70 | 12.7008 |
 | sg13g2_dlhq_1 | D to Q | 276.8 | 246.2 | 102.8 | 78.5 | 30.53 | 30.8448 |
@@ -95,11 +100,11 @@ Each rail of ogbal_drread_1 has the device sizes of sg13g2_a21o_1. Its RI_T arc 
 
 The placement of each C-element is proven optimal by CP-SAT, and an exhaustive enumeration of every column order and flip of ogbal_celem2_1 gives the same width. The track model wires the placement on the six inner Metal1 tracks, the Metal2 tracks at 1.26, 1.68 and 2.10 with jogs between them, and the contact and pad columns. It picks the gate pad positions and, in every contact column, the run of contacts that keeps the fewest tracks blocked. A placement that cannot be wired is cut, and the report names the first net that found no path or the rule that the drawn wiring broke. The solver writes each cell's placement and wiring to ogbal/solutions/NAME.json, which is committed, so that the PCells open in KLayout without OR-Tools. The build always solves afresh, and sign-off compares the fresh files with the committed ones.
 
-The solver report also gives the deterministic time of CP-SAT and the wall time of every cell and of the whole build. In the clean-clone CI run of commit 36f6827, pinned to 2 cores (`taskset -c 0,1`, so 2 processes), the build took 515.6 s of wall time and 132.2 deterministic s, by its solver report. The budget of the architecture document, section 10, is 5 minutes for the solver over all cells, so the build is within it in deterministic time and over it in wall time. The three C-elements took 16.3 deterministic s. Each read buffer's track solve runs to its limit of 20 deterministic s, and the two refused placements of ogbal_drread_1 added about 55, so that cell alone took 482.9 s of wall time (design review E26). That CI run took 23 min 56 s in all. The wall time ran 5 to 9 times the deterministic time on this machine. A refused wiring costs about one feasibility solve per net, which finds the cause that the report gives.
+The solver report also gives the deterministic time of CP-SAT and the wall time of every cell and of the whole build. In the clean-clone CI run of commit 8d3d8ed, pinned to 2 cores (`taskset -c 0,1`, so 2 processes), the build took 749.2 s of wall time and 229.8 deterministic s, by its solver report. The budget of the architecture document, section 10, is 5 minutes for the solver over all cells, so the build is within it in deterministic time and over it in wall time, and the figure stands in signoff/pending (design review R24). The three C-elements took 16.3 deterministic s and 83.3 s of wall time. Each read buffer's and storage bit's track solve runs to its limit of 20 deterministic s. The read buffers took 64.8, 43.5 and 43.8 deterministic s with their refused placements, 350.8, 252.8 and 325.6 s of wall time, and the storage bits 20.2, 20.4 and 20.9 deterministic s, 114.4, 126.2 and 130.1 s. The wall time ran 4 to 8 times the deterministic time on this machine. A refused wiring costs about one feasibility solve per net, which finds the cause that the report gives.
 
 ## 6. KLayout use
 
-The PCell library is named Ogbal and holds the PCells ogbal_celem2, ogbal_drread and ogbal_tap, each with a parameter `drive`. It is registered by the autorun macro ogbal/klayout/pymacros/ogbal_library.lym. KLayout finds the macro through KLAYOUT_PATH and the package through KLAYOUT_PYTHONPATH. KLAYOUT_PATH takes several folders separated by ':'. The kit's own KLayout folder is added in front of Ogbal's, so that the window opens with the sg13g2 technology and the kit libraries beside Ogbal:
+The PCell library is named Ogbal and holds the PCells ogbal_celem2, ogbal_drread, ogbal_drbit and ogbal_tap, each with a parameter `drive`. It is registered by the autorun macro ogbal/klayout/pymacros/ogbal_library.lym. KLayout finds the macro through KLAYOUT_PATH and the package through KLAYOUT_PYTHONPATH. KLAYOUT_PATH takes several folders separated by ':'. The kit's own KLayout folder is added in front of Ogbal's, so that the window opens with the sg13g2 technology and the kit libraries beside Ogbal:
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/ogbal/klayout KLAYOUT_PYTHONPATH=$PWD klayout
 
