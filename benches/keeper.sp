@@ -1,6 +1,6 @@
 Ogbal C-elements and storage-bit latches against their keepers
 * ------------------------------------------------------------------------
-* keeper.sp   C-element switching and holding against the keeper
+* keeper.sp   C-elements and latches switching and holding against keepers
 * ------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------

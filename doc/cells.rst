@@ -971,8 +971,9 @@ Q_T of ogbal_drbit_1 was calculated from its drawn shapes and the kit's
 Metal1 and Metal2 values of Magic's nominal extraction style
 (ihp-sg13g2-extract.tech): the area and fringe to the substrate, the
 sidewall coupling c L / (s + offset) to every edge of another net facing it
-within 1 um, and the Metal2 to Metal1 overlap. The parts are given in the
-table below, in fF.
+within 1 um, and the Metal2 to Metal1 overlap, which takes the place of the
+area value where Q_T's Metal2 lies over another net and adds to it where
+Q_T's Metal1 lies under one. The parts are given in the table below, in fF.
 
 .. list-table::
    :header-rows: 1
@@ -991,9 +992,9 @@ table below, in fF.
      - 0.991
    * - Metal2 over Metal1
      - 
-     - 0.020
+     - 0.022
 
-The hand figure is 3.036 fF against 3.897 fF in the extracted netlist. It
+The hand figure is 3.038 fF against 3.897 fF in the extracted netlist. It
 is 22 % low, because it leaves out the fringe onto poly, diffusion and the
 other metal and the coupling beyond 1 um. tests/test_twins_bench.py repeats
 the calculation and fails when the ratio leaves 0.8 to 1.6, so a factor of

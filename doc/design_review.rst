@@ -360,8 +360,9 @@ cross-coupled pair. The rows are listed below.
      - tests/test_mirrored.py: placement OPTIMAL at drives 1, 2 and 4
        (21, 24 and 28 sites with the rules of E17 and E19, 0.6, 2.2 and 3.7
        deterministic s on one worker, run by hand on that commit's code;
-       18, 20 and 24 sites before them; 21, 23 and 27 since E18). The
-       solver bench covers the storage bit at every drive (section 8).
+       18, 20 and 24 sites before them). The present placement model gives
+       21, 23 and 27 sites, and the solver bench covers the storage bit at
+       every drive (section 8).
    * - R15
      - Junction midpoints and pad candidates rounded on each side on their
        own leave grid columns 5 nm apart that have no image.
@@ -807,7 +808,7 @@ The fourth round of the plan review (R21 to R24) moved SEL and RACK onto
 Metal2 runs that the cell draws, so that the storage bit could be wired
 under the crossover window of R16. The runs were then built into the engine,
 the storage bit was drawn and the read buffer solved again. The cases E36 to
-E40 were found on the way. The rows are listed below.
+E41 were found on the way. The rows are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -855,7 +856,8 @@ E40 were found on the way. The rows are listed below.
    * - R23
      - The runs cover most of 0.84 and 2.52, so a pin's Via1 there would
        short to them, and one on 1.26, 2.10 or 2.94 with a vertical Metal2
-       landing comes 0.175 from a run.
+       landing comes 0.175 from a run. In the read buffer the same holds
+       for a Via1 on 2.94, under RSEL's run, and a vertical landing on 2.52.
      - minor
      - A pin's access place counts only where a Via1 with a horizontal
        Metal2 landing keeps M2.b from every run of the cell. The word
@@ -904,7 +906,8 @@ E40 were found on the way. The rows are listed below.
      - With both latches of every storage bit in the keeper testbench, a
        run took 272 s at ss on one core, against 20 s with the C-elements
        alone, which at 36 runs a sign-off (tt, ss, 30 samples and two
-       planted faults at two corners) would take about 80 min of CI's 60.
+       planted faults at two corners) would take about 80 min on CI's two
+       cores, against 60 for the whole CI run.
      - serious
      - Two inputs move together into each hold, so that a hold state has
        one input against the other two, the leakiest holds; six holds and
@@ -947,3 +950,20 @@ E40 were found on the way. The rows are listed below.
        It stays on the pending list as todo:fault:diffusion_break_drc.
      - Solves by hand in a copy of the project with the constraint
        dropped.
+   * - E41
+     - R23 keeps pin places clear of the runs that a cell draws, not of the
+       array's word lines that pass over it. LACK of every storage bit has
+       both its places on 2.94, under the array's RSEL. Q_T and Q_F of
+       ogbal_drbit_1 and _4 have places there too, and RO_T and RO_F of
+       ogbal_drread_1 and _4 have one on 0.84, under the array's SEL. In the array a Via1
+       at such a place would short to the word line. Found by a review of
+       the change.
+     - serious
+     - None in this issue. In a routed row no word line passes over the
+       cells, and the rule of the array's landings is not written yet.
+       Holding every place clear of every word-line track in every cell
+       would solve all cells again and take places from the C-element,
+       which no word line crosses in a routed block. The pin-access issue
+       and the array take it up.
+     - tests/test_word_lines.py checks the places against the cell's own
+       runs only. On the pending list as todo:array:pin_places.

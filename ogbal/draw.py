@@ -108,7 +108,7 @@ def draw_cell(name, placement, frame, routes, ports):
         for name_, shape in shapes.items():
             cell.shapes(layer(layout, name_)).insert(shape)
 
-    # pins and labels; a word line's pin is its Metal2 run
+    # pins and labels
     runs = getattr(routes, "runs", None) or {}
     for net in ports:
         if net in ("VDD", "VSS"):

@@ -61,8 +61,8 @@ def macro(name, width, nets, directions, window=None, runs=None):
 
     Metal2 over a crossover window is one obstruction, so that no router
     lands a via between the motif's runs, and no pin shows Metal2 there.
-    It keeps M2.b from the word-line runs. A word line's pin is its Metal2
-    run alone, and its Metal1 is obstruction.
+    That obstruction keeps M2.b from the word-line runs. A word line's pin
+    is its Metal2 run alone, and its Metal1 is obstruction.
     """
     runs = runs or {}
     blocked = db.Region(db.Box(*window)) if window else db.Region()
@@ -86,14 +86,13 @@ def macro(name, width, nets, directions, window=None, runs=None):
         lines.append("    PORT")
         if pin in runs:
             write_rects(lines, "Metal2", db.Region(db.Box(*runs[pin])), "      ")
-        for layer_name in ("Metal1", "Metal2"):
-            if pin in runs:
-                break
-            shapes = nets[pin].get(layer_name, db.Region())
-            if layer_name == "Metal2":
-                shapes = shapes - blocked
-            if not shapes.is_empty():
-                write_rects(lines, layer_name, shapes, "      ")
+        else:
+            for layer_name in ("Metal1", "Metal2"):
+                shapes = nets[pin].get(layer_name, db.Region())
+                if layer_name == "Metal2":
+                    shapes = shapes - blocked
+                if not shapes.is_empty():
+                    write_rects(lines, layer_name, shapes, "      ")
         lines.append("    END")
         lines.append(f"  END {pin}")
     inner = {}

@@ -183,8 +183,8 @@ def hand_capacitance(tech, nets, net):
     Each layer gives its area and fringe to the substrate, and a sidewall
     term c * L / (s + offset) for every stretch L of another net's edge
     that faces the net's edge s um away, out to 1 um. Metal2 over another
-    net's Metal1, and under it, takes the Metal2 to Metal1 overlap value in
-    place of the area value.
+    net's Metal1 takes the Metal2 to Metal1 overlap value in place of its
+    area value, and Metal1 under another net's Metal2 adds it.
     """
     parts = {}
     for layer, name in (("Metal1", "allm1 metal1"), ("Metal2", "allm2 metal2")):
@@ -210,12 +210,11 @@ def hand_capacitance(tech, nets, net):
         if other != net:
             lower += shapes.get("Metal1", db.Region())
             upper += shapes.get("Metal2", db.Region())
-    crossed = (nets[net].get("Metal2", db.Region()) & lower).area() \
-        + (nets[net].get("Metal1", db.Region()) & upper).area()
+    over = (nets[net].get("Metal2", db.Region()) & lower).area() / 1e6
+    under = (nets[net].get("Metal1", db.Region()) & upper).area() / 1e6
     overlap_cap = nominal(tech, "defaultoverlap", "allm2 metal2 allm1 metal1")[0]
-    parts["Metal2 over Metal1"] = crossed / 1e6 * (overlap_cap
-                                                    - nominal(tech, "defaultareacap",
-                                                              "allm2 metal2")[0])
+    area_cap = nominal(tech, "defaultareacap", "allm2 metal2")[0]
+    parts["Metal2 over Metal1"] = over * (overlap_cap - area_cap) + under * overlap_cap
     return parts
 
 

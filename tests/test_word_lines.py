@@ -11,11 +11,13 @@ from ogbal import build
 from ogbal import cells
 from ogbal import cpsat
 from ogbal import frame as frames
+from ogbal import geometry
 from ogbal import lef
 from ogbal import mirror
 from ogbal import netlist
 from ogbal import template as t
 from ogbal import tracks
+from ogbal.placement import PlacementModel
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases"
@@ -236,15 +238,23 @@ def read_buffer_model():
     return router, model
 
 
-def test_pin_place_on_run_refused(read_buffer_model):
+def forced_place(read_buffer_model, track, limit):
     router, model = read_buffer_model
-    track = t.WORD_LINES["RSEL"]
     places = [option for (x, y), option in router.access["RI_T"] if y == track]
-    assert places, "RI_T offers no node on RSEL's track"
+    assert places, f"RI_T offers no node on the track at {track}"
     trial = model.Clone()
     trial.AddBoolOr(places)
-    _, status, _ = cpsat.run(trial, 10.0, **tracks.SOLVER_PARAMETERS)
-    assert status == "INFEASIBLE"
+    _, status, _ = cpsat.run(trial, limit, **tracks.SOLVER_PARAMETERS)
+    return status
+
+
+def test_pin_place_on_run_refused(read_buffer_model):
+    assert forced_place(read_buffer_model, t.WORD_LINES["RSEL"], 10.0) == "INFEASIBLE"
+
+
+def test_pin_place_clear_of_run_not_refused(read_buffer_model):
+    # the same model with a place on a clear track is not proven infeasible
+    assert forced_place(read_buffer_model, 1260, 1.0) != "INFEASIBLE"
 
 
 def test_committed_pin_places_clear_of_runs():
@@ -258,6 +268,34 @@ def test_committed_pin_places_clear_of_runs():
             assert net not in router.runs, (spec.name, net)
             for x, y in places:
                 assert router.clear_of_runs(x, y), (spec.name, net, x, y)
+
+
+def single_rail_model(name, path):
+    """Track model of a cell without twins on a fresh placement, not solved."""
+    circuit = netlist.read_cdl(path)[name]
+    fingers = circuit.fingers()
+    internal = geometry.internal_nets(circuit, fingers)
+    placed = PlacementModel(name, fingers, internal, crossing=circuit.crossing).solve()
+    router = tracks.TrackModel(name, placed, frames.build_frame(placed, internal), circuit)
+    router.build()
+    return router
+
+
+def test_single_rail_cell_lands_anywhere_on_its_run():
+    router = single_rail_model("word_pin", CASES / "word_pin.cdl")
+    assert not router.mirrored
+    assert set(router.runs) == {"RSEL"}
+    places = [x for (x, _), _ in router.word_vias["RSEL"]]
+    axis = router.frame.width // 2
+    assert min(places) < axis < max(places)
+
+
+def test_cell_without_word_lines_draws_no_run():
+    name = "ogbal_celem2_1"
+    router = single_rail_model(name, ROOT / "cells" / name / f"{name}.cdl")
+    assert router.runs == {} and router.word_vias == {}
+    reserved = {element.key for element in router.elements if element.kind == "reserved"}
+    assert reserved == set(t.WORD_LINES)
 
 
 # ------------------------------------------------------------------------
