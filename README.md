@@ -76,7 +76,7 @@ The storage bit ogbal_drbit is drawn at drives 1, 2 and 4, at 21, 23 and 27 site
 
 The keeper testbench benches/keeper.sp runs under `signoff` on the extracted netlists of every drawn C-element and of both latches of every storage bit, at tt, at ss and in 30 mismatch samples at tt. It drives the inputs with the slowest transition of the kit's delay tables into four times the input capacitance of the C-element's A, and holds them in disagreement for 20 us. Each input of a latch is the last to rise and the last to fall once, and each hold has one input against the other two. Every edge and hold passes, and two planted faults in tests/faults, a keeper as strong as the stack and no keeper, are caught (cell datasheet, section 4). The twins testbench finds every twin net of the read buffer and the storage bit equal to its partner within 2 % or 0.05 fF. Q_T and Q_F of ogbal_drbit_1 carry 3.897 and 3.893 fF of wiring capacitance, and a hand figure from the kit's Metal1 and Metal2 values gives 3.04 fF for Q_T (cell datasheet, section 6).
 
-Every signed-off cell but the storage bit is characterised at tt and ss on its extracted netlist by the project's own characteriser, ogbal.characterise, which `make` runs after `signoff extract` (cell datasheet, section 5). It writes lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib on the kit's 7 by 7 table index and thresholds, with a statetable for the C-element and plain functions for the read buffer, and `signoff` simulates their tables, capacitances, leakage and energies again. The characteriser names the storage bit, which it does not describe yet, on its console and leaves it out. The Verilog models carry specify delays read from the typical file at an input transition of 0.0966 ns and a load of 0.0234 pF. The characterisation that wrote the committed files ran on this machine with 6 workers and took 268 s at ss and 245 s at tt. In the clean-clone CI run of commit 8d3d8ed, pinned to 2 cores, it took 713 s at ss and 598 s at tt, 1311 s in all, against the budget of 25 minutes in the architecture document, section 10, and that whole CI run took 57 min 38 s against the budget of 60 minutes.
+Every signed-off cell but the storage bit is characterised at tt and ss on its extracted netlist by the project's own characteriser, ogbal.characterise, which `make` runs after `signoff extract` (cell datasheet, section 5). It writes lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib on the kit's 7 by 7 table index and thresholds, with a statetable for the C-element and plain functions for the read buffer, and `signoff` simulates their tables, capacitances, leakage and energies again. The characteriser names the storage bit, which it does not describe yet, on its console and leaves it out. The Verilog models carry specify delays read from the typical file at an input transition of 0.0966 ns and a load of 0.0234 pF. The characterisation that wrote the committed files ran on this machine with 6 workers and took 268 s at ss and 245 s at tt. In the clean-clone CI run of commit 8d3d8ed, pinned to 2 cores, it took 713 s at ss and 598 s at tt, 1311 s in all, against the budget of 25 minutes in the architecture document, section 10, and that whole CI run took 57 min 38 s against the budget of 60 minutes. The clean-clone CI run of commit defde5a, which changed tests and documents only, took 67 min 48 s on the same machine, which ran slower throughout. Its build took 920.1 s of wall time for the same 229.8 deterministic s, and its characterisation 877 s at ss and 822 s at tt. The budget therefore holds with little margin, and the characterisation is the part to cut.
 
 The table below compares each cell at tt with the nearest kit cell, at that same table point. Figures are read from lib/ogbal_tt_1p20V_25C.lib as committed and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, taking the kit's arc without a `when`. Energy is rise_power plus fall_power of the arc. The storage bit, whose nearest kit cell is sg13g2_dlhq_1, has no Liberty yet, so the latch stands in the table alone.
 
