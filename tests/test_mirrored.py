@@ -19,6 +19,7 @@ from ogbal import netlist
 from ogbal import template as t
 from ogbal import tracks
 from ogbal.placement import PlacementError, PlacementModel
+from views import lef_rects
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -221,19 +222,10 @@ def test_latch_lef_blocks_window(latch):
     window = cells.crossover(solution).window
     directions = {port: "INOUT" for port in circuit.ports}
     text = lef.macro("twin_latch", solution["placement"]["width"], nets, directions, window)
-    pins, obstruction = {}, []
-    section = layer = None
-    for line in text:
-        words = line.split()
-        if words[:1] == ["PIN"]:
-            section = words[1]
-        elif words[:1] == ["OBS"]:
-            section = "OBS"
-        elif words[:1] == ["LAYER"]:
-            layer = words[1]
-        elif words[:1] == ["RECT"] and layer == "Metal2":
-            rect = tuple(round(float(word) * 1000) for word in words[1:5])
-            (obstruction if section == "OBS" else pins.setdefault(section, [])).append(rect)
+    found = lef_rects(text)
+    obstruction = found.get("OBS", {}).get("Metal2", [])
+    pins = {section: layers["Metal2"] for section, layers in found.items()
+            if section != "OBS" and "Metal2" in layers}
     assert not pins
     blocked = db.Region()
     for rect in obstruction:

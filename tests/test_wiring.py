@@ -8,7 +8,6 @@ import os
 import time
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from ogbal import build
@@ -19,6 +18,7 @@ from ogbal import netlist
 from ogbal import template as t
 from ogbal import tracks
 from ogbal.placement import PlacementModel
+from views import pieces
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -159,26 +159,6 @@ def test_landing_reach_by_hand():
 # ------------------------------------------------------------------------
 # Drawn wiring of the gates
 # ------------------------------------------------------------------------
-
-def pieces(shapes):
-    """Metal1 and Metal2 polygons of one net, joined where a via meets both."""
-    polygons = [("Metal1", polygon) for polygon in shapes["Metal1"].each()]
-    if "Metal2" in shapes:
-        polygons += [("Metal2", polygon) for polygon in shapes["Metal2"].each()]
-    group = list(range(len(polygons)))
-
-    def root(index):
-        while group[index] != index:
-            index = group[index]
-        return index
-
-    for cut in shapes.get("Via1", db.Region()).each():
-        touched = [index for index, (_, polygon) in enumerate(polygons)
-                   if not (db.Region(polygon) & db.Region(cut)).is_empty()]
-        for index in touched[1:]:
-            group[root(index)] = root(touched[0])
-    return len({root(index) for index in range(len(polygons))})
-
 
 @pytest.mark.parametrize("name", sorted(TARGETS))
 def test_every_net_in_one_piece(gates, name):

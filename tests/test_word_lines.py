@@ -18,6 +18,7 @@ from ogbal import netlist
 from ogbal import template as t
 from ogbal import tracks
 from ogbal.placement import PlacementModel
+from views import lef_rects, pieces
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases"
@@ -40,39 +41,10 @@ def lef_pins(name, solution, nets):
     """Rectangles of every LEF pin and of the obstruction, by pin and layer."""
     schematic = ROOT / "cells" / name / f"{name}.cdl"
     crossover = cells.crossover(solution)
-    lines = lef.macro(name, solution["placement"]["width"], nets,
-                      lef.pin_directions(schematic, name),
-                      crossover.window if crossover else None,
-                      solution["routes"].get("runs"))
-    pins, pin, layer = {}, None, None
-    for line in lines:
-        words = line.split()
-        if words[:1] == ["PIN"]:
-            pin = words[1]
-        elif words[:1] == ["OBS"]:
-            pin = "OBS"
-        elif words[:1] == ["LAYER"]:
-            layer = words[1]
-        elif words[:1] == ["RECT"]:
-            rect = tuple(round(float(word) * 1000) for word in words[1:5])
-            pins.setdefault(pin, {}).setdefault(layer, []).append(rect)
-    return pins
-
-
-def connected(nets, net):
-    """Whether a net's Metal1, Via1 and Metal2 form one piece."""
-    metal1 = nets[net].get("Metal1", db.Region()).merged()
-    via1 = nets[net].get("Via1", db.Region()).merged()
-    metal2 = nets[net].get("Metal2", db.Region()).merged()
-    lower = db.Region(next(metal1.each()))
-    upper = db.Region()
-    while True:
-        upper = metal2.interacting(via1.interacting(lower))
-        grown = metal1.interacting(via1.interacting(upper)) + lower
-        if grown.merged().area() == lower.merged().area():
-            break
-        lower = grown.merged()
-    return (metal1 - lower).is_empty() and (metal2 - upper).is_empty()
+    return lef_rects(lef.macro(name, solution["placement"]["width"], nets,
+                               lef.pin_directions(schematic, name),
+                               crossover.window if crossover else None,
+                               solution["routes"].get("runs")))
 
 
 # ------------------------------------------------------------------------
@@ -131,7 +103,7 @@ def test_runs_half_turn_pair_in_window(storage_bit):
 @pytest.mark.parametrize("net", ["SEL", "RACK"])
 def test_run_joins_both_halves(storage_bit, net):
     _, _, _, _, nets = storage_bit
-    assert connected(nets, net)
+    assert pieces(nets[net]) == 1
 
 
 def test_word_line_pins_are_their_runs(storage_bit):
@@ -325,7 +297,7 @@ def test_read_buffer_rsel_run(drive):
     cuts = boxes(nets["RSEL"]["Via1"].interacting(db.Region(db.Box(*run))))
     centres = {((left + right) // 2, (bottom + top) // 2) for left, bottom, right, top in cuts}
     assert centres and {(width - x, cy) for x, cy in centres} == centres
-    assert connected(nets, "RSEL")
+    assert pieces(nets["RSEL"]) == 1
     assert lef_pins(name, solution, nets)["RSEL"] == {"Metal2": [run]}
 
     # the array's other word lines pass over the cell clear of its Metal2
