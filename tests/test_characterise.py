@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+import characterise_cases as cases
 from ogbal.cells import SIGNED_OFF
 from ogbal.characterise import arcs, liberty, simulate, specify
 from ogbal.characterise.__main__ import select
@@ -53,8 +54,8 @@ def evaluate(expression, levels):
     return eval(text, {}, dict(levels))
 
 
-@pytest.mark.parametrize("arc_index, count", [(0, 5), (1, 2), (2, 2), (3, 5), (4, 2), (5, 2)])
-def test_read_side_states_meet_when_and_legal(arc_index, count):
+@pytest.mark.parametrize("arc_index, count", [(0, 3), (1, 1), (2, 1), (3, 3), (4, 1), (5, 1)])
+def test_read_side_states_meet_when_legal_and_cone(arc_index, count):
     cell = arcs.describe("ogbal_drread_1", "drread", 1)
     arc = cell.arcs[arc_index]
     assert len(arc.stimuli) == 2 * count
@@ -63,14 +64,44 @@ def test_read_side_states_meet_when_and_legal(arc_index, count):
         levels = dict(stimulus.start)
         assert evaluate(arc.when, levels)
         assert stimulus.rising == (stimulus.edge == "rise")
+        assert all(levels[pin] == 0 for pin in arcs.READ_INPUTS
+                   if pin not in arcs.READ_CONES[arc.output])
         for level in (0, 1):
             assert arcs.read_legal(dict(levels, **{arc.related: level}))
 
 
-def test_celement_leakage_states_all_six():
-    cell = arcs.describe("ogbal_celem2_1", "celem2", 1)
-    assert {state.when for state in cell.leakage} == {
-        "!A & !B & !Q", "!A & B & !Q", "A & B & Q", "!A & B & Q", "A & !B & !Q", "A & !B & Q"}
+def test_read_whens_name_only_the_cone():
+    cell = arcs.describe("ogbal_drread_1", "drread", 1)
+    for arc in cell.arcs:
+        named = set(re.findall(r"[A-Z_]+", arc.when))
+        assert named <= set(arcs.READ_CONES[arc.output]), arc.name
+    assert sum(len(arc.stimuli) for arc in cell.arcs) == 20
+
+
+# ------------------------------------------------------------------------
+# Logic cones
+# ------------------------------------------------------------------------
+
+def side_set(pins, related, cone):
+    return {tuple(sorted(levels.items())) for levels in arcs.side_states(pins, related, cone)}
+
+
+@pytest.mark.parametrize("pins", [arcs.READ_INPUTS, arcs.READ_INPUTS[::-1]])
+@pytest.mark.parametrize("cone", [arcs.READ_CONES["RO_T"], arcs.READ_CONES["RO_T"][::-1]])
+def test_side_input_outside_cone_rests_at_zero(pins, cone):
+    # RI_T to RO_T: Q_F and RI_F lie outside the cone
+    found = side_set(pins, "RI_T", cone)
+    assert len(found) == 4
+    assert {(levels["Q_F"], levels["RI_F"]) for levels in map(dict, found)} == {(0, 0)}
+    assert {(levels["Q_T"], levels["RSEL"]) for levels in map(dict, found)} == {
+        (0, 0), (0, 1), (1, 0), (1, 1)}
+
+
+@pytest.mark.parametrize("pins", [("A", "B"), ("B", "A")])
+@pytest.mark.parametrize("cone", [("A", "B"), ("B", "A")])
+def test_side_input_inside_cone_takes_both_levels(pins, cone):
+    # A to Q of the C-element: B lies inside the cone
+    assert side_set(pins, "A", cone) == {(("A", 0), ("B", 0)), (("A", 0), ("B", 1))}
 
 
 # ------------------------------------------------------------------------
@@ -86,7 +117,7 @@ def small_library():
     data = liberty.Pin("A", "input", capacitance=(0.002, 0.004))
     rows = (("L L", "-", "L"), ("H H", "-", "H"), ("L H", "-", "N"), ("H L", "-", "N"))
     cell = liberty.CellView("case_c2", 12.5, [("!A*!B*!Q", 10.0), ("A*B*Q", 20.0)],
-                            [output, data], ("A B", rows), "IQ")
+                            [output, data], ("A B", rows), ("IQ",))
     return liberty.LibraryView("case_tt", 1.2, 25, "the test", [cell])
 
 
@@ -118,20 +149,39 @@ def test_writer_statetable_as_given():
     assert "capacitance : 0.003;" in text
 
 
+def test_writer_statetable_of_two_nodes():
+    rows = (("L L", "- -", "L L"), ("H H", "- -", "H H"), ("L H", "- -", "N N"))
+    pins = [liberty.Pin("Q_T", "output", state_function="IQ_T"),
+            liberty.Pin("LACK", "output", state_function="!(IQ_T+IQ_F)")]
+    cell = liberty.CellView("case_bit", 20.0, [("!A*!B", 10.0)], pins, ("A B", rows),
+                            ("IQ_T", "IQ_F"))
+    text = liberty.write_liberty(liberty.LibraryView("case_tt", 1.2, 25, "the test", [cell]))
+    assert ('    statetable ("A B", "IQ_T IQ_F") {\n'
+            '      table : "L L : - - : L L ,\\\n'
+            '               H H : - - : H H ,\\\n'
+            '               L H : - - : N N ";\n'
+            '    }\n'
+            '    pin (IQ_T) {\n'
+            '      direction : "internal";\n'
+            '      internal_node : "IQ_T";\n'
+            '    }\n'
+            '    pin (IQ_F) {\n') in text
+    parsed = specify.parse_liberty(text).children("cell")[0]
+    functions = {pin.arguments[0]: pin.attributes.get("state_function")
+                 for pin in parsed.children("pin")}
+    assert functions == {"IQ_T": None, "IQ_F": None, "Q_T": "IQ_T", "LACK": "!(IQ_T+IQ_F)"}
+
+
 # ------------------------------------------------------------------------
 # Failures name cell, corner and arc
 # ------------------------------------------------------------------------
 
 def build_with(tmp_path, netlist):
-    build = tmp_path / "build"
-    (build / "extracted").mkdir(parents=True)
-    if netlist:
-        shutil.copy(CASES / netlist, build / "extracted" / "ogbal_celem2_1.spice")
-    return build
+    return cases.build_with(tmp_path, netlist, "ogbal_celem2_1")
 
 
 def run_case(build):
-    return characterise([("ogbal_celem2_1", "celem2", 1)], "tt", build, ROOT / "lef", str(PDK), 1)
+    return cases.run_case(build, "ogbal_celem2_1", "celem2", 1)
 
 
 def test_missing_netlist_stops(tmp_path):
@@ -240,6 +290,39 @@ def test_leakage_output_off_its_level_stops():
     leakage_view(cell, CORNERS["tt"], values)
 
 
+def test_step_at_the_smallest_and_largest_points():
+    # Hand figures: at 0.0186 ns and 0.001 pF the estimated edge is 3.3 ps,
+    # so the least step holds; at 2.5074 ns and 0.3 pF on drive 1 at ss it
+    # is 5 kohm times 0.3 pF, 1.5 ns, and a sixth of it 0.25 ns
+    smallest = simulate.largest_step(TRANSITIONS[0], LOADS[0], 1, "tt")
+    largest = simulate.largest_step(TRANSITIONS[-1], LOADS[-1], 1, "ss")
+    assert smallest == pytest.approx(simulate.LEAST_STEP) == pytest.approx(0.007)
+    assert largest == pytest.approx(0.25)
+    assert simulate.largest_step(TRANSITIONS[-1], LOADS[-1], 4, "ss") == pytest.approx(0.0625)
+    reference = simulate.largest_step(TRANSITIONS[-1], LOADS[-1], 1, "ss", simulate.REFERENCE)
+    assert reference == pytest.approx(largest / 2)
+
+
+def test_step_of_a_slow_ramp_follows_the_ramp():
+    # 2.5074 ns over 0.6 is a 4.179 ns ramp, over 53 and 6 a 13.14 ps step
+    step = simulate.largest_step(TRANSITIONS[-1], LOADS[0], 1, "tt")
+    assert step == pytest.approx(TRANSITIONS[-1] / 0.6 / 53 / 6)
+
+
+def test_ramp_corners_only_on_a_long_ramp():
+    short = simulate.ramp_wave(0, TRANSITIONS[0], 1.2).split()
+    long = simulate.ramp_wave(0, TRANSITIONS[-1], 1.2).split()
+    assert len(short) == 2 * 3
+    assert len(long) == 2 * (3 + len(simulate.BREAK_SHARES))
+    assert long[-2:] == [f"{0.05 + TRANSITIONS[-1] / 0.6:.6g}n", "1.2"]
+
+
+def test_stage_drive_of_the_completion_output():
+    cell = arcs.describe("ogbal_drbit_4", "drbit", 4)
+    assert cell.stage_drive("LACK") == 0.5
+    assert cell.stage_drive("Q_T") == 4
+
+
 def test_deck_edge_senses():
     cell = arcs.describe("ogbal_celem2_1", "celem2", 1)
     netlist = ROOT / "tests" / "cases" / "celem_stuck.spice"
@@ -252,7 +335,12 @@ def test_deck_edge_senses():
     assert "val=0.96" in slope.split("targ")[0] and "val=0.24" in slope.split("targ")[1]
     assert "V_B n_b 0 0" in lines
     assert ".nodeset v(n_q)=1.2 v(xdut.state)=0" in lines
-    assert lines.count("reset") == len(TRANSITIONS) * len(LOADS)
+    assert "reset" not in lines
+    edges = [line for line in lines if line.startswith("alter @V_A[pwl]")]
+    assert len(edges) == len(TRANSITIONS) * len(LOADS)
+    assert edges[0] == "alter @V_A[pwl] = [ 0n 1.2 0.05n 1.2 0.081n 0 ]"
+    assert "stop when v(settled) > 0.5" in lines
+    assert "B_SETTLED settled 0 V = u(time - 1e-9 * v(ramp_end)) * u(0.0012 - v(n_q))" in lines
     text = simulate.arc_deck(cell, cell.arcs[0], rise, CORNERS["tt"], str(PDK), netlist)
     slope = next(line for line in text.splitlines() if line.startswith("meas tran transition "))
     assert "val=0.24" in slope.split("targ")[0] and "val=0.96" in slope.split("targ")[1]
@@ -305,6 +393,7 @@ def test_committed_models_follow_typical_liberty():
     for spec in SIGNED_OFF:
         if spec.kind not in arcs.FAMILIES:
             continue
+        assert spec.name in cells, f"{spec.name} has no cell in {TYPICAL.name}"
         paths = specify.cell_paths(cells[spec.name])
         assert paths, spec.name
         committed = (ROOT / "cells" / spec.name / f"{spec.name}.v").read_text()
@@ -312,16 +401,24 @@ def test_committed_models_follow_typical_liberty():
 
 
 # ------------------------------------------------------------------------
-# Families without arcs
+# Family selection
 # ------------------------------------------------------------------------
 
-def test_family_without_arcs_named_and_left_out():
+def test_every_signed_off_family_has_arcs():
+    chosen, left_out = select([])
+    assert left_out == []
+    assert {name for name, _, _ in chosen} == {spec.name for spec in SIGNED_OFF}
+
+
+def test_family_without_arcs_named_and_left_out(monkeypatch):
+    monkeypatch.delitem(arcs.FAMILIES, "drbit")
     chosen, left_out = select([])
     assert left_out == ["ogbal_drbit_1", "ogbal_drbit_2", "ogbal_drbit_4"]
     assert {name for name, _, _ in chosen} == {spec.name for spec in SIGNED_OFF} - set(left_out)
 
 
-def test_family_without_arcs_named_alone_stops(tmp_path):
+def test_family_without_arcs_named_alone_stops(tmp_path, monkeypatch):
+    monkeypatch.delitem(arcs.FAMILIES, "drbit")
     chosen, left_out = select(["ogbal_drbit_1"])
     assert left_out == []
     with pytest.raises(CharacteriseError, match="no arcs are described for the family drbit"):

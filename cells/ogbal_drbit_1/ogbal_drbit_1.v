@@ -28,5 +28,19 @@ module ogbal_drbit_1 (D_T, D_F, SEL, RACK, Q_T, Q_F, LACK);
 	// completion
 	nor (LACK, Q_T, Q_F);
 
+	// delays at 0.0966 ns and 0.0234 pF in ogbal_tt_1p20V_25C.lib, written by ogbal.characterise.specify
+	specify
+		(D_T => Q_T) = (0.28206, 0.351984);
+		(SEL => Q_T) = (0.282606, 0.348553);
+		(RACK => Q_T) = (0.287286, 0.345713);
+		(D_F => Q_F) = (0.28204, 0.351958);
+		(SEL => Q_F) = (0.282973, 0.349986);
+		(RACK => Q_F) = (0.286942, 0.344175);
+		(D_T => LACK) = (0.449141, 0.310962);
+		(D_F => LACK) = (0.449086, 0.310912);
+		(SEL => LACK) = (0.447666, 0.31186);
+		(RACK => LACK) = (0.443595, 0.316021);
+	endspecify
+
 endmodule
 `endcelldefine

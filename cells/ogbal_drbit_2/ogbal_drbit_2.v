@@ -28,5 +28,19 @@ module ogbal_drbit_2 (D_T, D_F, SEL, RACK, Q_T, Q_F, LACK);
 	// completion
 	nor (LACK, Q_T, Q_F);
 
+	// delays at 0.0966 ns and 0.0234 pF in ogbal_tt_1p20V_25C.lib, written by ogbal.characterise.specify
+	specify
+		(D_T => Q_T) = (0.269766, 0.339253);
+		(SEL => Q_T) = (0.273508, 0.338879);
+		(RACK => Q_T) = (0.276136, 0.332438);
+		(D_F => Q_F) = (0.269661, 0.339092);
+		(SEL => Q_F) = (0.273483, 0.339154);
+		(RACK => Q_F) = (0.275954, 0.331762);
+		(D_T => LACK) = (0.465139, 0.320808);
+		(D_F => LACK) = (0.464928, 0.320654);
+		(SEL => LACK) = (0.465046, 0.324433);
+		(RACK => LACK) = (0.458619, 0.327064);
+	endspecify
+
 endmodule
 `endcelldefine

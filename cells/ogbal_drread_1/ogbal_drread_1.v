@@ -19,12 +19,12 @@ module ogbal_drread_1 (Q_T, Q_F, RSEL, RI_T, RI_F, RO_T, RO_F);
 
 	// delays at 0.0966 ns and 0.0234 pF in ogbal_tt_1p20V_25C.lib, written by ogbal.characterise.specify
 	specify
-		(RI_T => RO_T) = (0.150727, 0.181897);
-		(Q_T => RO_T) = (0.180628, 0.190081);
-		(RSEL => RO_T) = (0.180844, 0.184859);
-		(RI_F => RO_F) = (0.150727, 0.181897);
-		(Q_F => RO_F) = (0.180628, 0.190081);
-		(RSEL => RO_F) = (0.180844, 0.184859);
+		(RI_T => RO_T) = (0.150781, 0.182019);
+		(Q_T => RO_T) = (0.180819, 0.190222);
+		(RSEL => RO_T) = (0.180971, 0.185049);
+		(RI_F => RO_F) = (0.150781, 0.182019);
+		(Q_F => RO_F) = (0.180819, 0.190222);
+		(RSEL => RO_F) = (0.180971, 0.185049);
 	endspecify
 
 endmodule

@@ -22,7 +22,7 @@ class Stimulus:
         return self.start_level(self.pin) == 0
 
     def label(self):
-        return "".join(f"{pin}{level}" for pin, level in self.start)
+        return "".join(f"{pin}{level}" for pin, level in self.start + self.held)
 
 
 @dataclass(frozen=True)
@@ -55,10 +55,37 @@ class Cell:
     leakage: tuple
     functions: dict | None = None
     statetable: tuple | None = None
-    state: str | None = None
+    states: tuple = ()
     legal: str | None = None
     held: tuple = ()
     inner: tuple = ()
+    stages: tuple = ()
+
+    def stage_drive(self, output):
+        """Drive of the stage behind OUTPUT, the cell's drive unless given."""
+        return dict(self.stages).get(output, self.drive)
+
+
+# ------------------------------------------------------------------------
+# Logic cones
+# ------------------------------------------------------------------------
+
+# An input outside an output's cone cannot change its delay, so it rests at
+# one level, 0, which is legal on every dual-rail pair
+REST_LEVEL = 0
+
+
+def side_states(pins, related, cone):
+    """Levels of PINS in each side state of an arc from RELATED.
+
+    A pin in CONE takes both levels and any other rests at REST_LEVEL;
+    RELATED is left for the caller to set.
+    """
+    free = [pin for pin in pins if pin != related and pin in cone]
+    for values in product((0, 1), repeat=len(free)):
+        levels = dict.fromkeys(pins, REST_LEVEL)
+        levels.update(zip(free, values))
+        yield levels
 
 
 # ------------------------------------------------------------------------
@@ -90,8 +117,8 @@ def celement(name, drive):
         leakage.append(Leakage(levels, (("Q", state),), when_text(levels + (("Q", state),))))
     return Cell(name, drive, ("A", "B"), ("Q",),
                 (celement_arc("A", "B"), celement_arc("B", "A")),
-                tuple(leakage), statetable=CELEMENT_TABLE, state="IQ", held=("Q",),
-                inner=(("state", "Q", True),))
+                tuple(leakage), functions={"Q": "IQ"}, statetable=CELEMENT_TABLE,
+                states=("IQ",), held=("Q",), inner=(("state", "Q", True),))
 
 
 # ------------------------------------------------------------------------
@@ -99,6 +126,7 @@ def celement(name, drive):
 # ------------------------------------------------------------------------
 
 READ_INPUTS = ("Q_T", "Q_F", "RSEL", "RI_T", "RI_F")
+READ_CONES  = {f"RO_{rail}": (f"RI_{rail}", f"Q_{rail}", "RSEL") for rail in ("T", "F")}
 
 
 def read_function(rail):
@@ -114,13 +142,12 @@ def read_output(levels, rail):
 
 
 def read_arc(related, rail, when):
-    """Every legal side state that lets RELATED switch RO_rail."""
+    """Every legal side state in the cone that lets RELATED switch RO_rail."""
     output = f"RO_{rail}"
-    others = [pin for pin in READ_INPUTS if pin != related]
     stimuli = []
-    for values in product((0, 1), repeat=len(others)):
-        low = dict(zip(others, values), **{related: 0})
-        high = dict(low, **{related: 1})
+    for levels in side_states(READ_INPUTS, related, READ_CONES[output]):
+        low = dict(levels, **{related: 0})
+        high = dict(levels, **{related: 1})
         if not (read_legal(low) and read_legal(high)):
             continue
         if read_output(low, rail) == read_output(high, rail):
@@ -150,6 +177,108 @@ def read_buffer(name, drive):
 
 
 # ------------------------------------------------------------------------
+# Dual-rail storage bit
+# ------------------------------------------------------------------------
+
+RAILS       = ("T", "F")
+BIT_INPUTS  = ("D_T", "D_F", "SEL", "RACK")
+BIT_STORED  = ("Q_T", "Q_F")
+BIT_OUTPUTS = ("Q_T", "Q_F", "LACK")
+BIT_PINS    = BIT_INPUTS + BIT_STORED
+BIT_CONES   = {"Q_T": ("D_T", "SEL", "RACK", "Q_T"),
+               "Q_F": ("D_F", "SEL", "RACK", "Q_F"),
+               "LACK": BIT_PINS}
+
+# LACK's NOR pulls up through two series 0.56 um PMOS in each of two
+# stacks, half the pull-up of a drive-1 inverter, at every cell drive
+NOR_DRIVE = 0.5
+
+# Each rail is a 3-input C-element on D_x, SEL and RACK; the illegal
+# D_T & D_F rows are kept so that the table is complete
+BIT_TABLE = (
+    ("L L L L", "- -", "L L"),
+    ("L H L L", "- -", "L N"),
+    ("H L L L", "- -", "N L"),
+    ("H H L L", "- -", "N N"),
+    ("L L H H", "- -", "N N"),
+    ("L H H H", "- -", "N H"),
+    ("H L H H", "- -", "H N"),
+    ("H H H H", "- -", "H H"),
+    ("- - L H", "- -", "N N"),
+    ("- - H L", "- -", "N N"),
+)
+
+
+# The latches could hold both rails after legal inputs, but the protocol
+# never stores them so, and the read buffer takes Q_T & Q_F as illegal
+def bit_legal(levels):
+    return not (levels["D_T"] and levels["D_F"]) and not (levels["Q_T"] and levels["Q_F"])
+
+
+def bit_settled(levels):
+    """LEVELS with the stored rails as the inputs leave them."""
+    settled = dict(levels)
+    for rail in RAILS:
+        agreed = {levels[f"D_{rail}"], levels["SEL"], levels["RACK"]}
+        if len(agreed) == 1:
+            settled[f"Q_{rail}"] = agreed.pop()
+    return settled
+
+
+def bit_outputs(levels):
+    return {"Q_T": levels["Q_T"], "Q_F": levels["Q_F"],
+            "LACK": int(not (levels["Q_T"] or levels["Q_F"]))}
+
+
+def bit_arc(related, output, when, sense):
+    """Every legal, settled start in the cone from which RELATED switches OUTPUT."""
+    stimuli = []
+    for levels in side_states(BIT_PINS, related, BIT_CONES[output]):
+        for level in (0, 1):
+            start = dict(levels, **{related: level})
+            end = bit_settled(dict(start, **{related: 1 - level}))
+            if bit_settled(start) != start or not (bit_legal(start) and bit_legal(end)):
+                continue
+            before, after = bit_outputs(start)[output], bit_outputs(end)[output]
+            if before == after:
+                continue
+            stimuli.append(Stimulus(tuple((pin, start[pin]) for pin in BIT_INPUTS), related,
+                                    "rise" if after else "fall",
+                                    tuple((pin, start[pin]) for pin in BIT_STORED)))
+    return Arc(related, output, when, tuple(stimuli), sense)
+
+
+def storage_bit(name, drive):
+    arcs = []
+    for rail in RAILS:
+        arcs += [bit_arc(pin, f"Q_{rail}", None, "positive_unate")
+                 for pin in (f"D_{rail}", "SEL", "RACK")]
+
+    # LACK follows one rail only while the other is empty
+    arcs += [bit_arc("D_T", "LACK", "!Q_F", "negative_unate"),
+             bit_arc("D_F", "LACK", "!Q_T", "negative_unate"),
+             bit_arc("SEL", "LACK", None, "negative_unate"),
+             bit_arc("RACK", "LACK", None, "negative_unate")]
+
+    leakage = []
+    for values in product((0, 1), repeat=len(BIT_PINS)):
+        levels = dict(zip(BIT_PINS, values))
+        if not bit_legal(levels) or bit_settled(levels) != levels:
+            continue
+        inputs = tuple((pin, levels[pin]) for pin in BIT_INPUTS)
+        stored = tuple((pin, levels[pin]) for pin in BIT_STORED)
+        leakage.append(Leakage(inputs, tuple(bit_outputs(levels).items()),
+                               when_text(inputs + stored)))
+
+    functions = {"Q_T": "IQ_T", "Q_F": "IQ_F", "LACK": "!(IQ_T | IQ_F)"}
+    return Cell(name, drive, BIT_INPUTS, BIT_OUTPUTS, tuple(arcs), tuple(leakage),
+                functions=functions, statetable=BIT_TABLE, states=("IQ_T", "IQ_F"),
+                legal="!(D_T & D_F)", held=BIT_STORED,
+                inner=(("state_t", "Q_T", True), ("state_f", "Q_F", True)),
+                stages=(("LACK", NOR_DRIVE),))
+
+
+# ------------------------------------------------------------------------
 # Library
 # ------------------------------------------------------------------------
 
@@ -157,7 +286,7 @@ def when_text(pairs):
     return " & ".join(pin if level else f"!{pin}" for pin, level in pairs)
 
 
-FAMILIES = {"celem2": celement, "drread": read_buffer}
+FAMILIES = {"celem2": celement, "drread": read_buffer, "drbit": storage_bit}
 
 
 class ArcError(Exception):

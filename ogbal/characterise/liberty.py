@@ -49,7 +49,7 @@ class CellView:
     leakage: list
     pins: list
     statetable: tuple | None = None
-    state: str | None = None
+    states: tuple = ()
     physical_only: bool = False
 
 
@@ -172,18 +172,19 @@ def header_lines(library):
     return lines
 
 
-def statetable_lines(inputs, state, rows):
-    lines = [f'    statetable ("{inputs}", "{state}") {{']
+def statetable_lines(inputs, states, rows):
+    lines = [f'    statetable ("{inputs}", "{" ".join(states)}") {{']
     texts = [f"{row[0]} : {row[1]} : {row[2]}" for row in rows]
     for index, text in enumerate(texts):
         opening = '      table : "' if index == 0 else "               "
         closing = ' ,\\' if index < len(texts) - 1 else ' ";'
         lines.append(f"{opening}{text}{closing}")
-    lines += ["    }",
-              f"    pin ({state}) {{",
-              '      direction : "internal";',
-              f'      internal_node : "{state}";',
-              "    }"]
+    lines.append("    }")
+    for state in states:
+        lines += [f"    pin ({state}) {{",
+                  '      direction : "internal";',
+                  f'      internal_node : "{state}";',
+                  "    }"]
     return lines
 
 
@@ -230,7 +231,7 @@ def cell_lines(cell):
                   f'      when : "{when}";', "    }"]
     if cell.statetable:
         inputs, rows = cell.statetable
-        lines += statetable_lines(inputs, cell.state, rows)
+        lines += statetable_lines(inputs, cell.states, rows)
     for pin in cell.pins:
         lines += pin_lines(pin)
     lines.append("  }")

@@ -102,6 +102,7 @@ def stimulus_tables(stimulus, values, corner, what):
                     raise CharacteriseError(
                         f"{what}: output at the {quantity} of the window at {transition} ns and "
                         f"{load} pF is {levels[row][column]:.4g} V, off its rail")
+    begin, end = (point_table(values, quantity, what) for quantity in ("begin", "end"))
     charge = point_table(values, "charge", what)
     supply = point_table(values, "supply", what)
     sign = -1 if stimulus.rising else 1
@@ -109,9 +110,8 @@ def stimulus_tables(stimulus, values, corner, what):
     for row in range(len(TRANSITIONS)):
         energy_row = []
         for column, load in enumerate(LOADS):
-            drawn = -vdd * supply[row][column]
-            if stimulus.edge == "rise":
-                drawn -= load * 1e-12 * vdd * vdd
+            drawn = switching_energy(stimulus.edge, supply[row][column], load,
+                                     begin[row][column], end[row][column], vdd)
             energy_row.append(drawn * liberty.PICO)
             capacitance.append(sign * charge[row][column] / vdd * liberty.PICO)
         energy.append(energy_row)
@@ -122,6 +122,18 @@ def stimulus_tables(stimulus, values, corner, what):
         "input_edge": "rise" if stimulus.rising else "fall",
         "capacitance": capacitance,
     }
+
+
+def switching_energy(edge, supply, load, begin, end, vdd):
+    """Internal energy of one edge in J, from the supply charge in C and the load in pF.
+
+    A rising output's load takes the charge of its own swing in the window,
+    so the energy does not depend on how near its rail the window ends.
+    """
+    drawn = -vdd * supply
+    if edge == "rise":
+        drawn -= load * 1e-12 * vdd * (end - begin)
+    return drawn
 
 
 def nano(table):
@@ -164,10 +176,11 @@ def cell_view(cell, corner, arc_runs, leakage_values, area):
         for edge in ("rise", "fall"):
             charges[arc.related][edge] += arc_charges[edge]
     for name, pin in outputs.items():
+        expression = liberty_expression(cell.functions[name])
         if cell.statetable:
-            pin.state_function = cell.state
+            pin.state_function = expression
         else:
-            pin.function = liberty_expression(cell.functions[name])
+            pin.function = expression
     inputs = []
     for name in cell.inputs:
         if not charges[name]["rise"] or not charges[name]["fall"]:
@@ -179,7 +192,7 @@ def cell_view(cell, corner, arc_runs, leakage_values, area):
     if cell.statetable:
         statetable = (" ".join(cell.inputs), cell.statetable)
     return liberty.CellView(cell.name, area, leakage, list(outputs.values()) + inputs,
-                            statetable, cell.state)
+                            statetable, cell.states)
 
 
 def leakage_view(cell, corner, values):

@@ -22,23 +22,73 @@ SLEW_LOW    = 0.2
 SLEW_HIGH   = 0.8
 
 # Timeline, in ns
-TIME_STEP   = "10p"
 FIRST_EDGE  = 0.05     # from the operating point
-TAIL        = 0.02     # past the last window, so its end can be measured
 SETTLE      = 0.6      # after a measured edge, plus the load term
 
 # The load term is about five time constants of a drive-1 output over the
-# drive, and SETTLE covers the inner stage of a drive-4 C-element at ss.
-# An output more than SETTLED_SHARE of the supply off its rail at the start
-# or the end of the window stops the characteriser.
+# drive of the output's stage, and SETTLE covers the inner stage of a drive-4 C-element at ss.
+# The window ends there, or earlier once the input ramp is over and the
+# output is within STOP_SHARE of the supply from its new rail. An output
+# more than SETTLED_SHARE off its rail at the start or the end of the
+# window stops the characteriser.
 SETTLE_OHMS   = {"tt": 18e3, "ss": 24e3}
+STOP_SHARE    = 0.001
 SETTLED_SHARE = 0.01
 OUTPUT_SHARE  = 0.1      # outputs of a leakage state, from their rails
+
+# Largest time step of a table point, a sixth of the output edge that it
+# makes: the 20 to 80 % output transition per pF at drive 1 (the least of
+# the landed cells' Liberty at 0.3 pF) times the load, or the input ramp
+# over RAMP_GAIN. The landed cells' edges at the slowest ramp are ramp/65
+# to ramp/30, and ramp/53 kept those points within the accuracy guard's
+# tolerance, as the least step kept the fastest edges, 18 to 28 ps.
+EDGE_OHMS      = {"tt": 3.3e3, "ss": 5.0e3}
+RAMP_GAIN      = 53
+STEPS_PER_EDGE = 6
+LEAST_STEP     = 0.007
+
+# ngspice takes a small step after each corner of a PWL source, so corners
+# on the straight ramp around the switching threshold resolve the fast
+# inner edge there while the largest step follows the output. A ramp
+# shorter than BREAK_RAMP has its start and end only.
+BREAK_SHARES = (0.3, 0.4, 0.5, 0.6, 0.7)
+BREAK_RAMP   = 0.1
+
+# ngspice's default tolerances, written out so that the reference can tighten them
+RELTOL = 1e-3
+ABSTOL = 1e-12
+VNTOL  = 1e-6
+CHGTOL = 1e-14
 
 # A hung ngspice stops the characteriser; a table run takes under a minute
 RUN_SECONDS = 1800
 
 MEASURED = ("delay", "transition", "charge", "supply", "begin", "end")
+
+# Charge integrators: a current-controlled source into 1 pF, with a 1 G
+# path to ground for the operating point. The charge is read from the
+# node, so that it is integrated as ngspice integrates the circuit; the
+# measure's own integral of a source current errs after each breakpoint.
+# The path carries the source's current at the operating point, so the
+# charge leaves out the start state's leakage over the window. A path of
+# 1e15 put the node at 1e4 V and gave wrong charges.
+INTEGRATOR_FARADS = 1e-12
+INTEGRATOR_OHMS   = 1e9
+
+
+@dataclass(frozen=True)
+class Settings:
+    step_scale: float = 1.0
+    tolerance_scale: float = 1.0
+
+    def options(self):
+        scale = self.tolerance_scale
+        return (f".options reltol={RELTOL * scale:g} abstol={ABSTOL * scale:g} "
+                f"vntol={VNTOL * scale:g} chgtol={CHGTOL * scale:g}")
+
+
+CHARACTERISE = Settings()
+REFERENCE    = Settings(step_scale=0.5, tolerance_scale=0.1)
 
 
 class CharacteriseError(Exception):
@@ -122,6 +172,24 @@ def window_end(transition, load, drive, corner):
     return FIRST_EDGE + ramp + SETTLE + SETTLE_OHMS[corner] / drive * load * 1e-3
 
 
+def largest_step(transition, load, drive, corner, settings=CHARACTERISE):
+    """Largest time step of one table point, in ns."""
+    ramp = transition / (SLEW_HIGH - SLEW_LOW)
+    edge = max(ramp / RAMP_GAIN, EDGE_OHMS[corner] / drive * load * 1e-3)
+    return max(LEAST_STEP, edge / STEPS_PER_EDGE) * settings.step_scale
+
+
+def ramp_wave(level, transition, vdd):
+    """PWL pairs of the input edge, with corners around the threshold."""
+    ramp = transition / (SLEW_HIGH - SLEW_LOW)
+    start, finish = level * vdd, (1 - level) * vdd
+    shares = BREAK_SHARES if ramp >= BREAK_RAMP else ()
+    pairs = [(0, start), (FIRST_EDGE, start)]
+    pairs += [(FIRST_EDGE + share * ramp, start + share * (finish - start)) for share in shares]
+    pairs.append((FIRST_EDGE + ramp, finish))
+    return " ".join(f"{time:.6g}n {value:.6g}" for time, value in pairs)
+
+
 def nodeset_line(cell, held, vdd):
     # Q alone did not hold ogbal_celem2_4 at ss, so its inner node is set too
     levels = dict(held)
@@ -136,15 +204,32 @@ def source_lines(cell, stimulus, vdd):
     for pin in cell.inputs:
         level = stimulus.start_level(pin)
         if pin == stimulus.pin:
-            wave = (f"PWL(0 {level * vdd:g} {FIRST_EDGE}n {level * vdd:g} "
-                    f"{{{FIRST_EDGE}n + ramp}} {(1 - level) * vdd:g})")
+            wave = f"PWL({ramp_wave(level, TRANSITIONS[0], vdd)})"
         else:
             wave = f"{level * vdd:g}"
         lines.append(f"V_{pin} {node(pin)} 0 {wave}")
     return lines
 
 
-def measure_lines(stimulus, start, end, vdd, label, output):
+def integrator_lines(name, source):
+    return [f"F_{name} 0 q_{name} {source} 1",
+            f"C_{name} q_{name} 0 {INTEGRATOR_FARADS:g}",
+            f"R_{name} q_{name} 0 {INTEGRATOR_OHMS:g}"]
+
+
+def settled_lines(stimulus, output, vdd):
+    """A node that goes high once the ramp is over and the output has settled."""
+    target = node(output)
+    if stimulus.edge == "rise":
+        near = f"v({target}) - {(1 - STOP_SHARE) * vdd:.6g}"
+    else:
+        near = f"{STOP_SHARE * vdd:.6g} - v({target})"
+    return [f"V_RAMP_END ramp_end 0 {FIRST_EDGE + TRANSITIONS[0] / (SLEW_HIGH - SLEW_LOW):.6g}",
+            f"B_SETTLED settled 0 V = u(time - 1e-9 * v(ramp_end)) * u({near})"]
+
+
+def measure_lines(stimulus, start, vdd, label, output):
+    """Measures over the window from START to the run's last point."""
     half, low, high = DELAY_SHARE * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     related, target = node(stimulus.pin), node(output)
     input_edge = "rise" if stimulus.rising else "fall"
@@ -155,34 +240,54 @@ def measure_lines(stimulus, start, end, vdd, label, output):
         f" targ v({target}) val={half:.6g} td={start:.6g}n {edge}=1",
         f"meas tran transition trig v({target}) val={first:.6g} td={start:.6g}n {edge}=1"
         f" targ v({target}) val={second:.6g} td={start:.6g}n {edge}=1",
-        f"meas tran charge integ i(V_{stimulus.pin}) from={start:.6g}n to={end:.6g}n",
-        f"meas tran supply integ i(VSUPPLY) from={start:.6g}n to={end:.6g}n",
         f"meas tran begin find v({target}) at={start:.6g}n",
-        f"meas tran end find v({target}) at={end:.6g}n",
+        f"meas tran charge_begin find v(q_charge) at={start:.6g}n",
+        f"meas tran supply_begin find v(q_supply) at={start:.6g}n",
+        "let last = length(time) - 1",
+        f"let finish = v({target})[last]",
+        f"let charge = {INTEGRATOR_FARADS:g} * (v(q_charge)[last] - charge_begin)",
+        f"let supply = {INTEGRATOR_FARADS:g} * (v(q_supply)[last] - supply_begin)",
     ]
-    lines += [f"echo {label} {quantity} $&{quantity}" for quantity in MEASURED]
+    names = {"end": "finish"}
+    lines += [f"echo {label} {quantity} $&{names.get(quantity, quantity)}" for quantity in MEASURED]
     return lines
 
 
-def arc_deck(cell, arc, stimulus, corner, pdk_root, netlist):
-    """One run over the whole 7 by 7 table, reset between points."""
+def table_points():
+    return [(row, column) for row in range(len(TRANSITIONS)) for column in range(len(LOADS))]
+
+
+def arc_deck(cell, arc, stimulus, corner, pdk_root, netlist, points=None, settings=CHARACTERISE):
+    """One run over table points, the whole 7 by 7 table unless POINTS."""
     ports = subckt_ports(netlist, cell.name)
     title = f"{cell.name} {arc.name} {stimulus.edge} from {stimulus.label()} at {corner.name}"
     lines = header(title, corner, pdk_root, netlist)
-    lines += [f".param transition = {TRANSITIONS[0]}n", f".param load = {LOADS[0]}p",
-              f".param ramp = {{transition / {SLEW_HIGH - SLEW_LOW:g}}}"]
+    lines.insert(-1, settings.options())
     lines += source_lines(cell, stimulus, corner.vdd)
-    lines += [instance(cell, ports), f"CLOAD {node(arc.output)} 0 {{load}}"]
+    lines += [instance(cell, ports), f"CLOAD {node(arc.output)} 0 {LOADS[0]}p"]
+    lines += integrator_lines("charge", f"V_{stimulus.pin}") + integrator_lines("supply", "VSUPPLY")
+    lines += settled_lines(stimulus, arc.output, corner.vdd)
     lines += nodeset_line(cell, stimulus.held, corner.vdd)
     lines += [".control", "set noaskquit"]
-    for row, transition in enumerate(TRANSITIONS):
-        for column, load in enumerate(LOADS):
-            end = window_end(transition, load, cell.drive, corner.name)
-            lines += [f"alterparam transition = {transition}n", f"alterparam load = {load}p",
-                      "reset", f"tran {TIME_STEP} {end + TAIL:.6g}n"]
-            lines += measure_lines(stimulus, FIRST_EDGE, end, corner.vdd, f"value {row} {column}",
-                                   arc.output)
-            lines.append("destroy all")
+
+    # alter changes the load and the edge in place, so that no reset
+    # parses the circuit again at each point
+    level = stimulus.start_level(stimulus.pin)
+    for row, column in points or table_points():
+        transition, load = TRANSITIONS[row], LOADS[column]
+        ramp = transition / (SLEW_HIGH - SLEW_LOW)
+        drive = cell.stage_drive(arc.output)
+        end = window_end(transition, load, drive, corner.name)
+        step = largest_step(transition, load, drive, corner.name, settings)
+        lines += [f"alter CLOAD = {load}p",
+                  f"alter @V_{stimulus.pin}[pwl] = [ {ramp_wave(level, transition, corner.vdd)} ]",
+                  f"alter V_RAMP_END dc = {FIRST_EDGE + ramp:.6g}",
+                  "stop when v(settled) > 0.5",
+                  f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n",
+                  "delete all"]
+        lines += measure_lines(stimulus, FIRST_EDGE, corner.vdd, f"value {row} {column}",
+                               arc.output)
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
