@@ -766,20 +766,42 @@ with a derate of 1. An input edge is a straight ramp whose 20 to 80 % time
 is the index value, so it runs from rail to rail in the index value over 0.6.
 
 One ngspice run covers a whole table for one arc, one side state and one
-output edge. It steps the transition and the load with alterparam and
-reset, with a time step of at most 10 ps. Every point starts from an
-operating point with the side inputs at their levels, and the related
-input moves 50 ps later. A C-element's held output is steered to its old
-level by .nodeset on Q and on its inner node. Each run has its own folder
-under build/characterise and one thread, and the runs share a pool of as
-many workers as ``make`` has jobs.
+output edge. Between points it alters the load capacitor and the input's
+PWL source in place, so the circuit is never parsed again. Every point
+starts from an operating point with the side inputs at their levels, and
+the related input moves 50 ps later. A held output is steered to its old
+level by .nodeset on the output and on the latch's inner node. Each run has
+its own folder under build/characterise and one thread, and the runs share
+a pool of as many workers as ``make`` has jobs.
 
-The window of an edge lasts the input ramp, plus 0.6 ns, plus the load
-times 18 kohm at tt or 24 kohm at ss divided by the drive. The output must
-stand within 1 % of the supply of its old rail when the window opens and
-of its new rail when it closes, or the characteriser stops and names the
-cell, corner, arc and table point. A failed or missing measurement, an
-ngspice error or warning, and a missing netlist stop it in the same way.
+The time step of a point follows the output edge that the point makes. Its
+largest step is a sixth of an estimate of that edge, and at least 7 ps. The
+estimate is the larger of the load times 3.3 kohm at tt or 5.0 kohm at ss
+over the drive of the output's stage, and the input ramp over 53. The
+resistances are the least 20 to 80 % transition per pF at drive 1 in the
+landed cells' Liberty, and ramp/53 keeps the slowest ramps, whose output
+edges run from ramp/65 to ramp/30, within the accuracy guard of section
+5.4. A ramp of 0.1 ns or more has PWL corners at 30, 40, 50, 60 and 70 %
+of its swing. ngspice takes a small step after each corner, so the fast
+inner edge set off as the input crosses the switching threshold is
+resolved, while the largest step follows the slower output. The stage
+drive is the cell's drive, except for the storage bit's LACK, whose NOR
+pulls up through two series 0.56 um PMOS and counts as 0.5 at every drive.
+
+A window opens at the input edge and ends once the ramp is over and the
+output stands within 0.1 % of the supply of its new rail. It ends at the
+latest after the ramp, 0.6 ns and the load times 18 kohm at tt or 24 kohm
+at ss over the stage drive. The output must stand within 1 % of the supply
+of its old rail when the window opens and of its new rail when it closes,
+or the characteriser stops and names the cell, corner, arc and table point.
+A failed or missing measurement, an ngspice error or warning, and a missing
+or unreadable netlist stop it in the same way.
+
+The charge through the input's source and through the supply is read from
+an integrator node, a current-controlled source into 1 pF with a 1 Gohm path
+to ground, which ngspice integrates as it integrates the circuit. The
+path carries the source's current at the operating point, so each charge
+leaves out the start state's leakage over the window.
 
 The other figures are taken as the table below gives.
 
@@ -789,59 +811,88 @@ The other figures are taken as the table below gives.
    * - Figure
      - Taken as
    * - delay, transition
-     - at every table point, the greatest over the side states that the
-       arc's `when` and the cell's legal inputs allow
+     - at every table point, the greatest over the side states of the arc
    * - internal energy
-     - energy drawn from VDD over the edge's window, less the load's CV2
-       for an output rise, averaged over the side states; rise_power and
-       fall_power of the arc's related pin. Leakage over a window comes to
-       at most about 0.04 fJ, at ss, and is not taken off
+     - supply charge over the window times the supply, less, for an output
+       rise, the load's capacitance times the supply times the output's
+       swing in the window; the mean over the side states, as rise_power
+       and fall_power of the arc's related pin
    * - pin capacitance
-     - charge drawn from the input's source over the window divided by the
+     - charge from the input's source over the window divided by the
        supply, the median over every point and side state of the pin's arcs,
        for each input edge
    * - leakage
      - an operating point in every legal static state, counting the power
-       of every source (VDD and the input drivers); a state held by a
-       C-element is steered by .nodeset on Q, and every output is checked
-       against its expected level
+       of every source (VDD and the input drivers); a held state is steered
+       by .nodeset on the outputs and inner nodes, and every output is
+       checked against its expected level
 
 5.2 Arcs
 --------
 
-The arcs of each family are listed below. Every arc is positive unate.
+Side states range over the inputs in the output's logic cone. Every other
+input rests at 0, a legal level of every dual-rail pair, because it has no
+path to the output. Dropping the read buffer's out-of-cone states moved its
+delays and transitions by at most 0.015 % (design review E45). The arcs of
+each family are listed below. Rail F has the same arcs with T and F
+exchanged.
 
 .. list-table::
    :header-rows: 1
 
    * - Family
      - Arc
+     - Sense
      - When
      - Side states
    * - ogbal_celem2
      - A to Q, B to Q
+     - positive
      - none
      - one for each edge: the other input already at the new level, Q held
        at the old one
    * - ogbal_drread
      - RI_T to RO_T
+     - positive
      - !(Q_T*RSEL)
-     - five
+     - three (Q_T and RSEL not both high)
    * - ogbal_drread
      - Q_T to RO_T
+     - positive
      - RSEL*!RI_T
-     - two (RI_F low or high)
+     - one
    * - ogbal_drread
      - RSEL to RO_T
+     - positive
      - Q_T*!RI_T
-     - two (RI_F low or high)
+     - one
+   * - ogbal_drbit
+     - D_T, SEL, RACK to Q_T
+     - positive
+     - none
+     - one for each edge: the other two inputs already at the new level,
+       Q_T held at the old one, Q_F low
+   * - ogbal_drbit
+     - D_T to LACK
+     - negative
+     - !Q_F
+     - one for each edge, through Q_T
+   * - ogbal_drbit
+     - SEL, RACK to LACK
+     - negative
+     - none
+     - six: four for the rise of LACK (either rail stored, the other data
+       rail low or high) and two for its fall (through Q_T or Q_F)
 
-Rail F has the same arcs with T and F exchanged. A dual-rail pair is never
-high on both rails, and signoff/ogbal.toml states that with `legal` for
-each read buffer, so no side state or leakage state sets both. The
-C-element is described by a statetable with the internal node IQ, and the
-read buffer by plain functions. ogbal_tap_1 is in both files with its area
-alone, marked dont_use.
+A dual-rail pair is never high on both rails, and signoff/ogbal.toml states
+that with `legal` for each read buffer and storage bit, so no side state or
+leakage state sets both. The C-element is described by a statetable with
+the internal node IQ. The storage bit has a statetable with one internal
+node per latch, IQ_T and IQ_F, over D_T, D_F, SEL and RACK; Q_T and Q_F
+follow them and LACK is !(IQ_T+IQ_F). Its leakage states are the 28 legal
+settled states of inputs and stored rails, stored Q_T and Q_F both high
+excluded. The read buffer is described by plain functions. ogbal_tap_1 is
+in both files with its area alone, marked dont_use.
 
 An input edge that moves no output, such as A of a C-element while B
 disagrees, carries no internal power group, so the Liberty holds no energy
@@ -850,27 +901,140 @@ for it (design review E34).
 5.3 Results
 -----------
 
-The characterisation that wrote the committed files, after the read buffer
-was solved again with RSEL on its run, ran on this machine with 6 workers,
-each a single ngspice thread, and took 268 s at ss and 245 s at tt. It made
-129 runs at each corner: 36 tables for each read buffer, four for each
-C-element, and one leakage run for each read buffer and two for each
-C-element. The storage bit is not characterised yet. The budget is 25
-minutes for both corners. In the clean-clone CI run of commit 8d3d8ed,
-pinned to 2 cores, the same characterisation took 713 s at ss and 598 s at
-tt, 1311 s in all.
+The characterisation that wrote the committed files ran on this machine
+pinned to 2 cores (``taskset -c 0,1``, 2 workers) and took 353 s at ss and
+337 s at tt, 690 s for both corners against the budget of 25 minutes. It
+made 174 runs at each corner: 28 tables for each storage bit, 20 for each
+read buffer and 4 for each C-element, 156 in all, and 18 leakage runs.
 
-The sign-off run of that CI run passed 80 items of liberty, 296 of arcs,
-55 of logic, the storage bit's among them, and 21 of rebuilt. The six
-liberty and six arcs items of the storage bit stand in the pending list.
-In the arcs items, table delays and transitions that differ from the fresh
-ngspice run by more than 2 ps differ by at most 1.0 %, and the rest by at
-most 2.0 ps. Energies came within 4.3 % and leakage within 0.04 %. The
-delay, transition and energy of each cell at tt beside the nearest kit cell
-are given in the README, section 5. Each rail of ogbal_drread_1 has the
-device sizes of sg13g2_a21o_1, and its arcs come within 4 % of the kit's
-own tables in delay and transition and within 7 % in energy, which serves
-as a second check of the method against a characterisation made elsewhere.
+The time per table point is the time of the characterisation over its
+table points, which the table below gives. The clean-clone CI run of commit
+c3dd07a characterised the C-elements and read buffers with a fixed 10 ps
+step, alterparam and reset, and every side state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cells
+     - Table points
+     - Time (s)
+     - Per point (ms)
+   * - CI of c3dd07a, 2 cores
+     - C-elements, read buffers
+     - 11760
+     - 1455
+     - 123.7
+   * - this run, 2 cores
+     - C-elements, read buffers, storage bits
+     - 15288
+     - 690
+     - 45.1
+
+The whole library therefore takes 0.36 of the old time per table point.
+The mix of cells has changed, though, and the storage bit is the costliest
+cell a point: its 26 devices and its slow three-PMOS stacks, which hold a
+window of ogbal_drbit_1 at ss open for 0.66 ns after the fastest edge into
+the smallest load, took 110 ms a point of one worker's time, against 70 ms
+for a read buffer and 49 ms for a C-element (summed from the run folders'
+file times). Cell for cell the time per point is below a third of the old,
+as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Old settings
+     - New settings
+     - Ratio
+   * - C-elements and read buffers, both corners, 7056 points
+     - 247 ms a point of one worker (CI of c3dd07a, 2 workers)
+     - 66.5 ms (this run)
+     - 0.27
+   * - ogbal_drbit_1 at ss and ogbal_drbit_4 at tt, 56 tables
+     - 1265 s
+     - 376 s
+     - 0.30
+
+The storage-bit row was run on this machine with the decks of commit
+c3dd07a's characteriser and the new ones on the same tables, six runs at a
+time, each pinned to its own core: 777 s against 167 s for ogbal_drbit_1 and
+488 s against 209 s for ogbal_drbit_4, whose strong outputs keep most of
+its points at the least step.
+
+5.4 Accuracy guard
+------------------
+
+The test tests/test_guard.py runs ``ogbal.characterise.guard`` in CI. For
+one arc of each family (A to Q of ogbal_celem2_1, RI_T to RO_T of
+ogbal_drread_1, D_T to Q_T of ogbal_drbit_1), for both edges and both
+corners, it simulates the four corners and the middle of the table with the
+characteriser's settings and with a reference of half the largest step and
+ten times tighter reltol, abstol, vntol and chgtol. Every delay and
+transition must agree within 1 % or 1 ps, whichever is larger, and every
+internal energy within 2 %. The worst figures of the run that the guard's
+test made on the committed netlists are given below, as error over
+tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Worst
+     - Arc, edge and corner
+     - Point
+   * - delay
+     - 0.80
+     - RI_T to RO_T of ogbal_drread_1, rise at ss
+     - 0.3294 ns, 0.0648 pF
+   * - transition
+     - 0.81
+     - RI_T to RO_T of ogbal_drread_1, rise at tt
+     - 0.0186 ns, 0.001 pF
+   * - energy
+     - 0.37
+     - RI_T to RO_T of ogbal_drread_1, rise at tt
+     - 2.5074 ns, 0.3 pF
+
+The same settings, run by hand over whole tables of four arcs against the
+reference, kept every point within 0.82 of its tolerance.
+
+One storage-bit delay is checked by a separate ngspice run of the extracted
+netlist, tests/cases/drbit_delay.sp, with a fixed 1 ps step and TRIG and
+TARG measures. D_T to Q_T of ogbal_drbit_1 rising at tt, at 0.0966 ns and
+0.0234 pF, came to 281.8 ps against 282.1 ps in the table, and its
+transition to 173.5 ps against 173.7 ps. A test holds the two within 1 % or
+1 ps.
+
+5.5 Sign-off
+------------
+
+A sign-off run of liberty, arcs, logic and rebuilt on the committed files
+(``signoff run signoff/ogbal.toml --only liberty,arcs,logic,rebuilt``, on
+this machine) passed 113 items of liberty, 602 of arcs and 73 of logic, the
+storage bits' among them, and 21 of rebuilt; the one item left in liberty
+and in arcs was the pending row of the storage bit, which is now removed.
+In the arcs items, a table delay or transition that lies more than 2 ps
+from the nearest figure of `signoff`'s own ngspice runs lies within 1.1 %
+of it for the C-elements, 0.7 % for the read buffers and 3.1 % for the
+storage bits, and the rest within 2.0 ps. The largest storage-bit gaps are
+at 1 fF and slow inputs, 424.3 against 433.2 ps for SEL to LACK falling at
+0.6408 ns, and at 23.4 fF, 191.7 against 186.0 ps for the transition of
+Q_T rising after SEL at 1.263 ns; the decks of commit c3dd07a give the same
+tables within 0.43 %, so the gap lies between the two benches, not in the
+new settings. Leakage came within 0.04 % and energies within 16 % (RACK to
+Q_F of ogbal_drbit_1 at tt, 50.0 against 43.1 fJ), but for one item that
+`signoff` passed although its figures stand a factor of 1.50 apart, beyond
+the check's stated 1.35: LACK of ogbal_drbit_2 at tt, from SEL, 56.7 fJ in
+the table against 85.0 fJ in `signoff`'s run. The table gives SEL to LACK
+48.9, 56.7 and 76.2 fJ at drives 1, 2 and 4, and `signoff`'s runs of LACK
+at drives 1 and 4, from RACK, came within 3 % of the table.
+
+The delay, transition and energy of each cell at tt beside the nearest kit
+cell are given in the README, section 5. Each rail of ogbal_drread_1 has the
+device sizes of sg13g2_a21o_1, and its arcs come within 4 % of the kit's own
+tables in delay and transition and within 7 % in energy, which serves as a
+second check of the method against a characterisation made elsewhere.
 
 6. Twins testbench
 ==================

@@ -967,3 +967,91 @@ E41 were found on the way. The rows are listed below.
        and the array take it up.
      - tests/test_word_lines.py checks the places against the cell's own
        runs only. On the pending list as todo:array:pin_places.
+
+9. Faster characterisation and the storage bit's Liberty
+========================================================
+
+The characteriser was made faster per table point and then given the
+storage bit. The method replaces two statements of the architecture
+document, section 6: one run still covers a table, but it alters the load
+and the edge in place instead of using alterparam and reset, and the time
+step follows each point's own edge instead of staying at 10 ps or less.
+Both changes are reviewed in the rows below, which also list the cases met
+on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - E42
+     - With a fixed 10 ps step, alterparam and reset at each point, and a
+       window of the ramp, 0.6 ns and the load term, one table of
+       ogbal_drread_2 (RI_T to RO_T rise at ss) took 12.1 to 12.4 s on one
+       core in three runs by hand, at 15856 time points, most of them in
+       the quiet tail and on long ramps. Taking out reset alone saved about
+       3.5 s. The clean-clone CI run of c3dd07a spent 123.7 ms of wall time
+       per table point on 2 workers, so the storage bit's 84 tables a
+       corner would take the characterisation past its 25 minutes.
+     - serious
+     - The load and the input edge are altered in place. The largest step
+       is a sixth of the point's estimated output edge, from the load and
+       the drive or from the ramp, and at least 7 ps. A ramp of 0.1 ns or
+       more has PWL corners at 30 to 70 % of its swing, after each of
+       which ngspice steps small, so the fast inner edge at the switching
+       threshold is resolved. The window ends once the ramp is over and
+       the output is within 0.1 % of the supply of its new rail, or at the
+       old end. A fixed looser step, PWL corners with a larger step, and
+       ngspice's truncation control with chgtol 1e-18 each left slow-ramp
+       transitions 1.6 to 5 times the accuracy tolerance off the
+       reference, and were dropped.
+     - tests/test_guard.py runs the accuracy guard; the step rule's tests
+       in tests/test_characterise.py; the characterisation time in the
+       README.
+   * - E43
+     - The measure's integral of an input's or the supply's source current
+       errs after each breakpoint, where ngspice steps once by backward
+       Euler. The input charge at 0.0186 ns moved by up to 6 % with larger
+       steps and was 0.85 % off the reference even at 10 ps. An output
+       rise's energy at a large load is the small difference of the supply
+       charge and the load's charge, so it carried the error many times
+       over: the committed rise energies of ogbal_drread_1 at 0.3 pF differ
+       by up to 26 % from the new ones, which agree with the reference.
+     - serious
+     - Each charge is read from an integrator node, a current-controlled
+       source into 1 pF, which ngspice integrates as it integrates the
+       circuit. The load's charge is taken from the output's own swing in
+       the window. The integrator's 1 G path to ground carries the source's
+       current at the operating point, so the energy leaves out the start
+       state's leakage, as the arcs check of `signoff` does.
+     - tests/test_guard.py, energy at the table's corners and middle; a
+       path of 1e15 ohm put the node near 1e4 V and gave wrong charges in a
+       run by hand, and is not used.
+   * - E44
+     - The storage bit's LACK is driven by its NOR, whose pull-up is two
+       series 0.56 um PMOS at every drive, about half a drive-1 inverter.
+       The window and the step took the cell's drive, so the first run
+       stopped: LACK rose to only 1.181 to 1.186 V at 0.18 and 0.3 pF on
+       ogbal_drbit_1 at tt, and to 0.57 V on ogbal_drbit_4.
+     - serious
+     - Each output has the drive of the stage behind it, 0.5 for LACK,
+       and the window and the step follow it.
+     - The end check on every point in ``make``; a test of the stage
+       drive in tests/test_characterise.py.
+   * - E45
+     - Side states of every legal level of every other input gave each read
+       buffer 36 tables, 16 of them for Q_F or RI_F, which no RO_T path
+       contains. Regenerated from the logs of the committed tt run, the
+       delays and transitions moved by at most 0.015 % without them, while
+       energies, a mean over side states, moved by up to 6.3 %.
+     - minor
+     - Side states range over the inputs in the output's logic cone; the
+       others rest at 0, a legal level of every dual-rail pair. A read
+       buffer has 20 tables, a storage bit 28.
+     - Cone tests in tests/test_characterise.py, both orders; the arcs
+       check of `signoff`, which takes the slowest side state that a
+       `when` allows, out-of-cone states included.

@@ -29,6 +29,7 @@ The project needs the tools listed in the table below.
 | Netgen | machine image |
 | `signoff` | machine image, the installed sign-off command |
 | Yosys | Debian package, which .ci/run installs when it is missing; the test of the read buffer's Verilog model evaluates it |
+| Icarus Verilog | Debian package iverilog, which .ci/run installs when it is missing; the test of the storage bit's Verilog model against its statetable runs it |
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in the pending list signoff/pending, with its reason. No release is cut while that list holds a row.
 
@@ -72,29 +73,36 @@ A word line that a cell uses is a straight Metal2 run of its own on the word lin
 
 The read buffer is drawn as mirror images: the placement model holds the True half, and the track model wires both halves as images, with RSEL, which has gates in both, wired symmetrically and joined across the cell by its run on 2.94. Each rail takes the device sizes of the kit's sg13g2_a21o_1 (12.7008 um2), so two of those, one per rail, take 25.4016 um2 beside 23.5872 um2 for ogbal_drread_1. Drive 1 found no wiring at 12 sites, where two placements were cut because RSEL found no path to its run, and it was wired at 13. Drives 2 and 4 each had one such cut at their least width.
 
-The storage bit ogbal_drbit is drawn at drives 1, 2 and 4, at 21, 23 and 27 sites, each its least width, with no cut. Its placement is proven optimal with the True half alone placed and the False half drawn as its image. Q_T and Q_F cross the axis by the fixed Metal2 motif of the architecture document, section 4.3, which the engine draws from the placed pads (ogbal/motif.py). Inside the motif's window the track model holds Metal2 to the motif and the word-line runs and Metal1 to its own half turn, and outside it the wiring is mirrored. SEL and RACK cross the window on their runs, which map onto each other under the half turn, and the drawn mirror check, run in the cut loop, passed at every drive. The LEF marks Metal2 over the window as an obstruction that keeps M2.b from the runs. ogbal_drbit_1 takes 1.235 times the area of sg13g2_dlhq_1, against the goal of 1.6. The characteriser does not describe the storage bit yet, so it has no Liberty, and its liberty and arcs items stand in signoff/pending.
+The storage bit ogbal_drbit is drawn at drives 1, 2 and 4, at 21, 23 and 27 sites, each its least width, with no cut. Its placement is proven optimal with the True half alone placed and the False half drawn as its image. Q_T and Q_F cross the axis by the fixed Metal2 motif of the architecture document, section 4.3, which the engine draws from the placed pads (ogbal/motif.py). Inside the motif's window the track model holds Metal2 to the motif and the word-line runs and Metal1 to its own half turn, and outside it the wiring is mirrored. SEL and RACK cross the window on their runs, which map onto each other under the half turn, and the drawn mirror check, run in the cut loop, passed at every drive. The LEF marks Metal2 over the window as an obstruction that keeps M2.b from the runs. ogbal_drbit_1 takes 1.235 times the area of sg13g2_dlhq_1, against the goal of 1.6.
 
 The keeper testbench benches/keeper.sp runs under `signoff` on the extracted netlists of every drawn C-element and of both latches of every storage bit, at tt, at ss and in 30 mismatch samples at tt. It drives the inputs with the slowest transition of the kit's delay tables into four times the input capacitance of the C-element's A, and holds them in disagreement for 20 us. Each input of a latch is the last to rise and the last to fall once, and each hold has one input against the other two. Every edge and hold passes, and two planted faults in tests/faults, a keeper as strong as the stack and no keeper, are caught (cell datasheet, section 4). The twins testbench finds every twin net of the read buffer and the storage bit equal to its partner within 2 % or 0.05 fF. Q_T and Q_F of ogbal_drbit_1 carry 3.897 and 3.893 fF of wiring capacitance, and a hand figure from the kit's Metal1 and Metal2 values gives 3.04 fF for Q_T (cell datasheet, section 6).
 
-Every signed-off cell but the storage bit is characterised at tt and ss on its extracted netlist by the project's own characteriser, ogbal.characterise, which `make` runs after `signoff extract` (cell datasheet, section 5). It writes lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib on the kit's 7 by 7 table index and thresholds, with a statetable for the C-element and plain functions for the read buffer, and `signoff` simulates their tables, capacitances, leakage and energies again. The characteriser names the storage bit, which it does not describe yet, on its console and leaves it out. The Verilog models carry specify delays read from the typical file at an input transition of 0.0966 ns and a load of 0.0234 pF. The characterisation that wrote the committed files ran on this machine with 6 workers and took 268 s at ss and 245 s at tt. In the clean-clone CI run of commit 8d3d8ed, pinned to 2 cores, it took 713 s at ss and 598 s at tt, 1311 s in all, against the budget of 25 minutes in the architecture document, section 10, and that whole CI run took 57 min 38 s against the budget of 60 minutes. The clean-clone CI run of commit defde5a, which changed tests and documents only, took 67 min 48 s on the same machine, which ran slower throughout. Its build took 920.1 s of wall time for the same 229.8 deterministic s, and its characterisation 877 s at ss and 822 s at tt. The budget therefore holds with little margin, and the characterisation is the part to cut.
+Every signed-off cell is characterised at tt and ss on its extracted netlist by the project's own characteriser, ogbal.characterise, which `make` runs after `signoff extract` (cell datasheet, section 5). It writes lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib on the kit's 7 by 7 table index and thresholds, with a statetable for the C-element and for the storage bit (one internal node per latch) and plain functions for the read buffer, and `signoff` simulates their tables, capacitances, leakage and energies again. The Verilog models carry specify delays read from the typical file at an input transition of 0.0966 ns and a load of 0.0234 pF.
 
-The table below compares each cell at tt with the nearest kit cell, at that same table point. Figures are read from lib/ogbal_tt_1p20V_25C.lib as committed and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, taking the kit's arc without a `when`. Energy is rise_power plus fall_power of the arc. The storage bit, whose nearest kit cell is sg13g2_dlhq_1, has no Liberty yet, so the latch stands in the table alone.
+Each table point takes a time step that follows the output edge it makes, at least 7 ps, the load and the input edge are altered in place between points, and a window ends once the output has settled. Side states range over the inputs in the output's logic cone only. A test in CI, tests/test_guard.py, holds one arc of each family at the corners and middle of its table within 1 % or 1 ps in delay and transition and 2 % in energy of a reference with half the step and ten times tighter tolerances; the worst figure was 0.81 of its tolerance. The characterisation that wrote the committed files ran on this machine pinned to 2 cores and took 353 s at ss and 337 s at tt, 690 s against the budget of 25 minutes in the architecture document, section 10, for 156 tables a corner. That is 45.1 ms of wall time per table point, against 123.7 ms in the clean-clone CI run of commit c3dd07a, which characterised the C-elements and read buffers alone: 0.36 of the old time per point for the whole library, or 0.27 for the cells of c3dd07a and 0.30 for the storage bit, cell for cell (cell datasheet, section 5.3). The storage bit, at 110 ms of one worker's time a point against 70 ms for a read buffer, is what keeps the whole library above a third.
+
+The table below compares each cell at tt with the nearest kit cell, at that same table point. Figures are read from lib/ogbal_tt_1p20V_25C.lib as committed and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, taking the kit's arc without a `when`. Energy is rise_power plus fall_power of the arc. The storage bit's D_T to Q_T rise is a write of a 1 with SEL and RACK high, and its fall is the return to empty with SEL and RACK low, where sg13g2_dlhq_1's D to Q arcs are both taken with its gate open.
 
 | Cell | Arc | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) | Energy (fJ) | Area (um2) |
 |---|---|---|---|---|---|---|---|
-| ogbal_celem2_1 | A to Q | 208.6 | 220.0 | 137.5 | 119.0 | 33.31 | 12.7008 |
-| ogbal_celem2_2 | A to Q | 199.3 | 210.8 | 86.2 | 81.4 | 39.24 | 14.5152 |
-| ogbal_celem2_4 | A to Q | 217.2 | 229.0 | 76.3 | 76.2 | 53.61 | 18.1440 |
+| ogbal_celem2_1 | A to Q | 208.8 | 220.0 | 137.7 | 119.0 | 33.27 | 12.7008 |
+| ogbal_celem2_2 | A to Q | 199.3 | 210.8 | 86.1 | 81.2 | 39.14 | 14.5152 |
+| ogbal_celem2_4 | A to Q | 217.3 | 229.0 | 76.3 | 76.1 | 53.26 | 18.1440 |
 | sg13g2_nand2_1 | A to Y | 129.5 | 165.6 | 111.8 | 146.4 | 4.41 | 7.2576 |
-| ogbal_drread_1 | RI_T to RO_T | 150.7 | 181.9 | 103.3 | 86.2 | 14.19 | 23.5872 |
-| ogbal_drread_2 | RI_T to RO_T | 127.0 | 174.7 | 58.1 | 60.7 | 20.36 | 27.2160 |
-| ogbal_drread_4 | RI_T to RO_T | 130.9 | 203.6 | 42.5 | 61.0 | 34.36 | 34.4736 |
-| ogbal_drread_1 | RSEL to RO_T | 180.8 | 184.9 | 106.4 | 85.6 | 16.70 | 23.5872 |
-| ogbal_drread_2 | RSEL to RO_T | 163.6 | 178.6 | 64.7 | 60.2 | 23.21 | 27.2160 |
-| ogbal_drread_4 | RSEL to RO_T | 182.5 | 210.4 | 54.9 | 60.2 | 37.19 | 34.4736 |
+| ogbal_drread_1 | RI_T to RO_T | 150.8 | 182.0 | 103.4 | 86.2 | 14.17 | 23.5872 |
+| ogbal_drread_2 | RI_T to RO_T | 127.0 | 174.7 | 57.8 | 60.7 | 20.28 | 27.2160 |
+| ogbal_drread_4 | RI_T to RO_T | 130.8 | 203.7 | 41.9 | 60.7 | 33.66 | 34.4736 |
+| ogbal_drread_1 | RSEL to RO_T | 181.0 | 185.0 | 106.3 | 85.7 | 16.77 | 23.5872 |
+| ogbal_drread_2 | RSEL to RO_T | 163.5 | 178.6 | 64.5 | 59.9 | 23.12 | 27.2160 |
+| ogbal_drread_4 | RSEL to RO_T | 182.5 | 210.4 | 54.5 | 59.9 | 36.58 | 34.4736 |
 | sg13g2_a21o_1 | B1 to X | 154.8 | 187.5 | 103.4 | 86.8 | 14.17 | 12.7008 |
 | sg13g2_a21o_1 | A1 to X | 187.5 | 186.2 | 106.7 | 85.7 | 15.70 | 12.7008 |
+| ogbal_drbit_1 | D_T to Q_T | 282.1 | 352.0 | 173.8 | 163.9 | 54.79 | 38.1024 |
+| ogbal_drbit_2 | D_T to Q_T | 269.8 | 339.3 | 116.5 | 121.9 | 60.56 | 41.7312 |
+| ogbal_drbit_4 | D_T to Q_T | 303.7 | 378.5 | 106.8 | 118.1 | 77.03 | 48.9888 |
 | sg13g2_dlhq_1 | D to Q | 276.8 | 246.2 | 102.8 | 78.5 | 30.53 | 30.8448 |
+
+ogbal_drbit_1 writes a 1 in 282.1 ps against 276.8 ps for sg13g2_dlhq_1's D to Q rise, and empties in 352.0 ps against the latch's 246.2 ps fall, because three series PMOS then pull its state node up. It draws 1.8 times the latch's energy (54.79 against 30.53 fJ) in 1.24 times its area, and holds both rails of a bit where the latch holds one. Drive 2 shortens the output transition from 174 to 117 ps. Drive 4 adds delay at this load, because its larger output inverter loads the same state node.
 
 Each rail of ogbal_drread_1 has the device sizes of sg13g2_a21o_1. Its RI_T arc comes within 4 % of the kit's B1 arc in delay, transition and energy, and its RSEL arc within 5 % of A1's in delay and transition and 7 % in energy. The area of a read buffer holds two rails. The C-element is two stages with a keeper, so it is slower than sg13g2_nand2_1 and takes several times its energy. Its drives 2 and 4 shorten the output transition from 138 ps to 86 and 76 ps but hardly change the delay at this load, because the same inner stage drives a larger output inverter.
 
