@@ -776,26 +776,36 @@ a pool of as many workers as ``make`` has jobs.
 
 The time step of a point follows the output edge that the point makes. Its
 largest step is a sixth of an estimate of that edge, and at least 7 ps. The
-estimate is the larger of the load times 3.3 kohm at tt or 5.0 kohm at ss
-over the drive of the output's stage, and the input ramp over 53. The
-resistances are the least 20 to 80 % transition per pF at drive 1 in the
-landed cells' Liberty, and ramp/53 keeps the slowest ramps, whose output
-edges run from ramp/65 to ramp/30, within the accuracy guard of section
-5.4. A ramp of 0.1 ns or more has PWL corners at 30, 40, 50, 60 and 70 %
-of its swing. ngspice takes a small step after each corner, so the fast
-inner edge set off as the input crosses the switching threshold is
-resolved, while the largest step follows the slower output. The stage
-drive is the cell's drive, except for the storage bit's LACK, whose NOR
-pulls up through two series 0.56 um PMOS and counts as 0.5 at every drive.
+estimate is the load times 3.0 kohm at tt or 5.0 kohm at ss over the drive
+of the output's stage, the least 20 to 80 % transition per pF at drive 1 in
+the committed Liberty, or the input ramp over 53 where that is longer and
+the output's edge slows with the input. A ramp of 0.1 ns or more has PWL
+corners at 30, 40, 50, 60 and 70 % of its swing. ngspice takes a small step
+after each corner, so the fast inner edge set off as the input crosses the
+switching threshold is resolved while the largest step follows the slower
+output. ngspice's chgtol is 1e-17 instead of 1e-14, so that its truncation
+check also shortens the step at an inner edge that falls later, such as
+the storage bit's Q_x on the way to LACK.
+
+The stage of an output is the cell's own output inverter, except for the
+storage bit's LACK. Its NOR pulls up through two series 0.56 um PMOS in
+each of two stacks, half a drive-1 inverter, and down through one 0.74 um
+NMOS, as a drive-1 inverter does, at every drive. The window takes the
+pull-up and the step the pull-down. LACK's edge follows Q_x, which the latch
+switches sharply however slow the input, so its step does not follow the
+ramp.
 
 A window opens at the input edge and ends once the ramp is over and the
-output stands within 0.1 % of the supply of its new rail. It ends at the
+output stands within 0.01 % of the supply of its new rail. It ends at the
 latest after the ramp, 0.6 ns and the load times 18 kohm at tt or 24 kohm
-at ss over the stage drive. The output must stand within 1 % of the supply
-of its old rail when the window opens and of its new rail when it closes,
-or the characteriser stops and names the cell, corner, arc and table point.
-A failed or missing measurement, an ngspice error or warning, and a missing
-or unreadable netlist stop it in the same way.
+at ss over the stage's pull-up drive. The node that stops the run stays low
+from one step before that end, because ngspice takes a run that stops on
+its last point as paused and returns at once from the next. The output must
+stand within 1 % of the supply of its old rail when the window opens and
+of its new rail when it closes, or the characteriser stops and names the
+cell, corner, arc and table point. A failed or missing measurement, an
+ngspice error or warning, and a missing or unreadable netlist stop it in
+the same way.
 
 The charge through the input's source and through the supply is read from
 an integrator node, a current-controlled source into 1 pF with a 1 Gohm path
@@ -902,15 +912,15 @@ for it (design review E34).
 -----------
 
 The characterisation that wrote the committed files ran on this machine
-pinned to 2 cores (``taskset -c 0,1``, 2 workers) and took 353 s at ss and
-337 s at tt, 690 s for both corners against the budget of 25 minutes. It
+pinned to 2 cores (``taskset -c 2,3``, 2 workers) and took 405 s at ss and
+395 s at tt, 800 s for both corners against the budget of 25 minutes. It
 made 174 runs at each corner: 28 tables for each storage bit, 20 for each
 read buffer and 4 for each C-element, 156 in all, and 18 leakage runs.
 
 The time per table point is the time of the characterisation over its
 table points, which the table below gives. The clean-clone CI run of commit
-c3dd07a characterised the C-elements and read buffers with a fixed 10 ps
-step, alterparam and reset, and every side state.
+c3dd07a characterised the C-elements and read buffers alone, with a fixed
+10 ps step, alterparam and reset, and every side state.
 
 .. list-table::
    :header-rows: 1
@@ -928,17 +938,16 @@ step, alterparam and reset, and every side state.
    * - this run, 2 cores
      - C-elements, read buffers, storage bits
      - 15288
-     - 690
-     - 45.1
+     - 800
+     - 52.3
 
-The whole library therefore takes 0.36 of the old time per table point.
-The mix of cells has changed, though, and the storage bit is the costliest
-cell a point: its 26 devices and its slow three-PMOS stacks, which hold a
-window of ogbal_drbit_1 at ss open for 0.66 ns after the fastest edge into
-the smallest load, took 110 ms a point of one worker's time, against 70 ms
-for a read buffer and 49 ms for a C-element (summed from the run folders'
-file times). Cell for cell the time per point is below a third of the old,
-as the table below gives.
+The whole library therefore takes 0.42 of the old time per table point,
+more than the third that was asked for. The mix of cells has changed, and
+the storage bit, with 26 devices and slow three-PMOS stacks, is the
+costliest cell a point. Summed from the run folders' file times, it took
+132 ms a point of one worker's time, against 77 ms for a read buffer and
+49 ms for a C-element. Cell for cell, the time per point compares with the
+old settings as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -949,32 +958,35 @@ as the table below gives.
      - Ratio
    * - C-elements and read buffers, both corners, 7056 points
      - 247 ms a point of one worker (CI of c3dd07a, 2 workers)
-     - 66.5 ms (this run)
-     - 0.27
+     - 72.6 ms (this run)
+     - 0.29
    * - ogbal_drbit_1 at ss and ogbal_drbit_4 at tt, 56 tables
-     - 1265 s
-     - 376 s
-     - 0.30
+     - 1297 s
+     - 485 s
+     - 0.37
 
 The storage-bit row was run on this machine with the decks of commit
-c3dd07a's characteriser and the new ones on the same tables, six runs at a
-time, each pinned to its own core: 777 s against 167 s for ogbal_drbit_1 and
-488 s against 209 s for ogbal_drbit_4, whose strong outputs keep most of
-its points at the least step.
+c3dd07a's characteriser and with the new ones on the same tables, six runs
+at a time, each pinned to its own core. ogbal_drbit_1 took 805 s against
+227 s, a ratio of 0.28. ogbal_drbit_4 took 492 s against 258 s, 0.52,
+because its strong outputs keep most of its points at the least step of
+7 ps, where the old decks stepped 10 ps. The accuracy fixes of design
+review E46 and E47 (chgtol, LACK's step, the stricter window stop) cost
+about 15 %, from 690 s for both corners before them.
 
 5.4 Accuracy guard
 ------------------
 
 The test tests/test_guard.py runs ``ogbal.characterise.guard`` in CI. For
 one arc of each family (A to Q of ogbal_celem2_1, RI_T to RO_T of
-ogbal_drread_1, D_T to Q_T of ogbal_drbit_1), for both edges and both
-corners, it simulates the four corners and the middle of the table with the
+ogbal_drread_1, D_T to Q_T of ogbal_drbit_1) and for D_T to LACK of
+ogbal_drbit_1, the path through Q_T, for both edges and both corners, it
+simulates the four corners and the middle of the table with the
 characteriser's settings and with a reference of half the largest step and
 ten times tighter reltol, abstol, vntol and chgtol. Every delay and
 transition must agree within 1 % or 1 ps, whichever is larger, and every
-internal energy within 2 %. The worst figures of the run that the guard's
-test made on the committed netlists are given below, as error over
-tolerance.
+internal energy within 2 %. The worst figures of the guard's run on the
+committed netlists are given below, as error over tolerance.
 
 .. list-table::
    :header-rows: 1
@@ -984,25 +996,31 @@ tolerance.
      - Arc, edge and corner
      - Point
    * - delay
-     - 0.80
-     - RI_T to RO_T of ogbal_drread_1, rise at ss
-     - 0.3294 ns, 0.0648 pF
+     - 0.35
+     - RI_T to RO_T of ogbal_drread_1, fall at tt
+     - 2.5074 ns, 0.3 pF
    * - transition
-     - 0.81
+     - 0.61
      - RI_T to RO_T of ogbal_drread_1, rise at tt
      - 0.0186 ns, 0.001 pF
    * - energy
      - 0.37
-     - RI_T to RO_T of ogbal_drread_1, rise at tt
+     - D_T to LACK of ogbal_drbit_1, rise at tt
      - 2.5074 ns, 0.3 pF
 
-The same settings, run by hand over whole tables of four arcs against the
-reference, kept every point within 0.82 of its tolerance.
+Whole tables of eight arcs (two of the read buffer, one of the C-element,
+five of the storage bit, four of them to LACK), run by hand with the same
+settings against the same reference, stayed within 0.83 of the tolerance at
+every point. The reference itself is not converged at the fastest edges.
+Against a tenth of the step, the transition of RI_T to RO_T of
+ogbal_drread_1 at 0.0186 ns and 0.001 pF was 6.5 % off with the settings
+before E46, where the half-step reference put it at 0.81 of the
+tolerance.
 
 One storage-bit delay is checked by a separate ngspice run of the extracted
 netlist, tests/cases/drbit_delay.sp, with a fixed 1 ps step and TRIG and
 TARG measures. D_T to Q_T of ogbal_drbit_1 rising at tt, at 0.0966 ns and
-0.0234 pF, came to 281.8 ps against 282.1 ps in the table, and its
+0.0234 pF, came to 281.8 ps against 282.0 ps in the table, and its
 transition to 173.5 ps against 173.7 ps. A test holds the two within 1 % or
 1 ps.
 
@@ -1011,24 +1029,41 @@ transition to 173.5 ps against 173.7 ps. A test holds the two within 1 % or
 
 A sign-off run of liberty, arcs, logic and rebuilt on the committed files
 (``signoff run signoff/ogbal.toml --only liberty,arcs,logic,rebuilt``, on
-this machine) passed 113 items of liberty, 602 of arcs and 73 of logic, the
-storage bits' among them, and 21 of rebuilt; the one item left in liberty
-and in arcs was the pending row of the storage bit, which is now removed.
-In the arcs items, a table delay or transition that lies more than 2 ps
-from the nearest figure of `signoff`'s own ngspice runs lies within 1.1 %
-of it for the C-elements, 0.7 % for the read buffers and 3.1 % for the
-storage bits, and the rest within 2.0 ps. The largest storage-bit gaps are
-at 1 fF and slow inputs, 424.3 against 433.2 ps for SEL to LACK falling at
-0.6408 ns, and at 23.4 fF, 191.7 against 186.0 ps for the transition of
-Q_T rising after SEL at 1.263 ns; the decks of commit c3dd07a give the same
-tables within 0.43 %, so the gap lies between the two benches, not in the
-new settings. Leakage came within 0.04 % and energies within 16 % (RACK to
-Q_F of ogbal_drbit_1 at tt, 50.0 against 43.1 fJ), but for one item that
-`signoff` passed although its figures stand a factor of 1.50 apart, beyond
-the check's stated 1.35: LACK of ogbal_drbit_2 at tt, from SEL, 56.7 fJ in
-the table against 85.0 fJ in `signoff`'s run. The table gives SEL to LACK
-48.9, 56.7 and 76.2 fJ at drives 1, 2 and 4, and `signoff`'s runs of LACK
-at drives 1 and 4, from RACK, came within 3 % of the table.
+this machine) passed every item, 113 of liberty, 602 of arcs and 73 of
+logic, the storage bits' among them, and 21 of rebuilt. The table below
+gives, for each family, the largest gap between a table delay or
+transition and the nearest figure of `signoff`'s own ngspice runs, for the
+gaps over 2 ps. Every other gap was 2.0 ps or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - Delay
+     - Transition
+   * - ogbal_celem2
+     - 1.0 %
+     - 0.5 %
+   * - ogbal_drread
+     - none over 2 ps
+     - 0.4 %
+   * - ogbal_drbit
+     - 2.1 %
+     - 3.0 %
+
+The storage bit's largest gaps are at small loads and slow inputs, 424.3
+against 433.2 ps for SEL to LACK falling at 0.6408 ns and 1 fF, and 191.6
+against 186.0 ps for the transition of Q_T rising after SEL at 1.263 ns
+and 23.4 fF. The decks of commit c3dd07a give the same tables within
+0.43 %, so the gap lies between the two benches and not in the new
+settings. Leakage came within 0.04 %. Energies came within 16 % (RACK to
+Q_F of ogbal_drbit_1 at tt, 50.1 against 43.1 fJ), but for one item that
+`signoff` passed although its figures stand a factor of 1.49 apart, beyond
+the check's stated 1.35. That item is LACK of ogbal_drbit_2 at tt, from
+SEL, at 57.2 fJ in the table against 85.0 fJ in `signoff`'s run. The
+table gives SEL to LACK 49.2, 57.2 and 78.4 fJ at drives 1, 2 and 4, and
+`signoff`'s runs of LACK at drives 1 and 4, from RACK, came within 0.3 % of
+the table (design review E48).
 
 The delay, transition and energy of each cell at tt beside the nearest kit
 cell are given in the README, section 5. Each rail of ogbal_drread_1 has the

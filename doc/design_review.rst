@@ -1005,10 +1005,12 @@ on the way.
        which ngspice steps small, so the fast inner edge at the switching
        threshold is resolved. The window ends once the ramp is over and
        the output is within 0.1 % of the supply of its new rail, or at the
-       old end. A fixed looser step, PWL corners with a larger step, and
-       ngspice's truncation control with chgtol 1e-18 each left slow-ramp
-       transitions 1.6 to 5 times the accuracy tolerance off the
-       reference, and were dropped.
+       old end. Without the corners, RI_T to RO_T of ogbal_drread_1 at
+       tt fell 1.21 times the tolerance off in delay and 1.38 times in
+       energy at 0.6408 ns and 0.3 pF. A fixed looser step, the corners
+       under a larger step, and ngspice's truncation control with chgtol
+       1e-18 under a larger step each left slow-ramp transitions 1.6 to 5
+       times the accuracy tolerance off the reference, and were dropped.
      - tests/test_guard.py runs the accuracy guard; the step rule's tests
        in tests/test_characterise.py; the characterisation time in the
        README.
@@ -1018,9 +1020,8 @@ on the way.
        Euler. The input charge at 0.0186 ns moved by up to 6 % with larger
        steps and was 0.85 % off the reference even at 10 ps. An output
        rise's energy at a large load is the small difference of the supply
-       charge and the load's charge, so it carried the error many times
-       over: the committed rise energies of ogbal_drread_1 at 0.3 pF differ
-       by up to 26 % from the new ones, which agree with the reference.
+       charge and the load's charge, so it carries such an error many
+       times over.
      - serious
      - Each charge is read from an integrator node, a current-controlled
        source into 1 pF, which ngspice integrates as it integrates the
@@ -1028,9 +1029,11 @@ on the way.
        the window. The integrator's 1 G path to ground carries the source's
        current at the operating point, so the energy leaves out the start
        state's leakage, as the arcs check of `signoff` does.
-     - tests/test_guard.py, energy at the table's corners and middle; a
-       path of 1e15 ohm put the node near 1e4 V and gave wrong charges in a
-       run by hand, and is not used.
+     - tests/test_guard.py, energy at the table's corners and middle.
+       Against the Liberty of f218001, with the window and the cone of
+       E45 as well, rise energies moved by up to 17 % (RSEL to RO_T of
+       ogbal_drread_1 at tt, 0.3294 ns and 1 fF, 1.73 to 1.44 fJ) and
+       delays by at most 0.45 %.
    * - E44
      - The storage bit's LACK is driven by its NOR, whose pull-up is two
        series 0.56 um PMOS at every drive, about half a drive-1 inverter.
@@ -1038,10 +1041,52 @@ on the way.
        stopped: LACK rose to only 1.181 to 1.186 V at 0.18 and 0.3 pF on
        ogbal_drbit_1 at tt, and to 0.57 V on ogbal_drbit_4.
      - serious
-     - Each output has the drive of the stage behind it, 0.5 for LACK,
-       and the window and the step follow it.
-     - The end check on every point in ``make``; a test of the stage
-       drive in tests/test_characterise.py.
+     - Each output has the stage behind it. LACK's window follows the
+       NOR's pull-up, 0.5 of a drive-1 inverter.
+     - The end check on every point in ``make``; the stage tests in
+       tests/test_characterise.py.
+   * - E46
+     - With the step also taken from the pull-up's 0.5, and ngspice's
+       chgtol of 1e-14, the LACK tables were up to 6 % fast in delay and
+       18 % low in energy (D_T to LACK of ogbal_drbit_1 at tt, 2.5074 ns,
+       0.3 pF), 5.7 and 8.4 times the accuracy tolerance against the
+       reference. Q_x, unloaded on the way to LACK, switches in tens of
+       ps, and a step sized for LACK's load stepped over it. The accuracy
+       guard held only D_T to Q_T of the storage bit and did not see it.
+       Found by a review of the change, over whole tables.
+     - serious
+     - LACK's step follows the NOR's pull-down, a drive-1 inverter's, and
+       not the ramp, since the latch switches Q_x sharply however slow
+       the input. chgtol is 1e-17, so that ngspice's truncation check
+       shortens the step at such inner edges. The guard holds D_T to LACK
+       too.
+     - tests/test_guard.py, D_T to LACK at the table's corners and middle;
+       the stage tests in tests/test_characterise.py.
+   * - E47
+     - A window that stops at the last point of its run leaves ngspice
+       taking the run as paused, and the next point's tran then returns
+       after one step, so its measures fail. It was met with windows that
+       stop at 0.01 % of the supply, on SEL to LACK of ogbal_drbit_2 at ss
+       (0.3294 ns, 1 fF then 23.4 fF). The stop at 0.1 % that preceded it
+       left inner nodes drawing up to 2.7 % of an edge's energy after the
+       window.
+     - serious
+     - The window stops at 0.01 % of the supply, and the settled node
+       stays low from one step before the window's end, so a run either
+       stops early or ends at its end.
+     - tests/test_characterise.py runs those two points and holds both
+       measured.
+   * - E48
+     - The arcs check of `signoff` passed LACK of ogbal_drbit_2 at tt, from
+       SEL, at 57.2 fJ in the table against 85.0 fJ in its own run, a
+       factor of 1.49 against the 1.35 that its help gives. The table's
+       figure sits between drives 1 and 4 (49.2 and 78.4 fJ), whose runs
+       in `signoff` came within 0.3 %, and a run by hand with a tenth of
+       the step and no window stop gave 57.4 fJ.
+     - minor
+     - None in the project. `signoff` is not the project's to change, and
+       the item passes, so no pending row can stand for it.
+     - Named in the cell datasheet, section 5.5.
    * - E45
      - Side states of every legal level of every other input gave each read
        buffer 36 tables, 16 of them for Q_F or RI_F, which no RO_T path

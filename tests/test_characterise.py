@@ -70,6 +70,12 @@ def test_read_side_states_meet_when_legal_and_cone(arc_index, count):
             assert arcs.read_legal(dict(levels, **{arc.related: level}))
 
 
+def test_celement_leakage_states_all_six():
+    cell = arcs.describe("ogbal_celem2_1", "celem2", 1)
+    assert {state.when for state in cell.leakage} == {
+        "!A & !B & !Q", "!A & B & !Q", "A & B & Q", "!A & B & Q", "A & !B & !Q", "A & !B & Q"}
+
+
 def test_read_whens_name_only_the_cone():
     cell = arcs.describe("ogbal_drread_1", "drread", 1)
     for arc in cell.arcs:
@@ -291,7 +297,7 @@ def test_leakage_output_off_its_level_stops():
 
 
 def test_step_at_the_smallest_and_largest_points():
-    # Hand figures: at 0.0186 ns and 0.001 pF the estimated edge is 3.3 ps,
+    # Hand figures: at 0.0186 ns and 0.001 pF the estimated edge is 3.0 ps,
     # so the least step holds; at 2.5074 ns and 0.3 pF on drive 1 at ss it
     # is 5 kohm times 0.3 pF, 1.5 ns, and a sixth of it 0.25 ns
     smallest = simulate.largest_step(TRANSITIONS[0], LOADS[0], 1, "tt")
@@ -317,10 +323,51 @@ def test_ramp_corners_only_on_a_long_ramp():
     assert long[-2:] == [f"{0.05 + TRANSITIONS[-1] / 0.6:.6g}n", "1.2"]
 
 
-def test_stage_drive_of_the_completion_output():
+def test_stage_of_the_completion_output():
     cell = arcs.describe("ogbal_drbit_4", "drbit", 4)
-    assert cell.stage_drive("LACK") == 0.5
-    assert cell.stage_drive("Q_T") == 4
+    assert cell.stage("LACK") == arcs.Stage(0.5, 1, False)
+    assert cell.stage("Q_T") == arcs.Stage(4, 4, True)
+
+
+def test_step_of_an_edge_that_does_not_follow_the_ramp():
+    # LACK at the slowest ramp and 1 fF steps as at the fastest
+    step = simulate.largest_step(TRANSITIONS[-1], LOADS[0], 1, "tt", follows_ramp=False)
+    assert step == pytest.approx(simulate.LEAST_STEP)
+
+
+def test_deck_takes_the_stage_of_its_output():
+    cell = arcs.describe("ogbal_drbit_4", "drbit", 4)
+    arc = next(arc for arc in cell.arcs if arc.name == "SEL_LACK")
+    netlist = ROOT / "build" / "extracted" / "ogbal_drbit_4.spice"
+    assert netlist.exists(), "ogbal_drbit_4 is not extracted"
+    text = simulate.arc_deck(cell, arc, arc.stimuli[0], CORNERS["ss"], str(PDK), netlist,
+                             points=[(6, 6)])
+    # Hand figures: the window of a 0.5 stage is 0.05 + 4.179 + 0.6 + 48 kohm
+    # times 0.3 pF, 19.229 ns; the step of a drive-1 edge is 5 kohm times
+    # 0.3 pF over 6, 0.25 ns
+    assert "alter V_WINDOW_END dc = 19.229" in text
+    assert "tran 0.25n 19.229n 0 0.25n" in text
+
+
+def test_window_stop_before_its_last_point(tmp_path):
+    # At 0.3294 ns and 1 fF, LACK of ogbal_drbit_2 at ss settles within a
+    # step of the window's end; the point after it must still run whole
+    cell = arcs.describe("ogbal_drbit_2", "drbit", 2)
+    arc = next(arc for arc in cell.arcs if arc.name == "SEL_LACK")
+    stimulus = next(stimulus for stimulus in arc.stimuli if stimulus.edge == "fall")
+    netlist = ROOT / "build" / "extracted" / "ogbal_drbit_2.spice"
+    assert netlist.exists(), "ogbal_drbit_2 is not extracted"
+    deck = simulate.arc_deck(cell, arc, stimulus, CORNERS["ss"], str(PDK), netlist,
+                             points=[(3, 0), (3, 1)])
+    values = simulate.run_deck(deck, tmp_path, str(PDK), "case")
+    for column in ("0", "1"):
+        assert values[("3", column, "end")] < simulate.STOP_SHARE * 1.08
+        assert 0.4e-9 < values[("3", column, "delay")] < 0.8e-9
+
+        # SEL rises, so its source gives charge, a few fF over the swing, and
+        # the supply gives charge too
+        assert 1e-15 < -values[("3", column, "charge")] / 1.08 < 20e-15
+        assert values[("3", column, "supply")] < 0
 
 
 def test_deck_edge_senses():
@@ -340,7 +387,9 @@ def test_deck_edge_senses():
     assert len(edges) == len(TRANSITIONS) * len(LOADS)
     assert edges[0] == "alter @V_A[pwl] = [ 0n 1.2 0.05n 1.2 0.081n 0 ]"
     assert "stop when v(settled) > 0.5" in lines
-    assert "B_SETTLED settled 0 V = u(time - 1e-9 * v(ramp_end)) * u(0.0012 - v(n_q))" in lines
+    settled = next(line for line in lines if line.startswith("B_SETTLED"))
+    assert settled.endswith("* u(0.00012 - v(n_q))")
+    assert "u(1e-9 * (v(window_end) - v(last_step)) - time)" in settled
     text = simulate.arc_deck(cell, cell.arcs[0], rise, CORNERS["tt"], str(PDK), netlist)
     slope = next(line for line in text.splitlines() if line.startswith("meas tran transition "))
     assert "val=0.24" in slope.split("targ")[0] and "val=0.96" in slope.split("targ")[1]

@@ -72,6 +72,15 @@ def test_energy_of_a_rise_leaves_out_the_load():
     assert energy == pytest.approx(24e-15)
 
 
+def test_energy_of_a_rise_short_of_its_rail():
+    # An output that ends 12 mV short gave its load 0.0648 pF times 1.188 V,
+    # 76.98 fC, so 20 fC of the supply's 96.98 fC were drawn inside
+    measured = values(supply=-96.98e-15)
+    measured[("3", "3", "end")] = VDD - 0.012
+    energy = guard.point_energy(measured, POINT, "rise", VDD, "case")
+    assert energy == pytest.approx(24e-15)
+
+
 def test_worst_either_order():
     low = guard.Finding("delay", (0, 0), 1.0, 1.0, 1.0)
     high = guard.Finding("delay", (6, 6), 3.0, 1.0, 1.0)
@@ -92,9 +101,11 @@ def test_garbled_value_stops():
         guard.compare(measured, values(), [POINT], "rise", VDD, "case")
 
 
-def test_failures_counts_a_nan_score():
-    finding = guard.Finding("energy", POINT, 1.0, 0.0, 0.0)
-    assert guard.failures([("case", {"energy": finding})])
+def test_failures_counts_a_nan_or_infinite_score():
+    unknown = guard.Finding("energy", POINT, math.nan, 1.0, 0.02)
+    unbounded = guard.Finding("energy", POINT, 1.0, 0.0, 0.0)
+    assert math.isnan(unknown.score) and math.isinf(unbounded.score)
+    assert len(guard.failures([("case", {"energy": unknown, "delay": unbounded})])) == 2
 
 
 # ------------------------------------------------------------------------

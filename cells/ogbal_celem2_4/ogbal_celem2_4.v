@@ -21,8 +21,8 @@ module ogbal_celem2_4 (A, B, Q);
 
 	// delays at 0.0966 ns and 0.0234 pF in ogbal_tt_1p20V_25C.lib, written by ogbal.characterise.specify
 	specify
-		(A => Q) = (0.217263, 0.229043);
-		(B => Q) = (0.222959, 0.229952);
+		(A => Q) = (0.217258, 0.229036);
+		(B => Q) = (0.222957, 0.229938);
 	endspecify
 
 endmodule

@@ -19,12 +19,12 @@ module ogbal_drread_1 (Q_T, Q_F, RSEL, RI_T, RI_F, RO_T, RO_F);
 
 	// delays at 0.0966 ns and 0.0234 pF in ogbal_tt_1p20V_25C.lib, written by ogbal.characterise.specify
 	specify
-		(RI_T => RO_T) = (0.150781, 0.182019);
-		(Q_T => RO_T) = (0.180819, 0.190222);
-		(RSEL => RO_T) = (0.180971, 0.185049);
-		(RI_F => RO_F) = (0.150781, 0.182019);
-		(Q_F => RO_F) = (0.180819, 0.190222);
-		(RSEL => RO_F) = (0.180971, 0.185049);
+		(RI_T => RO_T) = (0.150756, 0.181972);
+		(Q_T => RO_T) = (0.180723, 0.190217);
+		(RSEL => RO_T) = (0.180872, 0.184992);
+		(RI_F => RO_F) = (0.150756, 0.181972);
+		(Q_F => RO_F) = (0.180723, 0.190217);
+		(RSEL => RO_F) = (0.180872, 0.184992);
 	endspecify
 
 endmodule

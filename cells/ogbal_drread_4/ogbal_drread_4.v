@@ -19,12 +19,12 @@ module ogbal_drread_4 (Q_T, Q_F, RSEL, RI_T, RI_F, RO_T, RO_F);
 
 	// delays at 0.0966 ns and 0.0234 pF in ogbal_tt_1p20V_25C.lib, written by ogbal.characterise.specify
 	specify
-		(RI_T => RO_T) = (0.130838, 0.203653);
-		(Q_T => RO_T) = (0.180373, 0.212488);
-		(RSEL => RO_T) = (0.182544, 0.21041);
-		(RI_F => RO_F) = (0.130838, 0.203653);
-		(Q_F => RO_F) = (0.180373, 0.212488);
-		(RSEL => RO_F) = (0.182544, 0.21041);
+		(RI_T => RO_T) = (0.130828, 0.203643);
+		(Q_T => RO_T) = (0.180385, 0.212498);
+		(RSEL => RO_T) = (0.182543, 0.210399);
+		(RI_F => RO_F) = (0.130828, 0.203643);
+		(Q_F => RO_F) = (0.180385, 0.212498);
+		(RSEL => RO_F) = (0.182543, 0.210399);
 	endspecify
 
 endmodule

@@ -46,6 +46,15 @@ class Leakage:
 
 
 @dataclass(frozen=True)
+class Stage:
+    """Drive of an output's stage: its weaker pull sets the window and its
+    stronger pull the step, and the edge follows a slow input ramp or not."""
+    settle_drive: float
+    edge_drive: float
+    follows_ramp: bool
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     drive: int
@@ -61,9 +70,9 @@ class Cell:
     inner: tuple = ()
     stages: tuple = ()
 
-    def stage_drive(self, output):
-        """Drive of the stage behind OUTPUT, the cell's drive unless given."""
-        return dict(self.stages).get(output, self.drive)
+    def stage(self, output):
+        """The stage behind OUTPUT, the cell's own output inverter unless given."""
+        return dict(self.stages).get(output, Stage(self.drive, self.drive, True))
 
 
 # ------------------------------------------------------------------------
@@ -190,8 +199,11 @@ BIT_CONES   = {"Q_T": ("D_T", "SEL", "RACK", "Q_T"),
                "LACK": BIT_PINS}
 
 # LACK's NOR pulls up through two series 0.56 um PMOS in each of two
-# stacks, half the pull-up of a drive-1 inverter, at every cell drive
-NOR_DRIVE = 0.5
+# stacks, half a drive-1 inverter, and down through one 0.74 um NMOS, a
+# drive-1 inverter's, at every cell drive. Its edge follows Q_x, which a
+# latch switches sharply however slow the input, so it does not follow
+# the ramp.
+NOR_STAGE = Stage(settle_drive=0.5, edge_drive=1, follows_ramp=False)
 
 # Each rail is a 3-input C-element on D_x, SEL and RACK; the illegal
 # D_T & D_F rows are kept so that the table is complete
@@ -275,7 +287,7 @@ def storage_bit(name, drive):
                 functions=functions, statetable=BIT_TABLE, states=("IQ_T", "IQ_F"),
                 legal="!(D_T & D_F)", held=BIT_STORED,
                 inner=(("state_t", "Q_T", True), ("state_f", "Q_F", True)),
-                stages=(("LACK", NOR_DRIVE),))
+                stages=(("LACK", NOR_STAGE),))
 
 
 # ------------------------------------------------------------------------

@@ -14,11 +14,13 @@ from ogbal.characterise.library import Job, run_jobs, switching_energy
 from ogbal.characterise.simulate import (CHARACTERISE, CORNERS, LOADS, REFERENCE,
                                          CharacteriseError, arc_deck)
 
-# One arc of each family, at the table's corners and middle
+# One arc of each family, and the storage bit's path through Q_T to LACK,
+# at the table's corners and middle
 ARCS = (
     ("ogbal_celem2_1", "celem2", 1, "A_Q"),
     ("ogbal_drread_1", "drread", 1, "RI_T_RO_T"),
     ("ogbal_drbit_1",  "drbit",  1, "D_T_Q_T"),
+    ("ogbal_drbit_1",  "drbit",  1, "D_T_LACK"),
 )
 POINTS = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))
 
@@ -85,8 +87,8 @@ def worst(findings):
     """Finding of the greatest score for each quantity."""
     chosen = {}
     for finding in findings:
-        held = chosen.get(finding.quantity)
-        if held is None or finding.score > held.score:
+        greatest = chosen.get(finding.quantity)
+        if greatest is None or finding.score > greatest.score:
             chosen[finding.quantity] = finding
     return chosen
 

@@ -26,23 +26,23 @@ FIRST_EDGE  = 0.05     # from the operating point
 SETTLE      = 0.6      # after a measured edge, plus the load term
 
 # The load term is about five time constants of a drive-1 output over the
-# drive of the output's stage, and SETTLE covers the inner stage of a drive-4 C-element at ss.
-# The window ends there, or earlier once the input ramp is over and the
-# output is within STOP_SHARE of the supply from its new rail. An output
-# more than SETTLED_SHARE off its rail at the start or the end of the
-# window stops the characteriser.
+# drive of the output's stage, and SETTLE covers the inner stage of a
+# drive-4 C-element at ss. The window ends there, or earlier once the
+# input ramp is over and the output is within STOP_SHARE of the supply
+# from its new rail; at 0.1 % inner nodes still drew up to 2.7 % of an
+# edge's energy. An output more than SETTLED_SHARE off its rail at the
+# start or the end of the window stops the characteriser.
 SETTLE_OHMS   = {"tt": 18e3, "ss": 24e3}
-STOP_SHARE    = 0.001
+STOP_SHARE    = 1e-4
 SETTLED_SHARE = 0.01
 OUTPUT_SHARE  = 0.1      # outputs of a leakage state, from their rails
 
 # Largest time step of a table point, a sixth of the output edge that it
-# makes: the 20 to 80 % output transition per pF at drive 1 (the least of
-# the landed cells' Liberty at 0.3 pF) times the load, or the input ramp
-# over RAMP_GAIN. The landed cells' edges at the slowest ramp are ramp/65
-# to ramp/30, and ramp/53 kept those points within the accuracy guard's
-# tolerance, as the least step kept the fastest edges, 18 to 28 ps.
-EDGE_OHMS      = {"tt": 3.3e3, "ss": 5.0e3}
+# makes: the least 20 to 80 % transition per pF at drive 1 in the
+# committed Liberty, the read buffer's, times the load, or the input ramp
+# over RAMP_GAIN for an output whose edge slows with the input. The least
+# step serves the fastest edges, 15 to 28 ps.
+EDGE_OHMS      = {"tt": 3.0e3, "ss": 5.0e3}
 RAMP_GAIN      = 53
 STEPS_PER_EDGE = 6
 LEAST_STEP     = 0.007
@@ -54,11 +54,15 @@ LEAST_STEP     = 0.007
 BREAK_SHARES = (0.3, 0.4, 0.5, 0.6, 0.7)
 BREAK_RAMP   = 0.1
 
-# ngspice's default tolerances, written out so that the reference can tighten them
+# Simulator tolerances, written out so that the reference can tighten
+# them. chgtol is 1e-17, not ngspice's 1e-14, because a small device holds
+# a few fC, so at 1e-14 the truncation check never shortens a step, and the
+# fast edge of an unloaded inner output, such as Q_x on the way to LACK,
+# fell between steps sized for the loaded output.
 RELTOL = 1e-3
 ABSTOL = 1e-12
 VNTOL  = 1e-6
-CHGTOL = 1e-14
+CHGTOL = 1e-17
 
 # A hung ngspice stops the characteriser; a table run takes under a minute
 RUN_SECONDS = 1800
@@ -67,11 +71,11 @@ MEASURED = ("delay", "transition", "charge", "supply", "begin", "end")
 
 # Charge integrators: a current-controlled source into 1 pF, with a 1 G
 # path to ground for the operating point. The charge is read from the
-# node, so that it is integrated as ngspice integrates the circuit; the
-# measure's own integral of a source current errs after each breakpoint.
-# The path carries the source's current at the operating point, so the
-# charge leaves out the start state's leakage over the window. A path of
-# 1e15 put the node at 1e4 V and gave wrong charges.
+# node, so that it is integrated as ngspice integrates the circuit, because
+# the measure's own integral of a source current errs after each
+# breakpoint. The path carries the source's current at the operating
+# point, so the charge leaves out the start state's leakage. A far larger
+# path puts the node at thousands of volts and spoils the charge.
 INTEGRATOR_FARADS = 1e-12
 INTEGRATOR_OHMS   = 1e9
 
@@ -172,10 +176,12 @@ def window_end(transition, load, drive, corner):
     return FIRST_EDGE + ramp + SETTLE + SETTLE_OHMS[corner] / drive * load * 1e-3
 
 
-def largest_step(transition, load, drive, corner, settings=CHARACTERISE):
+def largest_step(transition, load, drive, corner, settings=CHARACTERISE, follows_ramp=True):
     """Largest time step of one table point, in ns."""
     ramp = transition / (SLEW_HIGH - SLEW_LOW)
-    edge = max(ramp / RAMP_GAIN, EDGE_OHMS[corner] / drive * load * 1e-3)
+    edge = EDGE_OHMS[corner] / drive * load * 1e-3
+    if follows_ramp:
+        edge = max(edge, ramp / RAMP_GAIN)
     return max(LEAST_STEP, edge / STEPS_PER_EDGE) * settings.step_scale
 
 
@@ -218,14 +224,23 @@ def integrator_lines(name, source):
 
 
 def settled_lines(stimulus, output, vdd):
-    """A node that goes high once the ramp is over and the output has settled."""
+    """A node that goes high once the ramp is over and the output has settled.
+
+    It stays low from one step before the window's end, because a run that
+    stops on its last point is taken as still running, and the next tran
+    then returns at once.
+    """
     target = node(output)
     if stimulus.edge == "rise":
         near = f"v({target}) - {(1 - STOP_SHARE) * vdd:.6g}"
     else:
         near = f"{STOP_SHARE * vdd:.6g} - v({target})"
     return [f"V_RAMP_END ramp_end 0 {FIRST_EDGE + TRANSITIONS[0] / (SLEW_HIGH - SLEW_LOW):.6g}",
-            f"B_SETTLED settled 0 V = u(time - 1e-9 * v(ramp_end)) * u({near})"]
+            "V_WINDOW_END window_end 0 1",
+            "V_LAST_STEP last_step 0 0.001",
+            "B_SETTLED settled 0 V = u(time - 1e-9 * v(ramp_end))"
+            " * u(1e-9 * (v(window_end) - v(last_step)) - time)"
+            f" * u({near})"]
 
 
 def measure_lines(stimulus, start, vdd, label, output):
@@ -245,10 +260,10 @@ def measure_lines(stimulus, start, vdd, label, output):
         f"meas tran supply_begin find v(q_supply) at={start:.6g}n",
         "let last = length(time) - 1",
         f"let finish = v({target})[last]",
-        f"let charge = {INTEGRATOR_FARADS:g} * (v(q_charge)[last] - charge_begin)",
-        f"let supply = {INTEGRATOR_FARADS:g} * (v(q_supply)[last] - supply_begin)",
+        f"let charge_window = {INTEGRATOR_FARADS:g} * (v(q_charge)[last] - charge_begin)",
+        f"let supply_window = {INTEGRATOR_FARADS:g} * (v(q_supply)[last] - supply_begin)",
     ]
-    names = {"end": "finish"}
+    names = {"end": "finish", "charge": "charge_window", "supply": "supply_window"}
     lines += [f"echo {label} {quantity} $&{names.get(quantity, quantity)}" for quantity in MEASURED]
     return lines
 
@@ -276,12 +291,15 @@ def arc_deck(cell, arc, stimulus, corner, pdk_root, netlist, points=None, settin
     for row, column in points or table_points():
         transition, load = TRANSITIONS[row], LOADS[column]
         ramp = transition / (SLEW_HIGH - SLEW_LOW)
-        drive = cell.stage_drive(arc.output)
-        end = window_end(transition, load, drive, corner.name)
-        step = largest_step(transition, load, drive, corner.name, settings)
+        stage = cell.stage(arc.output)
+        end = window_end(transition, load, stage.settle_drive, corner.name)
+        step = largest_step(transition, load, stage.edge_drive, corner.name, settings,
+                            stage.follows_ramp)
         lines += [f"alter CLOAD = {load}p",
                   f"alter @V_{stimulus.pin}[pwl] = [ {ramp_wave(level, transition, corner.vdd)} ]",
                   f"alter V_RAMP_END dc = {FIRST_EDGE + ramp:.6g}",
+                  f"alter V_WINDOW_END dc = {end:.6g}",
+                  f"alter V_LAST_STEP dc = {step:.6g}",
                   "stop when v(settled) > 0.5",
                   f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n",
                   "delete all"]

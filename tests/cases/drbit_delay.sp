@@ -1,6 +1,7 @@
-* ogbal_drbit_1 D_T to Q_T rise at tt, 0.0966 ns and 0.0234 pF
-* A separate run of the extracted netlist with a fixed 1 ps step, against
-* the characteriser's table. The test puts in the kit's root and the netlist.
+* ------------------------------------------------------------------------
+* drbit_delay.sp   ogbal_drbit_1 D_T to Q_T rise, fixed 1 ps step
+* ------------------------------------------------------------------------
+* {kit} and {netlist} are filled in by the test.
 .lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib {kit}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib {kit}/libs.tech/ngspice/models/cornerRES.lib res_typ

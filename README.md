@@ -79,30 +79,30 @@ The keeper testbench benches/keeper.sp runs under `signoff` on the extracted net
 
 Every signed-off cell is characterised at tt and ss on its extracted netlist by the project's own characteriser, ogbal.characterise, which `make` runs after `signoff extract` (cell datasheet, section 5). It writes lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib on the kit's 7 by 7 table index and thresholds, with a statetable for the C-element and for the storage bit (one internal node per latch) and plain functions for the read buffer, and `signoff` simulates their tables, capacitances, leakage and energies again. The Verilog models carry specify delays read from the typical file at an input transition of 0.0966 ns and a load of 0.0234 pF.
 
-Each table point takes a time step that follows the output edge it makes, at least 7 ps, the load and the input edge are altered in place between points, and a window ends once the output has settled. Side states range over the inputs in the output's logic cone only. A test in CI, tests/test_guard.py, holds one arc of each family at the corners and middle of its table within 1 % or 1 ps in delay and transition and 2 % in energy of a reference with half the step and ten times tighter tolerances; the worst figure was 0.81 of its tolerance. The characterisation that wrote the committed files ran on this machine pinned to 2 cores and took 353 s at ss and 337 s at tt, 690 s against the budget of 25 minutes in the architecture document, section 10, for 156 tables a corner. That is 45.1 ms of wall time per table point, against 123.7 ms in the clean-clone CI run of commit c3dd07a, which characterised the C-elements and read buffers alone: 0.36 of the old time per point for the whole library, or 0.27 for the cells of c3dd07a and 0.30 for the storage bit, cell for cell (cell datasheet, section 5.3). The storage bit, at 110 ms of one worker's time a point against 70 ms for a read buffer, is what keeps the whole library above a third.
+Each table point takes a time step that follows the output edge it makes, and at least 7 ps. The load and the input edge are altered in place between points, a window ends once the output has settled, and side states range over the inputs in the output's logic cone only. A test in CI, tests/test_guard.py, holds one arc of each family and the storage bit's D_T to LACK at the corners and middle of their tables within 1 % or 1 ps in delay and transition and 2 % in energy of a reference with half the step and ten times tighter tolerances. Its worst figure was 0.61 of the tolerance. The characterisation that wrote the committed files ran on this machine pinned to 2 cores and took 405 s at ss and 395 s at tt, 800 s for 156 tables a corner, against the budget of 25 minutes in the architecture document, section 10. That is 52.3 ms of wall time per table point, against 123.7 ms in the clean-clone CI run of commit c3dd07a, which characterised the C-elements and read buffers alone. The whole library therefore takes 0.42 of the old time per point, more than the third that was asked for. Cell for cell, the C-elements and read buffers take 0.29 of their old time per point and the storage bit 0.37 of what the old decks take on the same tables (cell datasheet, section 5.3). The storage bit, at 132 ms of one worker's time a point against 77 ms for a read buffer, is the costliest cell.
 
 The table below compares each cell at tt with the nearest kit cell, at that same table point. Figures are read from lib/ogbal_tt_1p20V_25C.lib as committed and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, taking the kit's arc without a `when`. Energy is rise_power plus fall_power of the arc. The storage bit's D_T to Q_T rise is a write of a 1 with SEL and RACK high, and its fall is the return to empty with SEL and RACK low, where sg13g2_dlhq_1's D to Q arcs are both taken with its gate open.
 
 | Cell | Arc | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) | Energy (fJ) | Area (um2) |
 |---|---|---|---|---|---|---|---|
-| ogbal_celem2_1 | A to Q | 208.8 | 220.0 | 137.7 | 119.0 | 33.27 | 12.7008 |
-| ogbal_celem2_2 | A to Q | 199.3 | 210.8 | 86.1 | 81.2 | 39.14 | 14.5152 |
-| ogbal_celem2_4 | A to Q | 217.3 | 229.0 | 76.3 | 76.1 | 53.26 | 18.1440 |
+| ogbal_celem2_1 | A to Q | 208.8 | 220.0 | 137.5 | 118.9 | 33.28 | 12.7008 |
+| ogbal_celem2_2 | A to Q | 199.2 | 210.8 | 86.2 | 81.2 | 39.21 | 14.5152 |
+| ogbal_celem2_4 | A to Q | 217.3 | 229.0 | 76.1 | 76.1 | 53.56 | 18.1440 |
 | sg13g2_nand2_1 | A to Y | 129.5 | 165.6 | 111.8 | 146.4 | 4.41 | 7.2576 |
-| ogbal_drread_1 | RI_T to RO_T | 150.8 | 182.0 | 103.4 | 86.2 | 14.17 | 23.5872 |
-| ogbal_drread_2 | RI_T to RO_T | 127.0 | 174.7 | 57.8 | 60.7 | 20.28 | 27.2160 |
-| ogbal_drread_4 | RI_T to RO_T | 130.8 | 203.7 | 41.9 | 60.7 | 33.66 | 34.4736 |
-| ogbal_drread_1 | RSEL to RO_T | 181.0 | 185.0 | 106.3 | 85.7 | 16.77 | 23.5872 |
-| ogbal_drread_2 | RSEL to RO_T | 163.5 | 178.6 | 64.5 | 59.9 | 23.12 | 27.2160 |
-| ogbal_drread_4 | RSEL to RO_T | 182.5 | 210.4 | 54.5 | 59.9 | 36.58 | 34.4736 |
+| ogbal_drread_1 | RI_T to RO_T | 150.8 | 182.0 | 103.4 | 86.4 | 14.18 | 23.5872 |
+| ogbal_drread_2 | RI_T to RO_T | 127.0 | 174.7 | 57.7 | 60.7 | 20.36 | 27.2160 |
+| ogbal_drread_4 | RI_T to RO_T | 130.8 | 203.6 | 42.0 | 60.7 | 34.14 | 34.4736 |
+| ogbal_drread_1 | RSEL to RO_T | 180.9 | 185.0 | 106.2 | 85.7 | 16.79 | 23.5872 |
+| ogbal_drread_2 | RSEL to RO_T | 163.5 | 178.6 | 64.5 | 59.9 | 23.23 | 27.2160 |
+| ogbal_drread_4 | RSEL to RO_T | 182.5 | 210.4 | 54.5 | 59.9 | 37.20 | 34.4736 |
 | sg13g2_a21o_1 | B1 to X | 154.8 | 187.5 | 103.4 | 86.8 | 14.17 | 12.7008 |
 | sg13g2_a21o_1 | A1 to X | 187.5 | 186.2 | 106.7 | 85.7 | 15.70 | 12.7008 |
-| ogbal_drbit_1 | D_T to Q_T | 282.1 | 352.0 | 173.8 | 163.9 | 54.79 | 38.1024 |
-| ogbal_drbit_2 | D_T to Q_T | 269.8 | 339.3 | 116.5 | 121.9 | 60.56 | 41.7312 |
-| ogbal_drbit_4 | D_T to Q_T | 303.7 | 378.5 | 106.8 | 118.1 | 77.03 | 48.9888 |
+| ogbal_drbit_1 | D_T to Q_T | 282.0 | 351.9 | 173.7 | 163.9 | 54.83 | 38.1024 |
+| ogbal_drbit_2 | D_T to Q_T | 269.8 | 339.2 | 116.5 | 122.0 | 60.71 | 41.7312 |
+| ogbal_drbit_4 | D_T to Q_T | 303.7 | 378.5 | 106.8 | 118.1 | 77.64 | 48.9888 |
 | sg13g2_dlhq_1 | D to Q | 276.8 | 246.2 | 102.8 | 78.5 | 30.53 | 30.8448 |
 
-ogbal_drbit_1 writes a 1 in 282.1 ps against 276.8 ps for sg13g2_dlhq_1's D to Q rise, and empties in 352.0 ps against the latch's 246.2 ps fall, because three series PMOS then pull its state node up. It draws 1.8 times the latch's energy (54.79 against 30.53 fJ) in 1.24 times its area, and holds both rails of a bit where the latch holds one. Drive 2 shortens the output transition from 174 to 117 ps. Drive 4 adds delay at this load, because its larger output inverter loads the same state node.
+ogbal_drbit_1 writes a 1 in 282.0 ps against 276.8 ps for sg13g2_dlhq_1's D to Q rise, and empties in 351.9 ps against the latch's 246.2 ps fall, because three series PMOS then pull its state node up. It draws 1.8 times the latch's energy (54.83 against 30.53 fJ) in 1.24 times its area, and holds both rails of a bit where the latch holds one. Drive 2 shortens the output transition from 174 to 117 ps. Drive 4 adds delay at this load, because its larger output inverter loads the same state node.
 
 Each rail of ogbal_drread_1 has the device sizes of sg13g2_a21o_1. Its RI_T arc comes within 4 % of the kit's B1 arc in delay, transition and energy, and its RSEL arc within 5 % of A1's in delay and transition and 7 % in energy. The area of a read buffer holds two rails. The C-element is two stages with a keeper, so it is slower than sg13g2_nand2_1 and takes several times its energy. Its drives 2 and 4 shorten the output transition from 138 ps to 86 and 76 ps but hardly change the delay at this load, because the same inner stage drives a larger output inverter.
 
