@@ -825,16 +825,16 @@ The other figures are taken as the table below gives.
    * - internal energy
      - supply charge over the window times the supply, less, for an output
        rise, the load's capacitance times the supply times the output's
-       swing in the window; the mean over the side states, as rise_power
-       and fall_power of the arc's related pin
+       swing in the window, averaged over the side states as rise_power and
+       fall_power of the arc's related pin
    * - pin capacitance
      - charge from the input's source over the window divided by the
        supply, the median over every point and side state of the pin's arcs,
        for each input edge
    * - leakage
      - an operating point in every legal static state, counting the power
-       of every source (VDD and the input drivers); a held state is steered
-       by .nodeset on the outputs and inner nodes, and every output is
+       of every source (VDD and the input drivers), with a held state
+       steered by .nodeset on the outputs and inner nodes and every output
        checked against its expected level
 
 5.2 Arcs
@@ -898,10 +898,11 @@ A dual-rail pair is never high on both rails, and signoff/ogbal.toml states
 that with `legal` for each read buffer and storage bit, so no side state or
 leakage state sets both. The C-element is described by a statetable with
 the internal node IQ. The storage bit has a statetable with one internal
-node per latch, IQ_T and IQ_F, over D_T, D_F, SEL and RACK; Q_T and Q_F
-follow them and LACK is !(IQ_T+IQ_F). Its leakage states are the 28 legal
-settled states of inputs and stored rails, stored Q_T and Q_F both high
-excluded. The read buffer is described by plain functions. ogbal_tap_1 is
+node per latch, IQ_T and IQ_F, over D_T, D_F, SEL and RACK. Q_T and Q_F
+follow them, and LACK is !(IQ_T+IQ_F). Its leakage states are the 28 legal
+settled states of inputs and stored rails. Q_T and Q_F both stored high is
+left out as illegal, because the protocol never stores it and the read
+buffer takes it as illegal. The read buffer is described by plain functions. ogbal_tap_1 is
 in both files with its area alone, marked dont_use.
 
 An input edge that moves no output, such as A of a C-element while B
@@ -940,9 +941,16 @@ c3dd07a characterised the C-elements and read buffers alone, with a fixed
      - 15288
      - 800
      - 52.3
+   * - CI of b3f0f0f, 2 cores
+     - C-elements, read buffers, storage bits
+     - 15288
+     - 762
+     - 49.8
 
-The whole library therefore takes 0.42 of the old time per table point,
-more than the third that was asked for. The mix of cells has changed, and
+The whole library therefore takes 0.40 to 0.42 of the old time per table
+point, more than the third that was asked for. In the CI run of b3f0f0f the
+C-elements and read buffers took 68.5 ms a point of one worker's time, 0.28
+of the old 247 ms, and the storage bits 125.9 ms. The mix of cells has changed, and
 the storage bit, with 26 devices and slow three-PMOS stacks, is the
 costliest cell a point. Summed from the run folders' file times, it took
 132 ms a point of one worker's time, against 77 ms for a read buffer and

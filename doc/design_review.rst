@@ -1011,8 +1011,8 @@ on the way.
        under a larger step, and ngspice's truncation control with chgtol
        1e-18 under a larger step each left slow-ramp transitions 1.6 to 5
        times the accuracy tolerance off the reference, and were dropped.
-     - tests/test_guard.py runs the accuracy guard; the step rule's tests
-       in tests/test_characterise.py; the characterisation time in the
+     - The accuracy guard in tests/test_guard.py, the step rule's tests in
+       tests/test_characterise.py and the characterisation time in the
        README.
    * - E43
      - The measure's integral of an input's or the supply's source current
@@ -1043,7 +1043,7 @@ on the way.
      - serious
      - Each output has the stage behind it. LACK's window follows the
        NOR's pull-up, 0.5 of a drive-1 inverter.
-     - The end check on every point in ``make``; the stage tests in
+     - The end check on every point in ``make`` and the stage tests in
        tests/test_characterise.py.
    * - E46
      - With the step also taken from the pull-up's 0.5, and ngspice's
@@ -1060,8 +1060,8 @@ on the way.
        the input. chgtol is 1e-17, so that ngspice's truncation check
        shortens the step at such inner edges. The guard holds D_T to LACK
        too.
-     - tests/test_guard.py, D_T to LACK at the table's corners and middle;
-       the stage tests in tests/test_characterise.py.
+     - D_T to LACK at the table's corners and middle in tests/test_guard.py,
+       and the stage tests in tests/test_characterise.py.
    * - E47
      - A window that stops at the last point of its run leaves ngspice
        taking the run as paused, and the next point's tran then returns
@@ -1094,9 +1094,9 @@ on the way.
        delays and transitions moved by at most 0.015 % without them, while
        energies, a mean over side states, moved by up to 6.3 %.
      - minor
-     - Side states range over the inputs in the output's logic cone; the
+     - Side states range over the inputs in the output's logic cone. The
        others rest at 0, a legal level of every dual-rail pair. A read
        buffer has 20 tables, a storage bit 28.
-     - Cone tests in tests/test_characterise.py, both orders; the arcs
-       check of `signoff`, which takes the slowest side state that a
-       `when` allows, out-of-cone states included.
+     - The cone tests in tests/test_characterise.py, in both orders, and
+       the arcs check of `signoff`, which compares each delay with the
+       slowest side state that its `when` allows.
