@@ -1045,6 +1045,19 @@ on the way.
        NOR's pull-up, 0.5 of a drive-1 inverter.
      - The end check on every point in ``make`` and the stage tests in
        tests/test_characterise.py.
+   * - E45
+     - Side states of every legal level of every other input gave each read
+       buffer 36 tables, 16 of them for Q_F or RI_F, which no RO_T path
+       contains. Regenerated from the logs of the committed tt run, the
+       delays and transitions moved by at most 0.015 % without them, while
+       energies, a mean over side states, moved by up to 6.3 %.
+     - minor
+     - Side states range over the inputs in the output's logic cone. The
+       others rest at 0, a legal level of every dual-rail pair. A read
+       buffer has 20 tables, a storage bit 28.
+     - The cone tests in tests/test_characterise.py, in both orders, and
+       the arcs check of `signoff`, which compares each delay with the
+       slowest side state that its `when` allows.
    * - E46
      - With the step also taken from the pull-up's 0.5, and ngspice's
        chgtol of 1e-14, the LACK tables were up to 6 % fast in delay and
@@ -1087,16 +1100,17 @@ on the way.
      - None in the project. `signoff` is not the project's to change, and
        the item passes, so no pending row can stand for it.
      - Named in the cell datasheet, section 5.5.
-   * - E45
-     - Side states of every legal level of every other input gave each read
-       buffer 36 tables, 16 of them for Q_F or RI_F, which no RO_T path
-       contains. Regenerated from the logs of the committed tt run, the
-       delays and transitions moved by at most 0.015 % without them, while
-       energies, a mean over side states, moved by up to 6.3 %.
+   * - E49
+     - A third of the old time per table point is not reached for the
+       whole library. In the CI run of b3f0f0f the characterisation took
+       0.40 of the old time per point, the C-elements and read buffers
+       0.28 and the storage bits, at 125.9 ms a point of one worker's time,
+       the rest. Relaxing the settings by hand, with the ramp over 30
+       instead of 53 or a least step of 10 ps instead of 7, saved 5 to
+       12 % of the time points and left slow-ramp or fast-edge transitions
+       1.3 to 2.3 times the tolerance off the reference.
      - minor
-     - Side states range over the inputs in the output's logic cone. The
-       others rest at 0, a legal level of every dual-rail pair. A read
-       buffer has 20 tables, a storage bit 28.
-     - The cone tests in tests/test_characterise.py, in both orders, and
-       the arcs check of `signoff`, which compares each delay with the
-       slowest side state that its `when` allows.
+     - None found at the guard's accuracy. The budget of the architecture
+       document, section 10, 25 minutes for both corners, holds at 762 s.
+     - The characterisation time that .ci/run prints, given in the README,
+       section 5.
