@@ -976,7 +976,7 @@ storage bit. The method replaces two statements of the architecture
 document, section 6: one run still covers a table, but it alters the load
 and the edge in place instead of using alterparam and reset, and the time
 step follows each point's own edge instead of staying at 10 ps or less.
-Both changes are reviewed in the rows below, which also list the cases met
+Both changes are recorded in the rows below, which also list the cases met
 on the way.
 
 .. list-table::

@@ -24,3 +24,15 @@ def build_with(tmp_path, netlist, cell):
 
 def run_case(build, cell, family, drive):
     return characterise([(cell, family, drive)], "tt", build, ROOT / "lef", str(PDK), 1)
+
+
+def leakage_values(cell, vdd):
+    """Printed values of a leakage run: 100 pA from VDD, 10 pA from each input."""
+    values = {}
+    for index, state in enumerate(cell.leakage):
+        values[(str(index), "leakage")] = -100e-12
+        for pin in cell.inputs:
+            values[(str(index), f"current_{pin}")] = -10e-12
+        for pin, level in state.outputs:
+            values[(str(index), pin)] = level * vdd
+    return values

@@ -265,22 +265,11 @@ def test_units_of_energy_and_capacitance():
     assert up["delay"][6][6] == pytest.approx(0.1)
 
 
-def leakage_values(cell, vdd):
-    values = {}
-    for index, state in enumerate(cell.leakage):
-        values[(str(index), "leakage")] = -100e-12
-        for pin in cell.inputs:
-            values[(str(index), f"current_{pin}")] = -10e-12
-        for pin, level in state.outputs:
-            values[(str(index), pin)] = level * vdd
-    return values
-
-
 def test_leakage_counts_every_source():
     # Hand figure: 100 pA from VDD at 1.2 V is 120 pW, and each input held
     # high adds 10 pA times 1.2 V, so A and B high give 144 pW
     cell = arcs.describe("ogbal_celem2_1", "celem2", 1)
-    found = dict(leakage_view(cell, CORNERS["tt"], leakage_values(cell, 1.2)))
+    found = dict(leakage_view(cell, CORNERS["tt"], cases.leakage_values(cell, 1.2)))
     assert found["!A*!B*!Q"] == pytest.approx(120)
     assert found["A*!B*Q"] == pytest.approx(132)
     assert found["A*B*Q"] == pytest.approx(144)
@@ -288,7 +277,7 @@ def test_leakage_counts_every_source():
 
 def test_leakage_output_off_its_level_stops():
     cell = arcs.describe("ogbal_celem2_1", "celem2", 1)
-    values = leakage_values(cell, 1.2)
+    values = cases.leakage_values(cell, 1.2)
     values[("1", "Q")] = 0.13
     with pytest.raises(CharacteriseError, match=r"ogbal_celem2_1 at tt, leakage: Q is 0.13 V"):
         leakage_view(cell, CORNERS["tt"], values)

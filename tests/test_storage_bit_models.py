@@ -62,17 +62,6 @@ def run_values(edge, delay):
     return values
 
 
-def leakage_values(cell):
-    values = {}
-    for index, state in enumerate(cell.leakage):
-        values[(str(index), "leakage")] = -100e-12
-        for pin in cell.inputs:
-            values[(str(index), f"current_{pin}")] = -10e-12
-        for pin, level in state.outputs:
-            values[(str(index), pin)] = level * 1.2
-    return values
-
-
 def arc_delay(index, edge):
     """Delay in s of every run of arc INDEX, one value per arc and edge."""
     return (100 + 10 * index + (5 if edge == "fall" else 0)) * 1e-12
@@ -82,7 +71,7 @@ def written_liberty(cell):
     runs = {arc.name: [(stimulus, run_values(stimulus.edge, arc_delay(index, stimulus.edge)))
                        for stimulus in arc.stimuli]
             for index, arc in enumerate(cell.arcs)}
-    view = library.cell_view(cell, CORNERS["tt"], runs, leakage_values(cell), 30.0)
+    view = library.cell_view(cell, CORNERS["tt"], runs, cases.leakage_values(cell, 1.2), 30.0)
     return liberty.write_liberty(liberty.LibraryView("case_tt", 1.2, 25, "the test", [view]))
 
 

@@ -94,15 +94,14 @@ def stimulus_tables(stimulus, values, corner, what):
     """Delay, transition, energy and input capacitance of one run."""
     vdd = corner.vdd
     before, after = (0, vdd) if stimulus.edge == "rise" else (vdd, 0)
-    for quantity, rail in (("begin", before), ("end", after)):
-        levels = point_table(values, quantity, what)
+    begin, end = (point_table(values, quantity, what) for quantity in ("begin", "end"))
+    for quantity, levels, rail in (("begin", begin, before), ("end", end, after)):
         for row, transition in enumerate(TRANSITIONS):
             for column, load in enumerate(LOADS):
                 if abs(levels[row][column] - rail) > SETTLED_SHARE * vdd:
                     raise CharacteriseError(
                         f"{what}: output at the {quantity} of the window at {transition} ns and "
                         f"{load} pF is {levels[row][column]:.4g} V, off its rail")
-    begin, end = (point_table(values, quantity, what) for quantity in ("begin", "end"))
     charge = point_table(values, "charge", what)
     supply = point_table(values, "supply", what)
     sign = -1 if stimulus.rising else 1

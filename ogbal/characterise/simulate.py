@@ -170,24 +170,27 @@ def spiceinit(pdk_root):
 # Arc decks
 # ------------------------------------------------------------------------
 
+def ramp_time(transition):
+    """Rail-to-rail time of an input edge whose 20 to 80 % time is TRANSITION."""
+    return transition / (SLEW_HIGH - SLEW_LOW)
+
+
 def window_end(transition, load, drive, corner):
     """End of the measured window, which opens at FIRST_EDGE, in ns."""
-    ramp = transition / (SLEW_HIGH - SLEW_LOW)
-    return FIRST_EDGE + ramp + SETTLE + SETTLE_OHMS[corner] / drive * load * 1e-3
+    return FIRST_EDGE + ramp_time(transition) + SETTLE + SETTLE_OHMS[corner] / drive * load * 1e-3
 
 
 def largest_step(transition, load, drive, corner, settings=CHARACTERISE, follows_ramp=True):
     """Largest time step of one table point, in ns."""
-    ramp = transition / (SLEW_HIGH - SLEW_LOW)
     edge = EDGE_OHMS[corner] / drive * load * 1e-3
     if follows_ramp:
-        edge = max(edge, ramp / RAMP_GAIN)
+        edge = max(edge, ramp_time(transition) / RAMP_GAIN)
     return max(LEAST_STEP, edge / STEPS_PER_EDGE) * settings.step_scale
 
 
 def ramp_wave(level, transition, vdd):
     """PWL pairs of the input edge, with corners around the threshold."""
-    ramp = transition / (SLEW_HIGH - SLEW_LOW)
+    ramp = ramp_time(transition)
     start, finish = level * vdd, (1 - level) * vdd
     shares = BREAK_SHARES if ramp >= BREAK_RAMP else ()
     pairs = [(0, start), (FIRST_EDGE, start)]
@@ -235,7 +238,7 @@ def settled_lines(stimulus, output, vdd):
         near = f"v({target}) - {(1 - STOP_SHARE) * vdd:.6g}"
     else:
         near = f"{STOP_SHARE * vdd:.6g} - v({target})"
-    return [f"V_RAMP_END ramp_end 0 {FIRST_EDGE + TRANSITIONS[0] / (SLEW_HIGH - SLEW_LOW):.6g}",
+    return [f"V_RAMP_END ramp_end 0 {FIRST_EDGE + ramp_time(TRANSITIONS[0]):.6g}",
             "V_WINDOW_END window_end 0 1",
             "V_LAST_STEP last_step 0 0.001",
             "B_SETTLED settled 0 V = u(time - 1e-9 * v(ramp_end))"
@@ -288,16 +291,15 @@ def arc_deck(cell, arc, stimulus, corner, pdk_root, netlist, points=None, settin
     # alter changes the load and the edge in place, so that no reset
     # parses the circuit again at each point
     level = stimulus.start_level(stimulus.pin)
+    stage = cell.stage(arc.output)
     for row, column in points or table_points():
         transition, load = TRANSITIONS[row], LOADS[column]
-        ramp = transition / (SLEW_HIGH - SLEW_LOW)
-        stage = cell.stage(arc.output)
         end = window_end(transition, load, stage.settle_drive, corner.name)
         step = largest_step(transition, load, stage.edge_drive, corner.name, settings,
                             stage.follows_ramp)
         lines += [f"alter CLOAD = {load}p",
                   f"alter @V_{stimulus.pin}[pwl] = [ {ramp_wave(level, transition, corner.vdd)} ]",
-                  f"alter V_RAMP_END dc = {FIRST_EDGE + ramp:.6g}",
+                  f"alter V_RAMP_END dc = {FIRST_EDGE + ramp_time(transition):.6g}",
                   f"alter V_WINDOW_END dc = {end:.6g}",
                   f"alter V_LAST_STEP dc = {step:.6g}",
                   "stop when v(settled) > 0.5",
