@@ -1101,6 +1101,81 @@ device sizes of sg13g2_a21o_1, and its arcs come within 4 % of the kit's own
 tables in delay and transition and within 9 % in energy, which serves as a
 second check of the method against a characterisation made elsewhere.
 
+5.6 LACK with Q_x loaded
+------------------------
+
+The side-load testbench, ``python -m ogbal.characterise.side_load``, is the
+[[bench]] named side_load in signoff/ogbal.toml, whose row lack_side_load
+allows no point off its table. At the corner that `signoff` gives it, it
+runs every LACK stimulus of each storage bit with the characteriser's deck
+at 0.0966 ns and 0.0234 pF on LACK, with Q_T and Q_F each loaded at 0, at
+the largest read-buffer Q_x pin capacitance of the committed Liberty, at
+0.0234 pF and at 0.3 pF. It takes the slowest side state of each arc edge and
+compares it with the committed LACK table within 5 % or 2 ps. The netlist
+of the cell that `signoff` names is $SIGNOFF_NETLIST, and the other drives
+come from build/extracted.
+
+The LACK tables hold only with Q_T and Q_F unloaded, because LACK's NOR and
+the keepers take their gates from Q_T and Q_F, so every LACK edge waits for
+a Q_x edge that slows with its load (design review E60). The table below
+gives the runs of the testbench on this machine, on the netlists that
+`signoff extract` wrote for commit 3a6194e. Each cell has 32 points, four
+related pins, two edges and four loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Points off
+     - Worst at a read buffer's pin (%)
+     - Worst at 0.0234 pF (%)
+     - Worst at 0.3 pF (%)
+   * - ogbal_drbit_1
+     - tt
+     - 20
+     - 5.9
+     - 40.4
+     - 388.3
+   * - ogbal_drbit_2
+     - tt
+     - 16
+     - 3.6
+     - 23.9
+     - 216.6
+   * - ogbal_drbit_4
+     - tt
+     - 16
+     - 1.8
+     - 12.4
+     - 101.5
+   * - ogbal_drbit_1
+     - ss
+     - 20
+     - 5.7
+     - 41.3
+     - 397.9
+   * - ogbal_drbit_2
+     - ss
+     - 16
+     - 3.5
+     - 24.2
+     - 220.4
+   * - ogbal_drbit_4
+     - ss
+     - 16
+     - 1.9
+     - 12.7
+     - 102.1
+
+With Q_x unloaded every point equals its table to the 0.1 ps that the
+report prints. The row stays open in signoff/pending until the storage bit
+is mended. tests/test_side_load.py times SEL to LACK falling of
+ogbal_drbit_1 with 0.0234 pF on Q_x in a separate ngspice deck,
+tests/cases/lack_delay.sp, with a step of 1 ps, and holds the testbench
+within 1 % of it (430.268 against 430.137 ps at tt in a run on this
+machine).
+
 6. Twins testbench
 ==================
 

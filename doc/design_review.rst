@@ -1470,3 +1470,24 @@ step. The rows are listed below.
      - tests/test_characterise.py (the stage of Q_T and Q_F beside a
        C-element's plain output, and the window of 0.987 ns by hand); the
        characterisation of the committed Liberty.
+
+12. Storage bit under load
+==========================
+
+The case below was raised against the storage bit after section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - E60
+     - LACK's NOR and keepers take their gates from Q_T and Q_F, so LACK
+       slows with Q_x's load (cell datasheet, section 5.6).
+     - serious
+     - None yet; the storage bit is to be mended at the cause.
+     - lack_side_load, pending.

@@ -321,14 +321,26 @@ def table_points():
     return [(row, column) for row in range(len(TRANSITIONS)) for column in range(len(LOADS))]
 
 
-def arc_deck(cell, arc, stimulus, corner, pdk_root, netlist, points=None, settings=CHARACTERISE):
-    """One run over table points, the whole 7 by 7 table unless POINTS."""
+def side_term(cell, side_load, corner):
+    """Window added for a load in pF on the cell's other outputs, in ns."""
+    return SETTLE_OHMS[corner] / cell.drive * side_load * 1e-3
+
+
+def arc_deck(cell, arc, stimulus, corner, pdk_root, netlist, points=None, settings=CHARACTERISE,
+             side_loads=()):
+    """One run over table points, the whole 7 by 7 table unless POINTS.
+
+    With SIDE_LOADS, in pF, every other output of the cell carries each of
+    them in turn at every point, and the values are labelled by its index.
+    """
     ports = subckt_ports(netlist, cell.name)
     title = f"{cell.name} {arc.name} {stimulus.edge} from {stimulus.label()} at {corner.name}"
     lines = header(title, corner, pdk_root, netlist, cell.name)
     lines.insert(-1, settings.options())
     lines += source_lines(cell, stimulus, corner.vdd)
     lines += [instance(cell, ports), f"CLOAD {node(arc.output)} 0 {LOADS[0]}p"]
+    sides = [pin for pin in cell.outputs if pin != arc.output] if side_loads else []
+    lines += [f"CSIDE_{pin} {node(pin)} 0 {side_loads[0]}p" for pin in sides]
     lines += integrator_lines("charge", f"V_{stimulus.pin}") + integrator_lines("supply", "VSUPPLY")
     lines += settled_lines(stimulus, arc.output, corner.vdd)
     lines += nodeset_line(cell, stimulus.held, corner.vdd)
@@ -338,21 +350,25 @@ def arc_deck(cell, arc, stimulus, corner, pdk_root, netlist, points=None, settin
     # parses the circuit again at each point
     level = stimulus.start_level(stimulus.pin)
     stage = cell.stage(arc.output)
-    for row, column in points or table_points():
+    runs = [(row, column, index, side) for row, column in points or table_points()
+            for index, side in (enumerate(side_loads) if side_loads else [(None, 0.0)])]
+    for row, column, index, side in runs:
         transition, load = TRANSITIONS[row], LOADS[column]
         end = window_end(transition, load, stage.settle_drive, corner.name, stage.inner_settle)
+        end += side_term(cell, side, corner.name)
         step = largest_step(transition, load, stage.edge_drive, corner.name, settings,
                             stage.follows_ramp)
-        lines += [f"alter CLOAD = {load}p",
-                  f"alter @V_{stimulus.pin}[pwl] = [ {ramp_wave(level, transition, corner.vdd)} ]",
+        lines += [f"alter CLOAD = {load}p"]
+        lines += [f"alter CSIDE_{pin} = {side}p" for pin in sides]
+        lines += [f"alter @V_{stimulus.pin}[pwl] = [ {ramp_wave(level, transition, corner.vdd)} ]",
                   f"alter V_RAMP_END dc = {FIRST_EDGE + ramp_time(transition):.6g}",
                   f"alter V_WINDOW_END dc = {end:.6g}",
                   f"alter V_LAST_STEP dc = {step:.6g}",
                   "stop when v(settled) > 0.5",
                   f"tran {step:.6g}n {end:.6g}n 0 {step:.6g}n",
                   "delete all"]
-        lines += measure_lines(stimulus, FIRST_EDGE, corner.vdd, f"value {row} {column}",
-                               arc.output)
+        label = f"value {row} {column}" if index is None else f"value {row} {column} {index}"
+        lines += measure_lines(stimulus, FIRST_EDGE, corner.vdd, label, arc.output)
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -41,7 +41,7 @@ The repository is laid out as the table below shows.
 | Path | Contents |
 |---|---|
 | ogbal/ | the package: slice template, netlist reader, placement and track models, enumeration, drawing, PCells and LEF writer |
-| ogbal/characterise/ | the characteriser, the Liberty writer and the specify generator |
+| ogbal/characterise/ | the characteriser, the Liberty writer, the specify generator and the side-load testbench |
 | cells/NAME/ | hand-written CDL and Verilog of cell NAME; the specify block is generated |
 | lib/ | committed Liberty at tt and ss, written by ogbal.characterise |
 | benches/ | ngspice decks and their drivers: the keeper testbench and the sizing run of the storage bit |
@@ -85,6 +85,8 @@ The keeper testbench benches/keeper.sp runs under `signoff` on the extracted net
 Every signed-off cell is characterised at tt and ss on its extracted netlist by the project's own characteriser, ogbal.characterise, which `make` runs after `signoff extract` (cell datasheet, section 5). It writes lib/ogbal_tt_1p20V_25C.lib and lib/ogbal_ss_1p08V_125C.lib on the kit's 7 by 7 table index and thresholds, with a statetable for the C-element and for the storage bit (one internal node per latch) and plain functions for the read buffer, and `signoff` simulates their tables, capacitances, leakage and energies again. The Verilog models carry specify delays read from the typical file at an input transition of 0.0966 ns and a load of 0.0234 pF.
 
 Each table point takes a time step that follows the output edge it makes, and at least 7 ps. The load and the input edge are altered in place between points, a window ends once the output has settled, and side states range over the inputs in the output's logic cone only. A test in CI, tests/test_guard.py, holds one arc of each family and the storage bit's D_T to LACK at the corners and middle of their tables within 1 % or 1 ps in delay and transition and 2 % in energy of a reference with half the step and ten times tighter tolerances. Its worst figure on the committed netlists, in a guard run on this machine, was 0.84 of the tolerance (the energy of D_T to LACK of ogbal_drbit_1). A characterisation with the code of commit b3f0f0f on this machine, pinned to 2 cores, took 405 s at ss and 395 s at tt, 800 s for 156 tables a corner, against the 14 minutes that the architecture document, section 10, gives the characterisation. That run took 52.3 ms of wall time per table point, against 123.7 ms in the clean-clone CI run of commit c3dd07a, which characterised the C-elements and read buffers alone. The whole library therefore takes 0.42 of the old time per point, more than the third that was asked for. Cell for cell, the C-elements and read buffers take 0.29 of their old time per point and the storage bit 0.37 of what the old decks take on the same tables (cell datasheet, section 5.3). The storage bit, at 132 ms of one worker's time a point against 77 ms for a read buffer, is the costliest cell. The committed files were written for the cells of the router's pin rule (design review, section 11) by a run on this machine with 6 workers, 109 s at ss and 114 s at tt. In the clean-clone CI run of commit b3f0f0f, pinned to 2 cores (`taskset -c 0,1`), the characterisation took 358 s at ss and 404 s at tt, 762 s or 49.8 ms a table point, 0.40 of the old time per point, and 0.28 for the C-elements and read buffers alone. That whole CI run took 44 min 6 s against the budget of 60 minutes, with 338 tests passed and the last line SIGNOFF OPEN. The clean-clone CI run of commit c47bc0e, the cells of the first pin rule, ended with exit status 0 and the last line SIGNOFF OPEN, with 389 tests passed and 2 listed misses, but took 69 min 30 s, over the 60 minutes. Its build took 917.4 s, the characterisation 1122 s, the tests 741 s with OpenROAD's pin access, and the planted faults 435 s. The clean-clone CI run of commit 525a7d0, the cells of the router's pin rule, pinned to 2 cores, ended with exit status 0 and the last line SIGNOFF OPEN in 35 min 37 s, with 432 tests passed and one listed miss. Its characterisation took 483 s, 252 s at ss and 230 s at tt. A second run, of commit 30e6de9, took 30 min 37 s, with the characterisation at 430 s. A third, of commit f6621ac, took 49 min 27 s, with the characterisation at 597 s (290 s at ss, 307 s at tt), the tests 462.5 s and the planted faults 338 s. The code of the three runs differs by one line of the track model. After the third, one pure-Python loop took 3.7 s to 8.2 s depending on the core it was pinned to, so the machine's own speed varies by about two times (design review E55 and E58).
+
+The storage bit's LACK tables and specify delays hold only with Q_T and Q_F unloaded, because LACK's NOR and the keepers take their gates from Q_T and Q_F. The side-load testbench, ogbal.characterise.side_load, runs under `signoff` at tt and ss and times every LACK arc of each drive at 0.0966 ns and 0.0234 pF with Q_T and Q_F loaded at 0, at a read buffer's Q_x pin, at 0.0234 pF and at 0.3 pF. In its runs on this machine, on the netlists of commit 3a6194e, 52 of the 96 points at each corner stood more than 5 % and 2 ps off their table: SEL to LACK falling of ogbal_drbit_1 by 5.9 % at a read buffer's pin, 40.4 % at 0.0234 pF and 388.3 % at 0.3 pF at tt. STA and the Verilog models are optimistic for LACK by as much, so the row lack_side_load stands in signoff/pending (cell datasheet, section 5.6, and design review E60).
 
 The table below compares each cell at tt with the nearest kit cell, at that same table point. Figures are read from lib/ogbal_tt_1p20V_25C.lib as committed and from the kit's sg13g2_stdcell_typ_1p20V_25C.lib, taking the kit's arc without a `when`. Energy is rise_power plus fall_power of the arc. The storage bit's D_T to Q_T rise is a write of a 1 with SEL and RACK high, and its fall is the return to empty with SEL and RACK low, where sg13g2_dlhq_1's D to Q arcs are both taken with its gate open.
 
