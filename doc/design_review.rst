@@ -1486,8 +1486,9 @@ The case below was raised against the storage bit after section 11.
      - Fix or reason for none
      - Test or run
    * - E60
-     - LACK's NOR and keepers take their gates from Q_T and Q_F, so LACK
-       slows with Q_x's load (cell datasheet, section 5.6).
+     - LACK's NOR and keepers are gated by Q_T and Q_F, so LACK slows with
+       their load.
      - serious
-     - None yet; the storage bit is to be mended at the cause.
+     - Blocked: inner copy inverters mend drive 1 at 25 sites, but wiring
+       took 16 cuts, 31 minutes, beyond the CI budget.
      - lack_side_load, pending.
