@@ -4,18 +4,16 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 from ogbal import cells as library_cells
 from ogbal.characterise import arcs as arc_model
 from ogbal.characterise.library import Job, run_jobs
-from ogbal.characterise.simulate import (CORNERS, LOADS, SETTLED_SHARE, TRANSITIONS,
+from ogbal.characterise.simulate import (CORNERS, LOADS, SETTLED_SHARE, SUBCKT, TRANSITIONS,
                                          CharacteriseError, arc_deck)
-from ogbal.characterise.specify import LOAD, TRANSITION, LibertyError, parse_liberty
-
-ROOT = Path(__file__).resolve().parents[2]
+from ogbal.characterise.specify import (LOAD, TRANSITION, LibertyError, parse_liberty,
+                                        table_value)
 
 # Table point of the comparison, the point of the specify delays
 POINT = (TRANSITIONS.index(float(TRANSITION)), LOADS.index(float(LOAD)))
@@ -28,8 +26,6 @@ RELATIVE = 0.05
 FLOOR    = 0.002
 
 EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
-
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -58,17 +54,10 @@ def find_cell(library, name):
 
 def point_value(table, what):
     """Table value at POINT in ns, checked against the index."""
-    for name in ("index_1", "index_2", "values"):
-        if not table.complex.get(name):
-            raise BenchError(f"{what}: table has no {name}")
-    rows = [value.strip() for value in table.complex["index_1"][0].split(",")]
-    columns = [value.strip() for value in table.complex["index_2"][0].split(",")]
-    if TRANSITION not in rows or LOAD not in columns:
-        raise BenchError(f"{what}: no table point at {TRANSITION} ns and {LOAD} pF")
-    values = [[value.strip() for value in row.split(",")] for row in table.complex["values"]]
-    if len(values) != len(rows) or any(len(row) != len(columns) for row in values):
-        raise BenchError(f"{what}: table is not {len(rows)} by {len(columns)}")
-    text = values[rows.index(TRANSITION)][columns.index(LOAD)]
+    try:
+        text = table_value(table, what)
+    except LibertyError as error:
+        raise BenchError(str(error)) from None
     try:
         return float(text)
     except ValueError:
@@ -194,7 +183,7 @@ def given_cells(path):
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"cannot read sign-off's netlist {path}: {error}") from None
-    held = {word.lower() for word in SUBCKT.findall(text)}
+    held = {match.group(1).lower() for match in SUBCKT.finditer(text)}
     own = {name for name, _ in storage_bits() if name.lower() in held}
     if not own:
         raise BenchError(f"{path} holds no storage bit")
@@ -209,7 +198,7 @@ def measure(build, liberty_folder, corner_name, pdk_root, workers):
     given = os.environ.get("SIGNOFF_NETLIST")
     own = given_cells(given) if given else set()
 
-    jobs, owners = [], {}
+    jobs, owners = [], []
     for name, drive in storage_bits():
         if name in own:
             netlist = Path(given).resolve()
@@ -220,17 +209,17 @@ def measure(build, liberty_folder, corner_name, pdk_root, workers):
         folder = Path(build) / "side_load" / corner.name / name
         for job in lack_jobs(name, drive, corner, netlist, folder, loads):
             jobs.append(job)
-            owners[id(job)] = name
+            owners.append(name)
     try:
         results = run_jobs(jobs, pdk_root, workers)
     except CharacteriseError as error:
         raise BenchError(str(error)) from None
 
     runs = {name: [] for name, _ in storage_bits()}
-    for job, values in zip(jobs, results):
+    for name, job, values in zip(owners, jobs, results):
         measured = [run_delay(values, index, job.stimulus, corner.vdd, job.what())
                     for index in range(len(loads))]
-        runs[owners[id(job)]].append((job.arc.related, job.stimulus.edge, measured))
+        runs[name].append((job.arc.related, job.stimulus.edge, measured))
 
     rows = []
     for name, _ in storage_bits():
