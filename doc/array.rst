@@ -71,9 +71,11 @@ Before the first write, RESET holds WD, SEL and RACK of every word low. It
 must be held for at least the time that a storage bit takes to clear both
 rails at the ss corner (1.08 V, 125 C), which the handshake testbench
 measures. Every latch that is used in a pipeline or a ring has a
-reset input of its own. Without the reset, a word can power up with one
-rail high and a completion node that reads empty, and its first write stores
-both rails high (design review case D1).
+reset input of its own. Without the reset, a storage bit that powers up with
+SEL low and RACK high holds both rails high, with LACK low, until it is
+cleared, and a word can power up with a completion node that reads empty
+while its bits still hold, so that its first write stores both rails high
+(design review case D1).
 
 4. Read sequence
 ================

@@ -908,16 +908,17 @@ exchanged.
      - six: four for the rise of LACK (either rail stored, the other data
        rail low or high) and two for its fall (through Q_T or Q_F)
 
-A dual-rail pair is never high on both rails, and signoff/ogbal.toml states
-that with `legal` for each read buffer and storage bit, so no side state or
-leakage state sets both. The C-element is described by a statetable with
+signoff/ogbal.toml marks a dual-rail pair high on both rails as illegal with
+`legal` for each read buffer and storage bit, so no side state or leakage
+state sets both. The C-element is described by a statetable with
 the internal node IQ. The storage bit has a statetable with one internal
 node per latch, IQ_T and IQ_F, over D_T, D_F, SEL and RACK. Q_T and Q_F
 follow them, and LACK is !(IQ_T+IQ_F). Its leakage states are the 28 legal
 settled states of inputs and stored rails. Q_T and Q_F both stored high is
-left out as illegal, because the protocol never stores it and the read
-buffer takes it as illegal. The read buffer is described by plain functions. ogbal_tap_1 is
-in both files with its area alone, marked dont_use.
+left out as illegal, because the protocol never stores it except after a
+power-up without the reset, and the read buffer takes it as illegal. The
+read buffer is described by plain functions. ogbal_tap_1 is in both files
+with its area alone, marked dont_use.
 
 An input edge that moves no output, such as A of a C-element while B
 disagrees, carries no internal power group, so the Liberty holds no energy

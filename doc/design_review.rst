@@ -147,7 +147,7 @@ check that will cover it.
 Two further cases came from a second review of the plan (issue 4), found by
 reading the plan and the specification without simulation. Both hold for the
 write sequence of the architecture document section 5 as it stands. They
-concern the array and the storage bit, which are not built yet, so each fix
+concern the array, which is not built yet, and the storage bit, so each fix
 is stated as a rule that the part's description must carry. The cases are
 listed below.
 
@@ -161,10 +161,11 @@ listed below.
      - Fix or reason for none
      - Test or run
    * - D1
-     - With no reset, a word can power up with one bit holding Q_T = 1 while
-       ogbal_ctree4_1 holds a random "empty". The first write then raises SEL
-       and RACK before that bit has cleared, and writing 0 sets Q_F as well,
-       so both rails are high. A WCHB ring that powers up with every Q_T = 1
+     - A lone storage bit in hold (SEL low, RACK high, write lines low)
+       powers up with both rails high and LACK low. With no reset, a word of
+       such bits can power up while ogbal_ctree4_1 holds a random "empty".
+       The first write then raises SEL and RACK before the bits have cleared,
+       so both rails stay high. A WCHB ring that powers up with every Q_T = 1
        has every RACK low and never moves.
      - serious
      - A reset must hold WD, SEL and RACK of every word low before the first
@@ -546,8 +547,8 @@ solve found. The rows are listed below.
        track at -q and +p, the False net at -p and +q, with q = p + 0.50, and
        each runs on its own track (1.26 or 2.10) with p + q + 0.20 of
        Metal2. Each Metal1 landing is 0.29 by 0.32, which meets M1.d with
-       its pad alone. In the window (|x| <= q + 0.36, y between the wires of
-       tracks 0.84 and 2.52), Metal2 and Via1 hold the motif only, no
+       its pad alone. In the window (``|x| <= q + 0.36``, y between the
+       wires of tracks 0.84 and 2.52), Metal2 and Via1 hold the motif only, no
        contact run or word-line landing enters, and every Metal1 grid
        element equals its half turn, twin nets exchanged and nets without
        twins matched as a group. Outside it the wiring is mirrored. p is the
